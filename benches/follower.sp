@@ -1,0 +1,24 @@
+scumble follower step
+.include spice/scumble.spice
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+* source, 10 kOhm with 1 us edges
+vsrc src 0 pwl(0 0.2 20u 0.2 21u 0.35 120u 0.35 121u 0.2 220u 0.2)
+rsrc src vin 10k
+xdut vin out out test level window above below ready vdd 0 scumble
+cl out 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 220u
+let edges = vector(3)
+let edges[0] = 20u
+let edges[1] = 120u
+let edges[2] = 220u
+wrdata follower.txt v(out) edges
+.endc
+.end

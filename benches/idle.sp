@@ -1,0 +1,22 @@
+scumble idle power
+.include spice/scumble.spice
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+* source, 10 kOhm at mid range
+vsrc src 0 0.25
+rsrc src vin 10k
+xdut vin out out test level window above below ready vdd 0 scumble
+cl out 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+* taken from a transient, because a failed operating point would pass silently
+tran 0.2u 200u
+let supply_current = -i(vdd)
+wrdata idle.txt v(vdd) supply_current
+.endc
+.end

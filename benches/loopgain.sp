@@ -1,0 +1,30 @@
+scumble follower loop gain
+.include spice/scumble.spice
+.param vcm=0.25 cload=20p
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+* source, 10 kOhm, with a 10 mV step for the transient
+vsrc src 0 dc {vcm} pwl(0 {vcm} 20u {vcm} 20.1u {vcm+0.01} 80u {vcm+0.01})
+rsrc src vin 10k
+xdut vin inn out test level window above below ready vdd 0 scumble
+cl out 0 {cload}
+* injection into the gate side of the loop
+vinject inn out dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 100meg
+let loop = -v(out)/v(inn)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loopgain.txt loop_re loop_im
+tran 20n 80u
+let step_at = 20u
+let step_end = 80u
+wrdata smallstep.txt v(out) step_at step_end
+.endc
+.end

@@ -1,0 +1,22 @@
+scumble input noise
+.include spice/scumble.spice
+.param vcm=0.25
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+* source, 1 kOhm to keep its own noise near 4 nV/rtHz
+vsrc src 0 dc {vcm} ac 1
+rsrc src vin 1k
+xdut vin out out test level window above below ready vdd 0 scumble
+cl out 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out) vsrc dec 10 10 100k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

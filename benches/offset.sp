@@ -1,0 +1,18 @@
+scumble follower offset
+.include spice/scumble.spice
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+vsrc src 0 0.25
+rsrc src vin 10k
+xdut vin out out test level window above below ready vdd 0 scumble
+cl out 0 20p
+
+.control
+tran 1u 200u
+let vos_mv = (v(out)[length(v(out))-1] - v(vin)[length(v(vin))-1])*1e3
+print vos_mv
+.endc
+.end

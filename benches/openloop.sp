@@ -1,0 +1,27 @@
+scumble open-loop gain
+.include spice/scumble.spice
+.param vcm=0.25
+
+vdd vdd 0 {vdd}
+vtest test 0 0
+vlevel level 0 0
+vwindow window 0 0
+* source, 10 kOhm
+vsrc src 0 dc {vcm} ac 1
+rsrc src vin 10k
+xdut vin inn out test level window above below ready vdd 0 scumble
+cl out 0 20p
+* dc loop through 1 GH, open above 1 mHz
+lfeedback out inn 1g
+cground inn 0 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 0.1 100meg
+let gain = v(out)/(v(xdut.inp)-v(inn))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata openloop.txt gain_re gain_im
+.endc
+.end

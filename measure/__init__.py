@@ -1,0 +1,1 @@
+"""Figures of the scumble benches, computed from the data that each deck writes."""

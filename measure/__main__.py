@@ -1,0 +1,123 @@
+import os
+import sys
+
+import numpy as np
+
+from measure import frequency, waves
+from measure.waves import MeasureError, read_table
+
+
+def openloop(folder):
+    table = read_table(os.path.join(folder, "openloop.txt"), ["frequency", "gain_re", "gain_im"])
+    gain = table["gain_re"] + 1j * table["gain_im"]
+    ugb, _ = frequency.unity_crossing(table["frequency"], gain)
+    return {"gain_db": frequency.dc_gain_db(gain), "ugb_khz": ugb / 1e3}
+
+
+def loopgain(folder):
+    table = read_table(os.path.join(folder, "loopgain.txt"), ["frequency", "loop_re", "loop_im"])
+    loop = table["loop_re"] + 1j * table["loop_im"]
+    margin, crossing = frequency.phase_margin_deg(table["frequency"], loop)
+    step = read_table(os.path.join(folder, "smallstep.txt"), ["time", "v(out)", "step_at", "step_end"])
+    start, end = step["step_at"][0], step["step_end"][0]
+    return {
+        "pm_deg": margin,
+        "loop_ugb_khz": crossing / 1e3,
+        "overshoot_pct": waves.overshoot_pct(step["time"], step["v(out)"], start, end),
+    }
+
+
+def noise(folder):
+    table = read_table(os.path.join(folder, "noise.txt"), ["frequency", "inoise_spectrum"])
+    density = frequency.spot_value(table["frequency"], table["inoise_spectrum"], 1e3)
+    return {"vn_1k_nv": density * 1e9}
+
+
+def idle(folder):
+    table = read_table(os.path.join(folder, "idle.txt"), ["time", "v(vdd)", "supply_current"])
+    settled = table["time"] >= 0.8 * table["time"][-1]
+    power = np.mean(table["v(vdd)"][settled] * table["supply_current"][settled])
+    return {"power_uw": power * 1e6}
+
+
+def follower(folder):
+    table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "edges"])
+    rise_start, fall_start, end = table["edges"][:3]
+    rising = waves.settling_time(table["time"], table["v(out)"], rise_start, fall_start)
+    falling = waves.settling_time(table["time"], table["v(out)"], fall_start, end)
+    return {
+        "settle_rise_us": rising * 1e6,
+        "settle_fall_us": falling * 1e6,
+        "settle_us": max(rising, falling) * 1e6,
+    }
+
+
+def startup(folder):
+    table = read_table(os.path.join(folder, "startup.txt"), ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"])
+    time, supply = table["time"], table["v(vdd)"]
+    end = table["window_stop"][0]
+    full = supply[-1]
+    at_90 = waves.crossings(time, supply, 0.9 * full)
+    if at_90.size == 0:
+        raise MeasureError("the supply never reaches 90%")
+    ready = waves.crossings(time, table["v(ready)"], 0.5 * full)
+    if ready.size == 0:
+        raise MeasureError("READY never rises")
+    settled = at_90[0] + waves.settling_time(time, table["v(out)"], at_90[0], end, of_final=True)
+    return {"ready_us": (max(settled, ready[-1]) - at_90[0]) * 1e6}
+
+
+def selftest(folder):
+    table = read_table(os.path.join(folder, "selftest.txt"), ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(done)", "v(pass)"])
+    time, half = table["time"], 0.5 * table["v(vdd)"][-1]
+    enable = waves.crossings(time, table["v(test_en)"], half)
+    if enable.size == 0:
+        raise MeasureError("TEST_EN never rises")
+    done = waves.crossings(time, table["v(done)"], half)
+    if done.size == 0:
+        raise MeasureError("DONE never rises")
+    clock = waves.crossings(time, table["v(clk)"], half)
+    figures = {"done_cycles": float(np.sum((clock > enable[0]) & (clock <= done[0])))}
+    passed = waves.crossings(time, table["v(pass)"], half)
+    if passed.size:
+        figures["pass_cycles"] = float(np.sum((clock > enable[0]) & (clock <= passed[0])))
+    else:
+        print("selftest: PASS stayed low", file=sys.stderr)
+    return figures
+
+
+def psrr(folder):
+    table = read_table(os.path.join(folder, "psrr.txt"), ["frequency", "supply_re", "supply_im"])
+    gain = table["supply_re"] + 1j * table["supply_im"]
+    return {"psrr_db": -frequency.dc_gain_db(gain)}
+
+
+BENCHES = {
+    "openloop": openloop,
+    "loopgain": loopgain,
+    "noise": noise,
+    "idle": idle,
+    "follower": follower,
+    "startup": startup,
+    "selftest": selftest,
+    "psrr": psrr,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,92 @@
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    table = {}
+    for name in columns:
+        matches = [index for index, label in enumerate(header) if label.lower() == name.lower()]
+        if not matches:
+            raise MeasureError(f"{path} has no column {name} (has {' '.join(header)})")
+        table[name] = data[:, matches[0]]
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    above = value >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for index in edges:
+        fraction = (level - value[index]) / (value[index + 1] - value[index])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(times)
+
+
+def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=False):
+    """Time from start until value stays within a band around its final value.
+
+    The final value is the mean over the last share `tail` of the window. The band is
+    tolerance times the step from the value at start, or times the final value itself
+    with of_final. A window whose tail still moves by more than the band has not
+    settled and raises.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("settling window lies outside the record")
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    initial = np.interp(start, time, value)
+    final_zone = t >= end - tail * (end - start)
+    final = float(np.mean(v[final_zone]))
+    band = tolerance * abs(final if of_final else final - initial)
+    if band <= 0:
+        raise MeasureError("the output did not move")
+    if np.ptp(v[final_zone]) > band:
+        raise MeasureError("the output has not settled by the end of the window")
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise MeasureError("the output leaves the band at the end of the window")
+    level = final + band if v[last] > final else final - band
+    fraction = (level - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def overshoot_pct(time, value, start, end, tail=0.05):
+    """Peak excursion past the final value, as a share of the step."""
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    if t.size < 3:
+        raise MeasureError("overshoot window holds too few points")
+    initial = np.interp(start, time, value)
+    final = float(np.mean(v[t >= end - tail * (end - start)]))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the output did not move")
+    peak = np.max(v) if step > 0 else np.min(v)
+    return float(max(0.0, (peak - final) / step * 100.0))

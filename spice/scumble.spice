@@ -1,0 +1,5 @@
+.subckt scumble VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY VDD VSS
+xbias TEST IBCORE IBTEST READY VDD VSS scumble_bias
+xcore INP INN OUT IBCORE VDD VSS scumble_core
+xtestpath VIN INP INN OUT TEST LEVEL WINDOW ABOVE BELOW IBTEST VDD VSS scumble_testpath
+.ends
