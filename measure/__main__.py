@@ -10,7 +10,7 @@ from measure.waves import MeasureError, read_table
 def openloop(folder):
     table = read_table(os.path.join(folder, "openloop.txt"), ["frequency", "gain_re", "gain_im"])
     gain = table["gain_re"] + 1j * table["gain_im"]
-    ugb, _ = frequency.unity_crossing(table["frequency"], gain)
+    ugb = frequency.unity_crossing(table["frequency"], gain)
     return {"gain_db": frequency.dc_gain_db(gain), "ugb_khz": ugb / 1e3}
 
 
@@ -18,7 +18,11 @@ def loopgain(folder):
     table = read_table(os.path.join(folder, "loopgain.txt"), ["frequency", "loop_re", "loop_im"])
     loop = table["loop_re"] + 1j * table["loop_im"]
     margin, crossing = frequency.phase_margin_deg(table["frequency"], loop)
-    step = read_table(os.path.join(folder, "smallstep.txt"), ["time", "v(out)", "step_at", "step_end"])
+    step = read_table(
+        os.path.join(folder, "smallstep.txt"),
+        ["time", "v(out)", "step_at", "step_end"],
+        lengths={"step_at": 1, "step_end": 1},
+    )
     start, end = step["step_at"][0], step["step_end"][0]
     return {
         "pm_deg": margin,
@@ -36,13 +40,17 @@ def noise(folder):
 def idle(folder):
     table = read_table(os.path.join(folder, "idle.txt"), ["time", "v(vdd)", "supply_current"])
     settled = table["time"] >= 0.8 * table["time"][-1]
-    power = np.mean(table["v(vdd)"][settled] * table["supply_current"][settled])
-    return {"power_uw": power * 1e6}
+    time = table["time"][settled]
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("the last fifth of the idle record holds too few points")
+    power = table["v(vdd)"][settled] * table["supply_current"][settled]
+    # averaged over time, since the simulator crowds its steps around every edge
+    return {"power_uw": float(np.trapezoid(power, time) / (time[-1] - time[0])) * 1e6}
 
 
 def follower(folder):
-    table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "edges"])
-    rise_start, fall_start, end = table["edges"][:3]
+    table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "edges"], lengths={"edges": 3})
+    rise_start, fall_start, end = table["edges"]
     rising = waves.settling_time(table["time"], table["v(out)"], rise_start, fall_start)
     falling = waves.settling_time(table["time"], table["v(out)"], fall_start, end)
     return {
@@ -53,7 +61,11 @@ def follower(folder):
 
 
 def startup(folder):
-    table = read_table(os.path.join(folder, "startup.txt"), ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"])
+    table = read_table(
+        os.path.join(folder, "startup.txt"),
+        ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"],
+        lengths={"window_stop": 1},
+    )
     time, supply = table["time"], table["v(vdd)"]
     end = table["window_stop"][0]
     full = supply[-1]
@@ -63,6 +75,8 @@ def startup(folder):
     ready = waves.crossings(time, table["v(ready)"], 0.5 * full)
     if ready.size == 0:
         raise MeasureError("READY never rises")
+    if table["v(ready)"][-1] < 0.5 * full:
+        raise MeasureError("READY is low at the end of the record")
     settled = at_90[0] + waves.settling_time(time, table["v(out)"], at_90[0], end, of_final=True)
     return {"ready_us": (max(settled, ready[-1]) - at_90[0]) * 1e6}
 
@@ -73,12 +87,15 @@ def selftest(folder):
     enable = waves.crossings(time, table["v(test_en)"], half)
     if enable.size == 0:
         raise MeasureError("TEST_EN never rises")
+    # edges before TEST_EN are power-up glitches, not results
     done = waves.crossings(time, table["v(done)"], half)
+    done = done[done > enable[0]]
     if done.size == 0:
-        raise MeasureError("DONE never rises")
+        raise MeasureError("DONE never rises after TEST_EN")
     clock = waves.crossings(time, table["v(clk)"], half)
     figures = {"done_cycles": float(np.sum((clock > enable[0]) & (clock <= done[0])))}
     passed = waves.crossings(time, table["v(pass)"], half)
+    passed = passed[passed > enable[0]]
     if passed.size:
         figures["pass_cycles"] = float(np.sum((clock > enable[0]) & (clock <= passed[0])))
     else:
@@ -113,6 +130,10 @@ def main(argv):
         figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    broken = [name for name, value in figures.items() if not np.isfinite(value)]
+    if broken:
+        print(f"{argv[1]}: {', '.join(broken)} not finite", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

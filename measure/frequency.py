@@ -3,18 +3,30 @@ import numpy as np
 from measure.waves import MeasureError
 
 
-def unity_crossing(frequency, response):
-    """First frequency where |response| falls through one, by log-log interpolation."""
+def unity_crossings(frequency, response):
+    """Frequencies where |response| crosses one either way, by log-log interpolation.
+
+    Returns the crossings and, for each, the index of the sample before it.
+    """
     magnitude = np.abs(response)
-    if magnitude[0] <= 1:
+    if np.any(magnitude <= 0) or np.any(frequency <= 0):
+        raise MeasureError("a frequency or a magnitude is not positive")
+    x, y = np.log10(frequency), np.log10(magnitude)
+    above = y > 0
+    edges = np.nonzero(above[:-1] != above[1:])[0]
+    x0, x1 = x[edges], x[edges + 1]
+    y0, y1 = y[edges], y[edges + 1]
+    return 10 ** (x0 - y0 * (x1 - x0) / (y1 - y0)), edges
+
+
+def unity_crossing(frequency, response):
+    """First frequency where |response| falls through one."""
+    if np.abs(response[0]) <= 1:
         raise MeasureError("the gain is below one at the lowest frequency")
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
+    crossings, _ = unity_crossings(frequency, response)
+    if crossings.size == 0:
         raise MeasureError("the gain never falls to one")
-    index = below[0]
-    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    return float(10 ** (x0 + (0 - y0) * (x1 - x0) / (y1 - y0))), index
+    return float(crossings[0])
 
 
 def phase_deg(response):
@@ -27,18 +39,28 @@ def dc_gain_db(response):
 
 
 def phase_margin_deg(frequency, loop_gain):
-    """180 degrees plus the phase of a loop gain that is positive at DC, at its unity crossing."""
+    """Phase margin of a loop gain that is positive at DC, and its highest unity crossing.
+
+    The margin at a crossing is 180 degrees plus the phase there; a loop that peaks
+    back through one has several, and the least of them is returned, as in
+    model.cfpfc.phase_margin.
+    """
     if np.real(loop_gain[0]) <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency")
-    crossing, index = unity_crossing(frequency, loop_gain)
-    phase = phase_deg(loop_gain)
-    x = np.log10(frequency[index - 1 : index + 1])
-    at_crossing = np.interp(np.log10(crossing), x, phase[index - 1 : index + 1])
-    return float(180.0 + at_crossing), crossing
+    unity_crossing(frequency, loop_gain)
+    crossings, edges = unity_crossings(frequency, loop_gain)
+    x, phase = np.log10(frequency), phase_deg(loop_gain)
+    margins = [
+        180.0 + np.interp(np.log10(crossing), x[edge : edge + 2], phase[edge : edge + 2])
+        for crossing, edge in zip(crossings, edges)
+    ]
+    return float(min(margins)), float(crossings[-1])
 
 
 def spot_value(frequency, value, at):
     """value at one frequency, by log-log interpolation."""
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at} Hz lies outside the sweep")
+    if np.any(value <= 0) or np.any(frequency <= 0):
+        raise MeasureError("a frequency or a value is not positive")
     return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(value)))

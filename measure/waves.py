@@ -5,30 +5,41 @@ class MeasureError(RuntimeError):
     pass
 
 
-def read_table(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns, lengths=None, min_rows=2):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    lengths maps a column made with vector(n) to its n. wrdata writes such a column
+    out to the length of the scale and fills the rows past n from whatever memory
+    follows the vector, so only its first n values are data.
+    """
+    lengths = lengths or {}
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise MeasureError(f"{path} holds no data")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path} holds {len(rows)} rows of data, fewer than {min_rows}")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows that do not match its {len(header)} column names")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
         raise MeasureError(f"{path} has a line that is not numbers") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path} has rows of unequal length")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
     table = {}
     for name in columns:
         matches = [index for index, label in enumerate(header) if label.lower() == name.lower()]
         if not matches:
             raise MeasureError(f"{path} has no column {name} (has {' '.join(header)})")
-        table[name] = data[:, matches[0]]
+        column = data[:, matches[0]]
+        if name in lengths:
+            if column.size < lengths[name]:
+                raise MeasureError(f"{path} holds fewer than {lengths[name]} values of {name}")
+            column = column[: lengths[name]]
+        if not np.all(np.isfinite(column)):
+            raise MeasureError(f"{path} holds a value of {name} that is not finite")
+        table[name] = column
     return table
 
 
@@ -46,6 +57,11 @@ def crossings(time, value, level, rising=True):
     return np.array(times)
 
 
+def _moved(initial, final):
+    # the mean of a flat tail differs from its samples in the last bit
+    return abs(final - initial) > 1e-6 * max(abs(initial), abs(final))
+
+
 def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=False):
     """Time from start until value stays within a band around its final value.
 
@@ -61,9 +77,9 @@ def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=F
     initial = np.interp(start, time, value)
     final_zone = t >= end - tail * (end - start)
     final = float(np.mean(v[final_zone]))
-    band = tolerance * abs(final if of_final else final - initial)
-    if band <= 0:
+    if not _moved(0.0 if of_final else initial, final):
         raise MeasureError("the output did not move")
+    band = tolerance * abs(final if of_final else final - initial)
     if np.ptp(v[final_zone]) > band:
         raise MeasureError("the output has not settled by the end of the window")
     outside = np.nonzero(np.abs(v - final) > band)[0]
@@ -86,7 +102,7 @@ def overshoot_pct(time, value, start, end, tail=0.05):
     initial = np.interp(start, time, value)
     final = float(np.mean(v[t >= end - tail * (end - start)]))
     step = final - initial
-    if step == 0:
+    if not _moved(initial, final):
         raise MeasureError("the output did not move")
     peak = np.max(v) if step > 0 else np.min(v)
     return float(max(0.0, (peak - final) / step * 100.0))

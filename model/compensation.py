@@ -24,6 +24,7 @@ SCALED_CAPACITANCES = ("C1", "C2", "C3", "Cm", "Cp")
 ZETA_TARGET = 1 / math.sqrt(2)
 UGB_TARGET = 130e3
 PM_TARGET = 60.0
+ZETA_CORNER_MIN = 0.5
 
 # cmim arrays are drawn in steps of this
 CAP_STEP = 0.1e-12
@@ -135,24 +136,42 @@ def corner_table(p):
     return [(label, evaluate(q)) for label, q in corners(p)]
 
 
+def worst_corner(p):
+    """Least damping and least PM over the corner set."""
+    table = corner_table(p)
+    return (min(row["least_damping"] for _, row in table),
+            min(row["phase_margin"] for _, row in table))
+
+
+def candidate(cm):
+    """The Butterworth Cp at cm with its typical UGB, settling and corner margins, or None."""
+    cp = cp_for_damping(cm)
+    if cp is None:
+        return None
+    p = typical(Cm=cm, Cp=cp)
+    num, den = cfpfc.open_loop(p)
+    ugb, _ = cfpfc.phase_margin(num, den)
+    settling = cfpfc.settling_time(*cfpfc.follower(num, den))
+    damping, margin = worst_corner(p)
+    return {"Cm": cm, "Cp": cp, "ugb": ugb, "settling": settling, "damping": damping, "phase_margin": margin}
+
+
+def acceptable(row):
+    return (row["ugb"] >= UGB_TARGET and row["damping"] >= ZETA_CORNER_MIN
+            and row["phase_margin"] >= PM_TARGET)
+
+
 def size(cm_values=None):
     """Cm and Cp of the Butterworth alignment: typical least damping near
-    1/sqrt(2), then the Cm whose typical UGB is nearest the target."""
+    1/sqrt(2), then the Cm of the shortest follower settling among those
+    that keep the typical UGB target and the corner damping and PM."""
     if cm_values is None:
         cm_values = np.arange(2.0, CM_MAX / PF + 1e-9, 1.0) * PF
-    best = None
-    for cm in cm_values:
-        cp = cp_for_damping(cm)
-        if cp is None:
-            continue
-        num, den = cfpfc.open_loop(typical(Cm=cm, Cp=cp))
-        ugb, _ = cfpfc.phase_margin(num, den)
-        distance = abs(math.log(ugb / UGB_TARGET))
-        if best is None or distance < best[0]:
-            best = (distance, cm, cp)
-    if best is None:
-        raise RuntimeError("no Cm reaches the target damping below the Cp ceiling")
-    return best[1], best[2]
+    rows = [row for row in map(candidate, cm_values) if row is not None and acceptable(row)]
+    if not rows:
+        raise RuntimeError("no Cm reaches the targets below the Cp ceiling")
+    best = min(rows, key=lambda row: row["settling"])
+    return best["Cm"], best["Cp"]
 
 
 def refine(cm):

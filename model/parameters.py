@@ -1,28 +1,29 @@
 """Typical small-signal parameters of the core at 0.9 V and 27 C, in SI units.
 
-These are first estimates from the branch currents of the architecture; they
-are replaced by the block benches' operating point once the transistors exist.
+Conductances and gate capacitances are the operating point of the schematic
+core as a follower at 0.25 V, 20 pF, typical (build/op, ngspice .op of the
+devices' gm, gds and cgg). The model's own block benches replace them later.
 """
 
 TYPICAL = {
-    "gm1": 5.2e-6,    # pair device, 200 nA at gm/ID near 26
-    "gmd": 3.6e-6,    # mirror diode, NMOS 200 nA, moderate inversion
-    "gm2": 5.4e-6,    # stage-2 NMOS, 300 nA, same inversion as the mirror
-    "g2": 7.5e-6,     # diode-connected PMOS load of stage 2, 300 nA
-    "gm3": 7.5e-6,    # stage-3 PMOS, 300 nA
-    "gmf3": 5.4e-6,   # stage-3 NMOS load gated by n1d, 300 nA
-    "g3": 40e-9,      # n3 output conductance, stage-3 PMOS and NMOS load
-    "gm4": 75e-6,     # output PMOS, 5 uA, moderate inversion
-    "gmf4": 90e-6,    # output NMOS, 5 uA
-    "go": 0.5e-6,     # OUT output conductance at 5 uA
-    "g1": 2e-9,       # n1 output conductance, pair and mirror
-    "C1": 50e-15,     # n1 parasitic, pair drain and stage-2 gate
-    "C2": 60e-15,     # n2 parasitic, diode load and stage-3 gate
-    "C3": 150e-15,    # n3 parasitic, output PMOS gate
+    "gm1": 6.26e-6,   # pair device, 213 nA
+    "gmd": 4.85e-6,   # mirror diode
+    "gm2": 8.11e-6,   # stage-2 nmos driver, 367 nA
+    "g2": 7.11e-6,    # stage-2 diode load gm plus both gds
+    "gm3": 6.93e-6,   # stage-3 pmos driver
+    "gmf3": 8.12e-6,  # stage-3 nmos load gated by n1d
+    "g3": 192e-9,     # n3, nmos load gds dominates
+    "gm4": 96.5e-6,   # output pmos, 5.3 uA
+    "gmf4": 121e-6,   # output nmos gated by n1
+    "go": 3.89e-6,    # OUT, output nmos gds dominates
+    "g1": 85e-9,      # n1, stacked mirror output and pair gds
+    "C1": 0.96e-12,   # n1, output nmos gate 816 fF, stage-2 gate, drains, wire
+    "C2": 85e-15,     # n2, two pmos gates, drains, wire
+    "C3": 45e-15,     # n3, output pmos gate, drains, wire
     "CL": 20e-12,     # specified load
     # design values from python -m model.compensation
-    "Cm": 20.1e-12,   # Miller, OUT to n1
-    "Cp": 1.6e-12,    # positive feedback, n3 to n1
+    "Cm": 7.7e-12,    # miller, OUT to n1
+    "Cp": 3.7e-12,    # positive feedback, n3 to n1
 }
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from model import cfpfc, compensation
 from model.parameters import TYPICAL, typical
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNERS = list(compensation.corners(TYPICAL))
 
 
@@ -39,12 +41,48 @@ def test_corner_scales_conductances_and_capacitances():
     assert p["CL"] == 10e-12
 
 
-def test_typical_design_is_near_butterworth_and_target_ugb():
+def test_typical_design_is_near_butterworth_and_above_target_ugb():
     summary = cfpfc.follower_summary(TYPICAL)
     print(f"typical: least damping {summary['least_damping']:.3f}, UGB {summary['ugb'] / 1e3:.1f} kHz, "
           f"PM {summary['phase_margin']:.1f} deg")
     assert summary["least_damping"] == pytest.approx(compensation.ZETA_TARGET, abs=0.03)
-    assert summary["ugb"] == pytest.approx(compensation.UGB_TARGET, rel=0.1)
+    assert summary["ugb"] >= compensation.UGB_TARGET
+
+
+def test_corner_damping_keeps_its_floor():
+    damping, _ = compensation.worst_corner(TYPICAL)
+    print(f"least damping over the corners {damping:.3f}")
+    assert damping >= compensation.ZETA_CORNER_MIN
+
+
+def cmim_between(netlist, first, second):
+    """Capacitance of the cap_cmim devices between two nets, from the kit's area and edge terms."""
+    total = 0.0
+    for line in netlist.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3] != "cap_cmim" or {fields[1], fields[2]} != {first, second}:
+            continue
+        size = dict(field.split("=") for field in fields[4:])
+        width, length = (float(size[key].rstrip("u")) for key in ("w", "l"))
+        total += width * length * CMIM_AREA + 2 * (width + length) * CMIM_EDGE
+    return total
+
+
+# cap_cmim in the kit's models, per um2 and per um of edge
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+
+
+def test_schematic_holds_the_model_capacitors():
+    netlist = (ROOT / "spice" / "core.spice").read_text()
+    assert cmim_between(netlist, "N1", "OUT") == pytest.approx(TYPICAL["Cm"], rel=0.005)
+    assert cmim_between(netlist, "N3", "N1") == pytest.approx(TYPICAL["Cp"], rel=0.005)
+
+
+def test_chosen_sizing_is_the_model_choice():
+    cm, _ = compensation.size()
+    cm, cp = compensation.refine(cm)
+    assert (cm, cp) == pytest.approx((TYPICAL["Cm"], TYPICAL["Cp"]), abs=1e-15)
 
 
 def test_design_values_are_on_the_cmim_grid():

@@ -1,0 +1,501 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure.__main__ as benches
+from measure import frequency, waves
+from measure.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FOLLOWER = ["time", "v(out)", "edges"]
+LN100 = math.log(100)
+# measure_follower.txt steps 0.2 to 0.35 V at 20 us with tau 2 us and back at 120 us with tau 3 us
+CASE_RISE_US = 2 * LN100
+CASE_FALL_US = 3 * LN100
+
+
+def write_table(path, names, columns):
+    """A table as wrdata writes it with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<17}" for name in names)]
+    lines += ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def log_sweep(start, stop, per_decade=20):
+    return np.logspace(math.log10(start), math.log10(stop), round(per_decade * math.log10(stop / start)) + 1)
+
+
+def first_order(t, at, initial, final, tau):
+    return np.where(t <= at, initial, final + (initial - final) * np.exp(-(t - at) / tau))
+
+
+def second_order(t, at, initial, final, zeta, wn):
+    x = np.clip(t - at, 0, None)
+    wd = wn * math.sqrt(1 - zeta**2)
+    shape = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * x))
+    return initial + (final - initial) * shape
+
+
+def edge(t, at, low, high, width=20e-9):
+    """A linear edge from low to high that passes its midpoint at `at`."""
+    return low + (high - low) * np.clip((t - at) / width + 0.5, 0, 1)
+
+
+def two_pole(f, gain, f1, f2):
+    s = 1j * f
+    return gain / ((1 + s / f1) * (1 + s / f2))
+
+
+def ringing_loop(f):
+    """One pole at 0.1 Hz into a resonance at 200 kHz that lifts the loop back through one."""
+    s = 1j * f
+    wn, zeta = 2e5, 0.05
+    return 5e5 / (1 + s / 0.1) * wn**2 / (s**2 + 2 * zeta * wn * s + wn**2)
+
+
+def follower_record(folder, rise_tau, fall_tau):
+    t = np.round(np.arange(0, 220e-6 + 1e-12, 0.1e-6), 12)
+    high = first_order(t, 20e-6, 0.2, 0.35, rise_tau)
+    v = np.where(t <= 120e-6, high, first_order(t, 120e-6, high[t <= 120e-6][-1], 0.2, fall_tau))
+    edges = np.zeros(t.size)
+    edges[:3] = [20e-6, 120e-6, 220e-6]
+    write_table(folder / "follower.txt", FOLLOWER, [t, v, edges])
+
+
+def startup_record(folder, out_tau, ready_edges, full=0.9):
+    """Supply ramp to full in 1 us, the output settling from the supply at 90%, READY edges as (time, high)."""
+    t = np.linspace(0, 301.1e-6, 3012)
+    supply = np.clip(t / 1e-6, 0, 1) * full
+    out = first_order(t, 0.9e-6, 0.0, 0.25, out_tau)
+    ready = sum((edge(t, at, 0.0, full if high else -full, width=0.1e-6) for at, high in ready_edges), np.zeros(t.size))
+    stop = np.full(t.size, t[-1])
+    write_table(folder / "startup.txt", ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"], [t, supply, out, ready, stop])
+
+
+def selftest_record(folder, done_at=17.7e-6, pass_at=12.7e-6, glitch_at=None, vdd=0.9):
+    """A 1 MHz clock rising at n + 0.25 us; TEST_EN rises at 5.2 us."""
+    t = np.round(np.arange(0, 20e-6, 5e-9), 12)
+    phase = np.mod(t - 0.25e-6, 1e-6)
+    clock = vdd * np.clip(np.minimum(phase / 20e-9 + 0.5, (0.5e-6 - phase) / 20e-9 + 0.5), 0, 1)
+    clock[t < 0.2e-6] = 0
+    enable = edge(t, 5.2e-6, 0, vdd)
+    done = edge(t, done_at, 0, vdd)
+    passed = edge(t, pass_at, 0, vdd) if pass_at else np.zeros(t.size)
+    if glitch_at:
+        pulse = np.minimum(edge(t, glitch_at, 0, vdd), edge(t, glitch_at + 0.3e-6, vdd, 0))
+        done, passed = np.maximum(done, pulse), np.maximum(passed, pulse)
+    names = ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(done)", "v(pass)"]
+    write_table(folder / "selftest.txt", names, [t, np.full(t.size, vdd), clock, enable, done, passed])
+
+
+# reading tables
+
+def test_table_reads_columns_and_ignores_padding_of_short_vectors():
+    table = waves.read_table(CASES / "measure_follower.txt", FOLLOWER, lengths={"edges": 3})
+    assert table["time"].size == 881
+    assert table["time"][1] == pytest.approx(0.25e-6)
+    assert table["v(out)"][-1] == pytest.approx(0.2, abs=1e-6)
+    assert table["edges"].tolist() == pytest.approx([20e-6, 120e-6, 220e-6])
+
+
+def test_table_names_match_without_case():
+    table = waves.read_table(CASES / "measure_follower.txt", ["TIME", "V(OUT)"])
+    assert table["V(OUT)"][0] == pytest.approx(0.2)
+
+
+def test_padding_counts_when_not_declared_short():
+    with pytest.raises(MeasureError, match="edges that is not finite"):
+        waves.read_table(CASES / "measure_follower.txt", FOLLOWER)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("measure_follower_text.txt", "not numbers"),
+        ("measure_follower_ragged.txt", "do not match"),
+        ("measure_follower_nan.txt", r"v\(out\) that is not finite"),
+        ("measure_follower_nocolumn.txt", "no column edges"),
+        ("measure_follower_short.txt", "fewer than 3 values of edges"),
+        ("measure_absent.txt", "cannot read"),
+    ],
+)
+def test_broken_table_raises(name, message):
+    with pytest.raises(MeasureError, match=message):
+        waves.read_table(CASES / name, FOLLOWER, lengths={"edges": 3})
+
+
+def test_table_of_one_row_raises(tmp_path):
+    write_table(tmp_path / "idle.txt", ["time", "v(vdd)", "supply_current"], [[0.0], [0.9], [5e-6]])
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        benches.idle(tmp_path)
+
+
+def test_empty_file_raises(tmp_path):
+    (tmp_path / "noise.txt").write_text("")
+    with pytest.raises(MeasureError, match="0 rows"):
+        benches.noise(tmp_path)
+
+
+# crossings and settling
+
+def test_crossings_by_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert waves.crossings(t, v, 0.25).tolist() == pytest.approx([0.25, 2.25])
+    assert waves.crossings(t, v, 0.25, rising=False).tolist() == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_of_signal_that_never_crosses_is_empty():
+    t = np.linspace(0, 1, 11)
+    assert waves.crossings(t, np.full(11, 0.2), 0.5).size == 0
+
+
+@pytest.mark.parametrize("initial, final", [(0.2, 0.35), (0.35, 0.2)])
+def test_first_order_settles_in_tau_ln100(initial, final):
+    t = np.linspace(0, 100e-6, 10001)
+    v = first_order(t, 10e-6, initial, final, 4e-6)
+    assert waves.settling_time(t, v, 10e-6, 100e-6) == pytest.approx(4e-6 * LN100, rel=2e-3)
+
+
+def test_settling_of_final_value_uses_band_of_final():
+    t = np.linspace(0, 100e-6, 10001)
+    # a step of 0.25 V to 0.5 V: the band of 5 mV is twice that of the step
+    v = first_order(t, 0.0, 0.25, 0.5, 5e-6)
+    assert waves.settling_time(t, v, 0.0, 100e-6, of_final=True) == pytest.approx(5e-6 * math.log(50), rel=2e-3)
+    assert waves.settling_time(t, v, 0.0, 100e-6) == pytest.approx(5e-6 * LN100, rel=2e-3)
+
+
+def test_slow_output_has_not_settled():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="not settled"):
+        waves.settling_time(t, first_order(t, 0.0, 0.2, 0.35, 50e-6), 0.0, 100e-6)
+
+
+def test_flat_output_did_not_move():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="did not move"):
+        waves.settling_time(t, np.full(t.size, 0.2), 10e-6, 100e-6)
+
+
+def test_output_settled_before_start_takes_no_time():
+    t = np.linspace(0, 100e-6, 1001)
+    v = first_order(t, 0.0, 0.0, 0.25, 1e-6)
+    assert waves.settling_time(t, v, 50e-6, 100e-6, of_final=True) == 0.0
+
+
+def test_settling_window_outside_record_raises():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="outside"):
+        waves.settling_time(t, first_order(t, 0.0, 0.2, 0.35, 1e-6), 10e-6, 120e-6)
+
+
+@pytest.mark.parametrize("initial, final", [(0.25, 0.26), (0.26, 0.25)])
+def test_overshoot_of_second_order_step(initial, final):
+    zeta = 0.5
+    t = np.arange(0, 80e-6 + 1e-12, 20e-9)
+    v = second_order(t, 20e-6, initial, final, zeta, 2 * math.pi * 200e3)
+    expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta**2))
+    assert waves.overshoot_pct(t, v, 20e-6, 80e-6) == pytest.approx(expected, abs=0.05)
+    assert 16 < expected < 17
+
+
+def test_first_order_step_has_no_overshoot():
+    t = np.arange(0, 80e-6, 20e-9)
+    assert waves.overshoot_pct(t, first_order(t, 20e-6, 0.25, 0.26, 1e-6), 20e-6, 80e-6) == 0.0
+
+
+def test_overshoot_of_flat_output_raises():
+    t = np.arange(0, 80e-6, 20e-9)
+    with pytest.raises(MeasureError, match="did not move"):
+        waves.overshoot_pct(t, np.full(t.size, 0.25), 20e-6, 80e-6)
+
+
+def test_overshoot_window_outside_record_raises():
+    t = np.arange(0, 80e-6, 20e-9)
+    with pytest.raises(MeasureError, match="too few points"):
+        waves.overshoot_pct(t, np.full(t.size, 0.25), 100e-6, 120e-6)
+
+
+# frequency figures
+
+def test_one_pole_gain_and_unity_crossing():
+    f = log_sweep(0.1, 100e6)
+    gain = 1e4 / (1 + 1j * f / 50)
+    assert frequency.dc_gain_db(gain) == pytest.approx(80.0, abs=1e-3)
+    assert frequency.unity_crossing(f, gain) == pytest.approx(50 * math.sqrt(1e8 - 1), rel=1e-3)
+
+
+def test_gain_below_one_at_lowest_frequency_raises():
+    f = log_sweep(1, 1e6)
+    with pytest.raises(MeasureError, match="below one"):
+        frequency.unity_crossing(f, 0.5 / (1 + 1j * f / 100))
+
+
+def test_gain_that_never_falls_to_one_raises():
+    f = log_sweep(1, 1e6)
+    with pytest.raises(MeasureError, match="never falls"):
+        frequency.unity_crossing(f, 1e4 / (1 + 1j * f / 1e8))
+
+
+@pytest.mark.parametrize(
+    "f2, margin, crossing",
+    [(1.5e6, 60.0, math.sqrt(3) / 2 * 1e6), (1e6 / math.sqrt(2), 45.0, 1e6 / math.sqrt(2))],
+)
+def test_phase_margin_of_two_pole_loop(f2, margin, crossing):
+    f = log_sweep(1, 100e6)
+    pm, ugb = frequency.phase_margin_deg(f, two_pole(f, 1e5, 10, f2))
+    assert pm == pytest.approx(margin, abs=0.2)
+    assert ugb == pytest.approx(crossing, rel=2e-3)
+
+
+def test_phase_margin_of_one_pole_loop_is_ninety():
+    f = log_sweep(1, 100e6)
+    pm, ugb = frequency.phase_margin_deg(f, 1e5 / (1 + 1j * f / 10))
+    assert pm == pytest.approx(90.0, abs=0.1)
+    assert ugb == pytest.approx(1e6, rel=1e-3)
+
+
+def test_phase_margin_below_zero_past_minus_180():
+    # three poles at 10 kHz cross one at 10 kHz tan 70 deg, where the phase is -210 deg
+    f = log_sweep(1, 100e6)
+    pm, ugb = frequency.phase_margin_deg(f, 1 / math.cos(math.radians(70)) ** 3 / (1 + 1j * f / 1e4) ** 3)
+    assert pm == pytest.approx(-30.0, abs=0.2)
+    assert ugb == pytest.approx(1e4 * math.tan(math.radians(70)), rel=2e-3)
+
+
+def test_phase_margin_takes_least_over_crossings():
+    fine = np.logspace(0, 8, 800001)
+    loop = ringing_loop(fine)
+    above = np.abs(loop) > 1
+    exact = fine[np.nonzero(above[:-1] != above[1:])[0]]
+    assert exact.size == 3
+    phase = frequency.phase_deg(loop)
+    margins = 180 + np.interp(exact, fine, phase)
+    f = log_sweep(1, 100e6, per_decade=200)
+    pm, ugb = frequency.phase_margin_deg(f, ringing_loop(f))
+    assert pm == pytest.approx(margins.min(), abs=1.0)
+    assert pm < margins[0] - 45
+    assert ugb == pytest.approx(exact[-1], rel=2e-3)
+
+
+def test_phase_margin_of_positive_feedback_raises():
+    f = log_sweep(1, 100e6)
+    with pytest.raises(MeasureError, match="not positive"):
+        frequency.phase_margin_deg(f, -two_pole(f, 1e5, 10, 1.5e6))
+
+
+def test_spot_value_between_points():
+    f = log_sweep(10.5, 100e3, per_decade=7)
+    assert 1e3 not in f
+    density = 1e-6 / np.sqrt(f)
+    assert frequency.spot_value(f, density, 1e3) == pytest.approx(1e-6 / math.sqrt(1e3), rel=1e-9)
+
+
+def test_spot_value_outside_sweep_raises():
+    f = log_sweep(10, 500, per_decade=10)
+    with pytest.raises(MeasureError, match="outside"):
+        frequency.spot_value(f, np.full(f.size, 1e-8), 1e3)
+
+
+def test_spot_value_of_negative_density_raises():
+    f = log_sweep(10, 100e3, per_decade=10)
+    density = np.full(f.size, 1e-8)
+    density[20] = -1e-8
+    with pytest.raises(MeasureError, match="not positive"):
+        frequency.spot_value(f, density, 1e3)
+
+
+# bench figures
+
+def test_openloop_figures(tmp_path):
+    f = log_sweep(0.1, 100e6)
+    gain = 1e4 / (1 + 1j * f / 50)
+    write_table(tmp_path / "openloop.txt", ["frequency", "gain_re", "gain_im"], [f, gain.real, gain.imag])
+    figures = benches.openloop(tmp_path)
+    assert figures["gain_db"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["ugb_khz"] == pytest.approx(500.0, rel=1e-3)
+
+
+def test_loopgain_figures(tmp_path):
+    f = log_sweep(1, 100e6)
+    loop = two_pole(f, 1e5, 10, 1.5e6)
+    write_table(tmp_path / "loopgain.txt", ["frequency", "loop_re", "loop_im"], [f, loop.real, loop.imag])
+    t = np.arange(0, 80e-6 + 1e-12, 20e-9)
+    v = second_order(t, 20e-6, 0.25, 0.26, 0.5, 2 * math.pi * 200e3)
+    write_table(tmp_path / "smallstep.txt", ["time", "v(out)", "step_at", "step_end"], [t, v, np.full(t.size, 20e-6), np.full(t.size, 80e-6)])
+    figures = benches.loopgain(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(60.0, abs=0.2)
+    assert figures["loop_ugb_khz"] == pytest.approx(866.0, rel=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(16.30, abs=0.05)
+
+
+def test_noise_figure_in_nanovolts(tmp_path):
+    f = log_sweep(10, 100e3, per_decade=10)
+    density = np.sqrt(4e-16 + 1e-12 / f)
+    write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [f, density])
+    assert benches.noise(tmp_path)["vn_1k_nv"] == pytest.approx(math.sqrt(4e-16 + 1e-15) * 1e9, rel=1e-6)
+
+
+def test_psrr_is_minus_supply_gain(tmp_path):
+    f = log_sweep(0.1, 1e6, per_decade=10)
+    supply = 1e-3 / (1 + 1j * f / 1e3)
+    write_table(tmp_path / "psrr.txt", ["frequency", "supply_re", "supply_im"], [f, supply.real, supply.imag])
+    assert benches.psrr(tmp_path)["psrr_db"] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_idle_power_of_settled_tail(tmp_path):
+    t = np.linspace(0, 200e-6, 1001)
+    current = 5e-6 + 40e-6 * np.exp(-t / 10e-6)
+    write_table(tmp_path / "idle.txt", ["time", "v(vdd)", "supply_current"], [t, np.full(t.size, 0.9), current])
+    assert benches.idle(tmp_path)["power_uw"] == pytest.approx(4.5, rel=1e-4)
+
+
+def test_idle_power_is_time_average_over_crowded_steps(tmp_path):
+    # 1 us pulses of 45 uA every 10 us on 5 uA, sampled at 1 ns around each edge as the simulator does
+    starts = np.array([161.1e-6, 171.1e-6, 181.1e-6, 191.1e-6])
+    dense = [at + np.arange(-20, 21) * 1e-9 for at in np.concatenate([starts, starts + 1e-6])]
+    t = np.unique(np.round(np.concatenate([np.arange(0, 200.1e-6, 0.2e-6), *dense]), 13))
+    on = np.any((t[:, None] >= starts) & (t[:, None] < starts + 1e-6), axis=1)
+    current = np.where(on, 50e-6, 5e-6)
+    write_table(tmp_path / "idle.txt", ["time", "v(vdd)", "supply_current"], [t, np.full(t.size, 0.9), current])
+    assert benches.idle(tmp_path)["power_uw"] == pytest.approx(0.9 * 9.5, rel=5e-3)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(3e-6, 2e-6), (2e-6, 3e-6)])
+def test_follower_takes_slower_edge(tmp_path, rise_tau, fall_tau):
+    follower_record(tmp_path, rise_tau, fall_tau)
+    figures = benches.follower(tmp_path)
+    assert figures["settle_rise_us"] == pytest.approx(rise_tau * 1e6 * LN100, rel=2e-3)
+    assert figures["settle_fall_us"] == pytest.approx(fall_tau * 1e6 * LN100, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(max(rise_tau, fall_tau) * 1e6 * LN100, rel=2e-3)
+
+
+def test_follower_case_file(tmp_path):
+    shutil.copy(CASES / "measure_follower.txt", tmp_path / "follower.txt")
+    figures = benches.follower(tmp_path)
+    assert figures["settle_rise_us"] == pytest.approx(CASE_RISE_US, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+
+
+def test_follower_that_has_not_settled_raises(tmp_path):
+    follower_record(tmp_path, 2e-6, 100e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        benches.follower(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "out_tau, ready_at, expected_us",
+    [(10e-6, 20e-6, 10 * LN100), (10e-6, 80e-6, 79.1), (20e-6, 30e-6, 20 * LN100)],
+)
+def test_startup_takes_later_of_settled_and_ready(tmp_path, out_tau, ready_at, expected_us):
+    startup_record(tmp_path, out_tau, [(ready_at, True)])
+    assert benches.startup(tmp_path)["ready_us"] == pytest.approx(expected_us, rel=2e-3)
+
+
+def test_startup_counts_last_rise_of_ready(tmp_path):
+    startup_record(tmp_path, 10e-6, [(5e-6, True), (6e-6, False), (80e-6, True)])
+    assert benches.startup(tmp_path)["ready_us"] == pytest.approx(79.1, rel=2e-3)
+
+
+def test_startup_with_ready_low_at_end_raises(tmp_path):
+    startup_record(tmp_path, 10e-6, [(5e-6, True), (6e-6, False)])
+    with pytest.raises(MeasureError, match="READY is low"):
+        benches.startup(tmp_path)
+
+
+def test_startup_without_ready_raises(tmp_path):
+    startup_record(tmp_path, 10e-6, [])
+    with pytest.raises(MeasureError, match="READY never rises"):
+        benches.startup(tmp_path)
+
+
+def test_startup_with_supply_high_from_start_raises(tmp_path):
+    t = np.linspace(0, 301.1e-6, 3012)
+    out = first_order(t, 0.0, 0.0, 0.25, 10e-6)
+    columns = [t, np.full(t.size, 0.9), out, np.full(t.size, 0.9), np.full(t.size, t[-1])]
+    write_table(tmp_path / "startup.txt", ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"], columns)
+    with pytest.raises(MeasureError, match="90%"):
+        benches.startup(tmp_path)
+
+
+def test_selftest_counts_clock_edges(tmp_path):
+    selftest_record(tmp_path)
+    assert benches.selftest(tmp_path) == {"done_cycles": 13.0, "pass_cycles": 8.0}
+
+
+def test_selftest_ignores_glitches_before_enable(tmp_path):
+    selftest_record(tmp_path, glitch_at=1e-6)
+    assert benches.selftest(tmp_path) == {"done_cycles": 13.0, "pass_cycles": 8.0}
+
+
+def test_selftest_without_pass_leaves_figure_out(tmp_path, capsys):
+    selftest_record(tmp_path, pass_at=None)
+    assert benches.selftest(tmp_path) == {"done_cycles": 13.0}
+    assert "PASS stayed low" in capsys.readouterr().err
+
+
+def test_selftest_without_done_raises(tmp_path):
+    selftest_record(tmp_path, done_at=30e-6)
+    with pytest.raises(MeasureError, match="DONE never rises"):
+        benches.selftest(tmp_path)
+
+
+# command line
+
+def run_measure(argv, cwd, folder=None):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "measure", *argv], cwd=cwd, env=env, capture_output=True, text=True, timeout=30)
+
+
+def figures_of(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
+
+
+def test_command_reads_working_folder(tmp_path):
+    shutil.copy(CASES / "measure_follower.txt", tmp_path / "follower.txt")
+    run = run_measure(["follower"], cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run.stdout)
+    assert list(figures) == ["settle_rise_us", "settle_fall_us", "settle_us"]
+    assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+
+
+def test_command_reads_signoff_folder(tmp_path):
+    shutil.copy(CASES / "measure_follower.txt", tmp_path / "follower.txt")
+    run = run_measure(["follower"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures_of(run.stdout)["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["measure_follower_text.txt", None])
+def test_command_fails_on_broken_input(tmp_path, name):
+    if name:
+        shutil.copy(CASES / name, tmp_path / "follower.txt")
+    run = run_measure(["follower"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("follower: ")
+
+
+def test_command_rejects_unknown_bench(tmp_path):
+    run = run_measure(["offset"], cwd=tmp_path)
+    assert run.returncode == 2
+    assert "usage" in run.stderr
+
+
+def test_command_fails_on_figure_that_is_not_finite(monkeypatch, capsys):
+    monkeypatch.setitem(benches.BENCHES, "follower", lambda folder: {"settle_us": math.nan})
+    assert benches.main(["measure", "follower"]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "settle_us not finite" in out.err
