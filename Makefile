@@ -1,0 +1,62 @@
+PYTHON3 ?= python3.11
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/scumble.toml
+CORNER ?= tt
+SIM_BENCHES := openloop loopgain noise follower startup
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv gmid sim mc selftest layout model datasheet test check clean
+
+all: sim
+
+venv: $(PY)
+
+$(PY): requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gmid: $(PY)
+	$(PY) -m gmid.sweep --out build/gmid
+	$(PY) -m gmid.plot build/gmid build/gmid/gmid.png
+
+# doc/gmid.png is generated; refresh it with this target after a sweep
+doc/gmid.png: build/gmid/gmid.png
+	cp $< $@
+
+build/gmid/gmid.png:
+	$(MAKE) gmid
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+sim: $(PY)
+	for bench in $(SIM_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+mc: $(PY)
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+selftest: $(PY) build/rtl/sequencer.vvp
+	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+layout model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2
+	@exit 1
+
+test: $(PY)
+	$(PY) -m pytest -q tests
+
+check: $(PY) gmid build/rtl/sequencer.vvp test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

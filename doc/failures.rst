@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each failure met while the design was built, with its cause and its fix.
+
+n1 family currents off their ratios
+   The devices gated by n1 and n1d were first drawn with different finger
+   widths, and their currents missed the W/L ratios by tens of percent. The
+   cause is the narrow-width shift of the threshold voltage in sg13_lv_nmos.
+   Every device of the family is now a multiple of the mirror unit in 1 um
+   fingers.
+
+Start-up pull-up too strong
+   The first start-up pull-up sourced 62 nA, too much for the start-up NMOS
+   to hold SU low once the reference ran. The pull-up is now a 0.15/200 um
+   PMOS that sources a few nanoamperes, so SU falls as soon as the loop
+   carries current.
+
+Start-up settling measured against the wrong band
+   The settling band was taken as a share of the step, and after a supply
+   ramp the step starts from zero, so the band was wide and the figure
+   meaningless. The start-up figure now uses a band of the final value.
+
+Ramp parameter not seen in the control block
+   ngspice does not substitute {ramp} in .control lines, so the start-up
+   window did not follow the ramp row. The window end is now set with
+   .csparam.
+
+Slow doublet from the first compensation choice
+   The first sizing rule took the Butterworth pair whose typical UGB was
+   nearest 130 kHz, which gave Cm 20.1 pF and Cp 1.8 pF. A closed-loop real
+   pole near 27 kHz then carried almost half of every step, and the 1%
+   settling of a small step was 23 us in the model. The 10 mV step of the
+   loopgain bench showed the same slow tail on transistors.
+   The rule now takes the Butterworth pair with the shortest settling that
+   keeps the UGB target, a corner damping of 0.5 and a corner PM of 60
+   degrees, which gives Cm 7.7 pF and Cp 3.7 pF.
+
+Input noise near its limit
+   With a 40 um2 pair and a one-unit mirror the input noise was 261 nV/rtHz
+   at 1 kHz at typical, split almost evenly between pair and mirror flicker.
+   The pair was made 40/4 um and each mirror side two series pairs of units,
+   which keeps the unit's W/L and VGS with four times its gate area. The
+   noise fell to 155 nV/rtHz. The larger gate load on n1d lowered the phase
+   margin at 30 pF from 71 to 64 degrees at typical.
+
+Good follower runs rejected by the measurement
+   ngspice writes a three-value vector into a column as long as the
+   transient and fills the rest with leftover memory, so a finite-value check
+   on the whole table failed good runs. The table reader now checks only the
+   rows that each column holds.
