@@ -26,8 +26,9 @@ xwindow_gate WINDOW window_driven VDD VSS sg13g2_buf_1
 xdone_gate DONE done_driven VDD VSS sg13g2_buf_1
 xpass_gate PASS pass_driven VDD VSS sg13g2_buf_1
 
-* cmos input levels, 0.3 and 0.7 of the supply
-.model input_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* One threshold at mid-supply, with no unknown band: Icarus takes 0 to x and
+* x to 1 as two rising edges, so a band clocks the logic twice on every edge.
+.model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=1n fall_delay=1n
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=3n t_fall=3n
