@@ -5,6 +5,7 @@ CONFIG := signoff/scumble.toml
 CORNER ?= tt
 SIM_BENCHES := openloop loopgain noise follower startup
 export PDK_ROOT ?= /opt/pdk
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all venv gmid sim mc selftest layout model datasheet test check clean
 
@@ -14,7 +15,7 @@ venv: $(PY)
 
 $(PY): requirements.txt
 	$(PYTHON3) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 gmid: $(PY)

@@ -34,7 +34,18 @@ Slow doublet from the first compensation choice
    loopgain bench showed the same slow tail on transistors.
    The rule now takes the Butterworth pair with the shortest settling that
    keeps the UGB target, a corner damping of 0.5 and a corner PM of 60
-   degrees, which gives Cm 7.7 pF and Cp 3.7 pF.
+   degrees, which gave Cm 7.7 pF and Cp 3.7 pF.
+
+Phase margin short at the fast corner
+   With Cm 7.7 pF and Cp 3.7 pF the follower had 49.3 degrees at the fast
+   corner with 30 pF, against 65 degrees in the model with the fast operating
+   point. Two effects were found. The model has no node for n1d, whose pole
+   the stacked mirror brings down to near 2.7 MHz (removing the stack gave
+   5.7 degrees back), and at the fast corner the pair's gm grows 1.66 times
+   while the other stages grow 1.53 times, which the model's uniform scaling
+   of every gm does not show. The sizing now asks the model for 80 degrees at
+   every corner, which gives Cm 9.3 pF and Cp 2.9 pF and 58.2 degrees at the
+   fast corner on transistors.
 
 Input noise near its limit
    With a 40 um2 pair and a one-unit mirror the input noise was 261 nV/rtHz

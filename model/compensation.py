@@ -23,7 +23,10 @@ SCALED_CAPACITANCES = ("C1", "C2", "C3", "Cm", "Cp")
 # targets
 ZETA_TARGET = 1 / math.sqrt(2)
 UGB_TARGET = 130e3
-PM_TARGET = 60.0
+# The four-node model leaves out the mirror pole at n1d and the stacked mirror's
+# inner nodes, which cost 10 to 15 degrees at 30 pF on transistors, so the sizing
+# asks the model for 80 degrees at every corner.
+PM_TARGET = 80.0
 ZETA_CORNER_MIN = 0.5
 
 # cmim arrays are drawn in steps of this

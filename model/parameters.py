@@ -22,8 +22,8 @@ TYPICAL = {
     "C3": 45e-15,     # n3, output pmos gate, drains, wire
     "CL": 20e-12,     # specified load
     # design values from python -m model.compensation
-    "Cm": 7.7e-12,    # miller, OUT to n1
-    "Cp": 3.7e-12,    # positive feedback, n3 to n1
+    "Cm": 9.3e-12,    # miller, OUT to n1
+    "Cp": 2.9e-12,    # positive feedback, n3 to n1
 }
 
 
