@@ -3,9 +3,11 @@ scumble follower loop gain
 .param vcm=0.25 cload=20p
 
 vdd vdd 0 {vdd}
-vtest test 0 0
-vlevel level 0 0
-vwindow window 0 0
+* test controls held low, 1 kOhm as from the sequencer's gates
+vcontrol control 0 0
+rtest control test 1k
+rlevel control level 1k
+rwindow control window 1k
 * source, 10 kOhm, with a 10 mV step for the transient
 vsrc src 0 dc {vcm} pwl(0 {vcm} 20u {vcm} 20.1u {vcm+0.01} 80u {vcm+0.01})
 rsrc src vin 10k

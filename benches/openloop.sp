@@ -3,9 +3,11 @@ scumble open-loop gain
 .param vcm=0.25
 
 vdd vdd 0 {vdd}
-vtest test 0 0
-vlevel level 0 0
-vwindow window 0 0
+* test controls held low, 1 kOhm as from the sequencer's gates
+vcontrol control 0 0
+rtest control test 1k
+rlevel control level 1k
+rwindow control window 1k
 * source, 10 kOhm
 vsrc src 0 dc {vcm} ac 1
 rsrc src vin 10k

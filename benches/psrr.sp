@@ -2,9 +2,11 @@ scumble supply rejection
 .include spice/scumble.spice
 
 vdd vdd 0 dc {vdd} ac 1
-vtest test 0 0
-vlevel level 0 0
-vwindow window 0 0
+* test controls held low, 1 kOhm as from the sequencer's gates
+vcontrol control 0 0
+rtest control test 1k
+rlevel control level 1k
+rwindow control window 1k
 vsrc src 0 0.25
 rsrc src vin 10k
 xdut vin out out test level window above below ready vdd 0 scumble

@@ -4,9 +4,11 @@ scumble start-up
 .csparam window_end={1.1*ramp+300u}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vtest test 0 0
-vlevel level 0 0
-vwindow window 0 0
+* test controls held low, 1 kOhm as from the sequencer's gates
+vcontrol control 0 0
+rtest control test 1k
+rlevel control level 1k
+rwindow control window 1k
 * input from a 10 kOhm source at mid range, present before the supply
 vsrc src 0 0.25
 rsrc src vin 10k

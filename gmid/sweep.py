@@ -203,19 +203,27 @@ def sweep_points():
     return int(round(VGS_STOP / VGS_STEP)) + 1
 
 
-def dc_deck(device, corner):
-    section, celsius = CORNERS[corner]
-    cell = DEVICES[device]
+def polarity(device):
     # pmos sources are reversed so that one positive sweep serves both types
-    polarity = "0 {node}" if device == "pmos" else "{node} 0"
-    lines = [
-        f"gm/ID sweep {cell} {section} {celsius:g} C",
+    return "0 {node}" if device == "pmos" else "{node} 0"
+
+
+def deck_head(title, device, corner):
+    """Title, corner, options and the drain source of a sweep deck."""
+    section, celsius = CORNERS[corner]
+    return [
+        f"{title} {DEVICES[device]} {section} {celsius:g} C",
         f".lib cornerMOSlv.lib {section}",
         ".option num_threads=1",
         f".temp {celsius:g}",
-        f"vd {polarity.format(node='d')} {VDS}",
-        f"vg {polarity.format(node='g')} dc 0 ac 1",
+        f"vd {polarity(device).format(node='d')} {VDS}",
     ]
+
+
+def dc_deck(device, corner):
+    cell = DEVICES[device]
+    lines = deck_head("gm/ID sweep", device, corner)
+    lines.append(f"vg {polarity(device).format(node='g')} dc 0 ac 1")
     for index, length in enumerate(LENGTHS_UM, start=1):
         lines.append(f"vsense{index} g g{index} 0")
         lines.append(f"vdrain{index} d d{index} 0")
@@ -253,19 +261,11 @@ def dc_deck(device, corner):
 
 def noise_deck(device, corner, biases):
     """biases: list of (length index, target gm/ID, vgs)."""
-    section, celsius = CORNERS[corner]
     cell = DEVICES[device]
-    polarity = "0 {node}" if device == "pmos" else "{node} 0"
-    lines = [
-        f"flicker sweep {cell} {section} {celsius:g} C",
-        f".lib cornerMOSlv.lib {section}",
-        ".option num_threads=1",
-        f".temp {celsius:g}",
-        f"vd {polarity.format(node='d')} {VDS}",
-    ]
+    lines = deck_head("flicker sweep", device, corner)
     for index, length in enumerate(LENGTHS_UM, start=1):
         lines += [
-            f"vg{index} {polarity.format(node=f'g{index}')} dc 0 ac 1",
+            f"vg{index} {polarity(device).format(node=f'g{index}')} dc 0 ac 1",
             f"x{index} d{index} g{index} 0 0 {cell} w={WIDTH_UM}u l={length}u ng=1",
             f"vsense{index} d{index} d 0",
             f"h{index} out{index} 0 vsense{index} 1",
