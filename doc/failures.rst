@@ -2,6 +2,11 @@ Design failures
 ===============
 
 Each failure met while the design was built, with its cause and its fix.
+Figures are from the schematic, by ``signoff sim signoff/scumble.toml BENCH``
+at the corner named (typical where none is), from ``python -m
+model.compensation`` for the model, and, for operating points, from an
+ngspice .op of the whole circuit as a follower in a scratch deck that is not
+kept.
 
 n1 family currents off their ratios
    The devices gated by n1 and n1d were first drawn with different finger

@@ -1,8 +1,9 @@
 """Typical small-signal parameters of the core at 0.9 V and 27 C, in SI units.
 
 Conductances and gate capacitances are the operating point of the schematic
-core as a follower at 0.25 V, 20 pF, typical (build/op, ngspice .op of the
-devices' gm, gds and cgg). The model's own block benches replace them later.
+core as a follower at 0.25 V, 20 pF, typical, read from the devices' gm, gds
+and cgg in an ngspice .op of a scratch deck. The model's own block benches
+replace them later.
 """
 
 TYPICAL = {

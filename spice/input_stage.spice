@@ -1,6 +1,7 @@
 .subckt scumble_input INP INN N1 N1D VBP VDD VSS
 * pmos pair, bulk on tail
-* 40u/4u keeps 200 nA deep in weak inversion (gm/ID near 29) and gives 160 um2 for flicker and AVT
+* 40u/4u at 5.3 nA/um is deep in weak inversion (gm/ID 29.7, gm/ID table, tt)
+* and gives 160 um2 for flicker and AVT
 xpair_p N1 INP TAIL TAIL sg13_lv_pmos w=40u l=4u ng=4
 xpair_n N1D INN TAIL TAIL sg13_lv_pmos w=40u l=4u ng=4
 
@@ -9,7 +10,7 @@ xtail_a TAIL VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xtail_b TAIL VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
 * nmos mirror, unit of the n1 family
-* 2u/4u in 1 um fingers sets 200 nA at VGS near 0.23 V; every device gated by n1 or n1d
+* 2u/4u in 1 um fingers carries 200 nA at VGS 0.23 V and gm/ID 22.5 (gm/ID table, tt); every device gated by n1 or n1d
 * is a multiple of it in the same 1 um fingers, because narrow-width effects move VT.
 * Each side is two series pairs of units, which keeps the unit's W/L and VGS with four
 * times its gate area, because the mirror's flicker noise equals the pair's at one unit.

@@ -121,8 +121,8 @@ each row not yet met and each part of the specification not yet built, with
 its reason, and which CI prints.
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
-above are present and calls `make check`. A `make check` on this machine took
-TBD of wall time. The selftest bench alone took 31 s of wall time at typical
+above are present and calls `make check`. On a clean clone with an empty HOME,
+`.ci/run` took 97 s of wall time on this machine (8 cores). The selftest bench alone took 31 s of wall time at typical
 (`signoff sim signoff/scumble.toml selftest --corner tt`).
 
 ## Documents
