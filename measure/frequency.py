@@ -19,13 +19,19 @@ def unity_crossings(frequency, response):
     return 10 ** (x0 - y0 * (x1 - x0) / (y1 - y0)), edges
 
 
-def unity_crossing(frequency, response):
-    """First frequency where |response| falls through one."""
+def falling_crossings(frequency, response):
+    """unity_crossings of a response that starts above one and falls through it."""
     if np.abs(response[0]) <= 1:
         raise MeasureError("the gain is below one at the lowest frequency")
-    crossings, _ = unity_crossings(frequency, response)
+    crossings, edges = unity_crossings(frequency, response)
     if crossings.size == 0:
         raise MeasureError("the gain never falls to one")
+    return crossings, edges
+
+
+def unity_crossing(frequency, response):
+    """First frequency where |response| falls through one."""
+    crossings, _ = falling_crossings(frequency, response)
     return float(crossings[0])
 
 
@@ -47,8 +53,7 @@ def phase_margin_deg(frequency, loop_gain):
     """
     if np.real(loop_gain[0]) <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency")
-    unity_crossing(frequency, loop_gain)
-    crossings, edges = unity_crossings(frequency, loop_gain)
+    crossings, edges = falling_crossings(frequency, loop_gain)
     x, phase = np.log10(frequency), phase_deg(loop_gain)
     margins = [
         180.0 + np.interp(np.log10(crossing), x[edge : edge + 2], phase[edge : edge + 2])

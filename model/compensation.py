@@ -184,6 +184,12 @@ def refine(cm):
     return size(fine)
 
 
+def choose():
+    """The coarse choice of size, refined on the cmim grid."""
+    cm, _ = size()
+    return refine(cm)
+
+
 def format_label(label):
     load, gm_scale, c_scale = label
     return f"{load / PF:4.0f} pF  gm x{gm_scale:<4}  C x{c_scale:<4}"
@@ -201,8 +207,7 @@ def main():
         corner_high = min(limit[1] for limit in limits)
         print(f"  {cm:6.1f}  {low:8.1f} to {high:9.1f}  {corner_low:8.1f} to {corner_high:9.1f}")
 
-    cm, _ = size()
-    cm, cp = refine(cm)
+    cm, cp = choose()
     print()
     print(f"chosen Cm = {cm / PF:.1f} pF, Cp = {cp / PF:.1f} pF")
 

@@ -55,6 +55,11 @@ def test_corner_damping_keeps_its_floor():
     assert damping >= compensation.ZETA_CORNER_MIN
 
 
+# cap_cmim in the kit's models, per um2 and per um of edge
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+
+
 def cmim_between(netlist, first, second):
     """Capacitance of the cap_cmim devices between two nets, from the kit's area and edge terms."""
     total = 0.0
@@ -68,11 +73,6 @@ def cmim_between(netlist, first, second):
     return total
 
 
-# cap_cmim in the kit's models, per um2 and per um of edge
-CMIM_AREA = 1.5e-15
-CMIM_EDGE = 40e-18
-
-
 def test_schematic_holds_the_model_capacitors():
     netlist = (ROOT / "spice" / "core.spice").read_text()
     assert cmim_between(netlist, "N1", "OUT") == pytest.approx(TYPICAL["Cm"], rel=0.005)
@@ -80,8 +80,7 @@ def test_schematic_holds_the_model_capacitors():
 
 
 def test_chosen_sizing_is_the_model_choice():
-    cm, _ = compensation.size()
-    cm, cp = compensation.refine(cm)
+    cm, cp = compensation.choose()
     assert (cm, cp) == pytest.approx((TYPICAL["Cm"], TYPICAL["Cp"]), abs=1e-15)
 
 
