@@ -1,7 +1,6 @@
 .subckt scumble_core INP INN OUT IB VDD VSS
 * master diode, 200 nA drawn at IB
 xmaster IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
-cw_ib IB VSS 10f
 
 xinput INP INN N1 N1D IB VDD VSS scumble_input
 xgain_n N1 N2 VDD VSS scumble_gain_n
@@ -14,5 +13,4 @@ xcm_a N1 OUT cap_cmim w=55.6u l=55.6u
 xcm_b N1 OUT cap_cmim w=55.6u l=55.6u
 * positive feedback around stages 2 and 3
 xcp N3 N1 cap_cmim w=43.9u l=43.9u
-cw_n1 N1 VSS 10f
 .ends

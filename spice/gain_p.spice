@@ -4,5 +4,4 @@ xdriver N3 N2 VDD VDD sg13_lv_pmos w=3u l=2u ng=1
 * nmos load gated by n1d, which is the feedforward gmf3
 * 1.5 units of the n1 family; its gm/gds near 39 (gm/ID table, tt) sets the gain at n3
 xfeedforward N3 N1D VSS VSS sg13_lv_nmos w=3u l=4u ng=3
-cw_n3 N3 VSS 5f
 .ends

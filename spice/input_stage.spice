@@ -22,8 +22,4 @@ xmirror_o1 N1 N1D MO1 VSS sg13_lv_nmos w=2u l=4u ng=2
 xmirror_o2 MO1 N1D VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 xmirror_o3 N1 N1D MO2 VSS sg13_lv_nmos w=2u l=4u ng=2
 xmirror_o4 MO2 N1D VSS VSS sg13_lv_nmos w=2u l=4u ng=2
-
-* wire loads
-cw_tail TAIL VSS 5f
-cw_n1d N1D VSS 5f
 .ends
