@@ -21,6 +21,6 @@ let edges = vector(3)
 let edges[0] = 20u
 let edges[1] = 120u
 let edges[2] = 220u
-wrdata follower.txt v(out) edges
+wrdata follower.txt v(out) v(vin) edges
 .endc
 .end

@@ -27,6 +27,6 @@ wrdata loopgain.txt loop_re loop_im
 tran 20n 80u
 let step_at = 20u
 let step_end = 80u
-wrdata smallstep.txt v(out) step_at step_end
+wrdata smallstep.txt v(out) v(vin) step_at step_end
 .endc
 .end

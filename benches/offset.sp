@@ -15,6 +15,7 @@ cl out 0 20p
 .control
 tran 1u 200u
 let vos_mv = (v(out)[length(v(out))-1] - v(vin)[length(v(vin))-1])*1e3
-print vos_mv
+let vos_abs_mv = abs(vos_mv)
+print vos_mv vos_abs_mv
 .endc
 .end

@@ -21,6 +21,6 @@ set wr_vecnames
 tran 0.1u $&window_end
 let window_stop = vector(1)
 let window_stop[0] = window_end
-wrdata startup.txt v(vdd) v(out) v(ready) window_stop
+wrdata startup.txt v(vdd) v(out) v(vin) v(ready) window_stop
 .endc
 .end

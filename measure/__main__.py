@@ -20,14 +20,19 @@ def loopgain(folder):
     margin, crossing = frequency.phase_margin_deg(table["frequency"], loop)
     step = read_table(
         os.path.join(folder, "smallstep.txt"),
-        ["time", "v(out)", "step_at", "step_end"],
+        ["time", "v(out)", "v(vin)", "step_at", "step_end"],
         lengths={"step_at": 1, "step_end": 1},
     )
+    time, out, vin = step["time"], step["v(out)"], step["v(vin)"]
     start, end = step["step_at"][0], step["step_end"][0]
+    # the output's own offset is the same on both sides of the step
+    target = np.interp(start, time, out) + waves.tail_mean(time, vin, start, end) - np.interp(start, time, vin)
     return {
         "pm_deg": margin,
         "loop_ugb_khz": crossing / 1e3,
-        "overshoot_pct": waves.overshoot_pct(step["time"], step["v(out)"], start, end),
+        "overshoot_pct": waves.overshoot_pct(time, out, start, end),
+        "ringing_pct": waves.ringing_pct(time, out, start, end),
+        "settle_small_us": waves.settling_time(time, out, start, end, target=target) * 1e6,
     }
 
 
@@ -49,24 +54,31 @@ def idle(folder):
 
 
 def follower(folder):
-    table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "edges"], lengths={"edges": 3})
+    table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "v(vin)", "edges"], lengths={"edges": 3})
+    time, out, vin = table["time"], table["v(out)"], table["v(vin)"]
     rise_start, fall_start, end = table["edges"]
-    rising = waves.settling_time(table["time"], table["v(out)"], rise_start, fall_start)
-    falling = waves.settling_time(table["time"], table["v(out)"], fall_start, end)
+    high = waves.tail_mean(time, vin, rise_start, fall_start)
+    low = waves.tail_mean(time, vin, fall_start, end)
+    error_high = waves.tail_mean(time, out, rise_start, fall_start) - high
+    error_low = waves.tail_mean(time, out, fall_start, end) - low
+    rising = waves.settling_time(time, out, rise_start, fall_start, target=high)
+    falling = waves.settling_time(time, out, fall_start, end, target=low)
     return {
         "settle_rise_us": rising * 1e6,
         "settle_fall_us": falling * 1e6,
         "settle_us": max(rising, falling) * 1e6,
+        "error_high_mv": error_high * 1e3,
+        "error_low_mv": error_low * 1e3,
     }
 
 
 def startup(folder):
     table = read_table(
         os.path.join(folder, "startup.txt"),
-        ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"],
+        ["time", "v(vdd)", "v(out)", "v(vin)", "v(ready)", "window_stop"],
         lengths={"window_stop": 1},
     )
-    time, supply = table["time"], table["v(vdd)"]
+    time, supply, out = table["time"], table["v(vdd)"], table["v(out)"]
     end = table["window_stop"][0]
     full = supply[-1]
     at_90 = waves.crossings(time, supply, 0.9 * full)
@@ -77,8 +89,12 @@ def startup(folder):
         raise MeasureError("READY never rises")
     if table["v(ready)"][-1] < 0.5 * full:
         raise MeasureError("READY is low at the end of the record")
-    settled = at_90[0] + waves.settling_time(time, table["v(out)"], at_90[0], end, of_final=True)
-    return {"ready_us": (max(settled, ready[-1]) - at_90[0]) * 1e6}
+    level = waves.tail_mean(time, table["v(vin)"], at_90[0], end)
+    settled = at_90[0] + waves.settling_time(time, out, at_90[0], end, of_final=True, target=level)
+    return {
+        "ready_us": (max(settled, ready[-1]) - at_90[0]) * 1e6,
+        "error_mv": (waves.tail_mean(time, out, at_90[0], end) - level) * 1e3,
+    }
 
 
 def selftest(folder):

@@ -62,13 +62,15 @@ def _moved(initial, final):
     return abs(final - initial) > 1e-6 * max(abs(initial), abs(final))
 
 
-def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=False):
-    """Time from start until value stays within a band around its final value.
+def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=False, target=None):
+    """Time from start until value stays within a band around its target.
 
-    The final value is the mean over the last share `tail` of the window. The band is
-    tolerance times the step from the value at start, or times the final value itself
-    with of_final. A window whose tail still moves by more than the band has not
-    settled and raises.
+    The target is the mean over the last share `tail` of the window, or the
+    level given as target (a follower settles to its input, not to its own
+    final value). The band is tolerance times the step from the value at
+    start to the target, or times the target itself with of_final. A window
+    whose tail still moves by more than the band, or rests outside it, has
+    not settled and raises.
     """
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError("settling window lies outside the record")
@@ -77,20 +79,34 @@ def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=F
     initial = np.interp(start, time, value)
     final_zone = t >= end - tail * (end - start)
     final = float(np.mean(v[final_zone]))
-    if not _moved(0.0 if of_final else initial, final):
+    if target is None:
+        target = final
+    if not _moved(0.0 if of_final else initial, target):
         raise MeasureError("the output did not move")
-    band = tolerance * abs(final if of_final else final - initial)
+    band = tolerance * abs(target if of_final else target - initial)
     if np.ptp(v[final_zone]) > band:
         raise MeasureError("the output has not settled by the end of the window")
-    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if abs(final - target) > band:
+        raise MeasureError(f"the output rests {(final - target) * 1e3:.3g} mV from its target, outside the band")
+    outside = np.nonzero(np.abs(v - target) > band)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last + 1 >= t.size:
         raise MeasureError("the output leaves the band at the end of the window")
-    level = final + band if v[last] > final else final - band
+    level = target + band if v[last] > target else target - band
     fraction = (level - v[last]) / (v[last + 1] - v[last])
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def tail_mean(time, value, start, end, tail=0.05):
+    """Mean of value over the last share `tail` of a window."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("window lies outside the record")
+    zone = (time >= end - tail * (end - start)) & (time <= end)
+    if not np.any(zone):
+        raise MeasureError("the tail of the window holds no point")
+    return float(np.mean(value[zone]))
 
 
 def overshoot_pct(time, value, start, end, tail=0.05):
@@ -106,3 +122,22 @@ def overshoot_pct(time, value, start, end, tail=0.05):
         raise MeasureError("the output did not move")
     peak = np.max(v) if step > 0 else np.min(v)
     return float(max(0.0, (peak - final) / step * 100.0))
+
+
+def ringing_pct(time, value, start, end):
+    """Largest fall from a peak to a later valley, as a share of the step.
+
+    A monotonic step gives zero; a response that overshoots and settles back
+    gives its overshoot; a response that rings under its final value, as a
+    doublet's slow tail allows, gives the first peak less the valley after it.
+    """
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    if t.size < 3:
+        raise MeasureError("ringing window holds too few points")
+    initial = np.interp(start, time, value)
+    final = float(np.mean(v[t >= end - 0.05 * (end - start)]))
+    if not _moved(initial, final):
+        raise MeasureError("the output did not move")
+    progress = (v - initial) / (final - initial)
+    return float(np.max(np.maximum.accumulate(progress) - progress) * 100.0)

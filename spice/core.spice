@@ -2,15 +2,24 @@
 * master diode, 200 nA drawn at IB
 xmaster IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
+* vbn, the n1d level without its signal, for the stage-3 load
+* a copy of the master current into a diode built as the mirror's n1d side,
+* so vbn tracks the n1d quiescent level over corners
+xvbn_source VBN IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+xvbn_1 VBN VBN VB1 VSS sg13_lv_nmos w=2u l=4u ng=2
+xvbn_2 VB1 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=2
+xvbn_3 VBN VBN VB2 VSS sg13_lv_nmos w=2u l=4u ng=2
+xvbn_4 VB2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=2
+
 xinput INP INN N1 N1D IB VDD VSS scumble_input
 xgain_n N1 N2 VDD VSS scumble_gain_n
-xgain_p N2 N1D N3 VDD VSS scumble_gain_p
+xgain_p N2 N1D VBN N3 VDD VSS scumble_gain_p
 xoutput N3 N1 OUT VDD VSS scumble_output
 
-* compensation, Cm 9.3 pF and Cp 2.9 pF from python -m model.compensation
-* miller, output to n1, two 56 um squares
-xcm_a N1 OUT cap_cmim w=55.6u l=55.6u
-xcm_b N1 OUT cap_cmim w=55.6u l=55.6u
-* positive feedback around stages 2 and 3
-xcp N3 N1 cap_cmim w=43.9u l=43.9u
+* compensation, Cm 9.2 pF and Cp 1.7 pF from python -m model.compensation
+* miller, output to n1, two 55.3 um squares
+xcm_a N1 OUT cap_cmim w=55.3u l=55.3u
+xcm_b N1 OUT cap_cmim w=55.3u l=55.3u
+* positive feedback around stages 2 and 3, one 33.6 um square
+xcp N3 N1 cap_cmim w=33.6u l=33.6u
 .ends

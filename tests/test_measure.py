@@ -43,6 +43,18 @@ def second_order(t, at, initial, final, zeta, wn):
     return initial + (final - initial) * shape
 
 
+# second order at zeta 0.5: first peak and the valley after it, as shares of the step
+RING_PEAK = 1 + math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+RING_VALLEY = 1 - math.exp(-2 * math.pi * 0.5 / math.sqrt(0.75))
+
+
+def second_order_settling(zeta, wn, tolerance=0.01):
+    """Last time a unit second-order step leaves the band, found on a fine grid."""
+    x = np.linspace(0, 20 / (zeta * wn), 400001)
+    y = second_order(x, 0.0, 0.0, 1.0, zeta, wn)
+    return float(x[np.nonzero(np.abs(y - 1) > tolerance)[0][-1]])
+
+
 def edge(t, at, low, high, width=20e-9):
     """A linear edge from low to high that passes its midpoint at `at`."""
     return low + (high - low) * np.clip((t - at) / width + 0.5, 0, 1)
@@ -60,23 +72,27 @@ def ringing_loop(f):
     return 5e5 / (1 + s / 0.1) * wn**2 / (s**2 + 2 * zeta * wn * s + wn**2)
 
 
-def follower_record(folder, rise_tau, fall_tau):
+def follower_record(folder, rise_tau, fall_tau, offset=0.0):
+    """Input steps 0.2 to 0.35 V at 20 us and back at 120 us; the output follows with an offset."""
     t = np.round(np.arange(0, 220e-6 + 1e-12, 0.1e-6), 12)
     high = first_order(t, 20e-6, 0.2, 0.35, rise_tau)
-    v = np.where(t <= 120e-6, high, first_order(t, 120e-6, high[t <= 120e-6][-1], 0.2, fall_tau))
+    v = np.where(t <= 120e-6, high, first_order(t, 120e-6, high[t <= 120e-6][-1], 0.2, fall_tau)) + offset
+    vin = np.where((t > 20e-6) & (t <= 120e-6), 0.35, 0.2)
     edges = np.zeros(t.size)
     edges[:3] = [20e-6, 120e-6, 220e-6]
-    write_table(folder / "follower.txt", FOLLOWER, [t, v, edges])
+    write_table(folder / "follower.txt", ["time", "v(out)", "v(vin)", "edges"], [t, v, vin, edges])
 
 
-def startup_record(folder, out_tau, ready_edges, full=0.9):
-    """Supply ramp to full in 1 us, the output settling from the supply at 90%, READY edges as (time, high)."""
+def startup_record(folder, out_tau, ready_edges, full=0.9, offset=0.0):
+    """Supply ramp to full in 1 us, the output settling from the supply at 90% to the 0.25 V input, READY edges as (time, high)."""
     t = np.linspace(0, 301.1e-6, 3012)
     supply = np.clip(t / 1e-6, 0, 1) * full
-    out = first_order(t, 0.9e-6, 0.0, 0.25, out_tau)
+    out = first_order(t, 0.9e-6, 0.0, 0.25 + offset, out_tau)
+    vin = np.full(t.size, 0.25)
     ready = sum((edge(t, at, 0.0, full if high else -full, width=0.1e-6) for at, high in ready_edges), np.zeros(t.size))
     stop = np.full(t.size, t[-1])
-    write_table(folder / "startup.txt", ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"], [t, supply, out, ready, stop])
+    names = ["time", "v(vdd)", "v(out)", "v(vin)", "v(ready)", "window_stop"]
+    write_table(folder / "startup.txt", names, [t, supply, out, vin, ready, stop])
 
 
 def selftest_record(folder, done_at=17.7e-6, pass_at=12.7e-6, glitch_at=None, vdd=0.9):
@@ -217,6 +233,45 @@ def test_overshoot_of_flat_output_raises():
         waves.overshoot_pct(t, np.full(t.size, 0.25), 20e-6, 80e-6)
 
 
+@pytest.mark.parametrize("initial, final", [(0.25, 0.26), (0.26, 0.25)])
+def test_ringing_is_first_peak_less_following_valley(initial, final):
+    t = np.arange(0, 80e-6 + 1e-12, 5e-9)
+    v = second_order(t, 20e-6, initial, final, 0.5, 2 * math.pi * 200e3)
+    assert waves.ringing_pct(t, v, 20e-6, 80e-6) == pytest.approx(100 * (RING_PEAK - RING_VALLEY), abs=0.02)
+
+
+def test_ringing_under_a_slow_tail_that_overshoot_misses():
+    # three quarters of the step rings at zeta 0.5, a quarter creeps in with tau 100 us
+    t = np.arange(0, 1.02e-3 + 1e-12, 5e-9)
+    fast = second_order(t, 20e-6, 0.0, 0.75, 0.5, 2 * math.pi * 200e3)
+    slow = first_order(t, 20e-6, 0.0, 0.25, 100e-6)
+    v = 0.25 + 0.01 * (fast + slow)
+    assert waves.overshoot_pct(t, v, 20e-6, 1.02e-3) == pytest.approx(0.0, abs=1e-3)
+    # the tail rises 0.7% of the step between the fast peak and its valley
+    ringing = waves.ringing_pct(t, v, 20e-6, 1.02e-3)
+    assert 0.75 * 100 * (RING_PEAK - RING_VALLEY) - 0.8 < ringing < 0.75 * 100 * (RING_PEAK - RING_VALLEY) - 0.5
+
+
+def test_monotonic_step_does_not_ring():
+    t = np.arange(0, 80e-6, 20e-9)
+    assert waves.ringing_pct(t, first_order(t, 20e-6, 0.25, 0.26, 1e-6), 20e-6, 80e-6) == 0.0
+
+
+def test_ringing_of_flat_output_raises():
+    t = np.arange(0, 80e-6, 20e-9)
+    with pytest.raises(MeasureError, match="did not move"):
+        waves.ringing_pct(t, np.full(t.size, 0.25), 20e-6, 80e-6)
+
+
+def test_settling_to_a_given_target():
+    t = np.arange(0, 100e-6, 0.1e-6)
+    v = first_order(t, 10e-6, 0.2, 0.3505, 4e-6)
+    # band 1.5 mV about 0.35 V, entered 2 mV short of the rest
+    assert waves.settling_time(t, v, 10e-6, 99e-6, target=0.35) == pytest.approx(4e-6 * math.log(150.5 / 2.0), rel=2e-3)
+    with pytest.raises(MeasureError, match="from its target"):
+        waves.settling_time(t, v, 10e-6, 99e-6, target=0.348)
+
+
 def test_overshoot_window_outside_record_raises():
     t = np.arange(0, 80e-6, 20e-9)
     with pytest.raises(MeasureError, match="too few points"):
@@ -328,12 +383,17 @@ def test_loopgain_figures(tmp_path):
     loop = two_pole(f, 1e5, 10, 1.5e6)
     write_table(tmp_path / "loopgain.txt", ["frequency", "loop_re", "loop_im"], [f, loop.real, loop.imag])
     t = np.arange(0, 80e-6 + 1e-12, 20e-9)
-    v = second_order(t, 20e-6, 0.25, 0.26, 0.5, 2 * math.pi * 200e3)
-    write_table(tmp_path / "smallstep.txt", ["time", "v(out)", "step_at", "step_end"], [t, v, np.full(t.size, 20e-6), np.full(t.size, 80e-6)])
+    # 1 mV of offset on both sides of a 10 mV input step
+    v = second_order(t, 20e-6, 0.251, 0.261, 0.5, 2 * math.pi * 200e3)
+    vin = np.where(t <= 20e-6, 0.25, 0.26)
+    columns = [t, v, vin, np.full(t.size, 20e-6), np.full(t.size, 80e-6)]
+    write_table(tmp_path / "smallstep.txt", ["time", "v(out)", "v(vin)", "step_at", "step_end"], columns)
     figures = benches.loopgain(tmp_path)
     assert figures["pm_deg"] == pytest.approx(60.0, abs=0.2)
     assert figures["loop_ugb_khz"] == pytest.approx(866.0, rel=2e-3)
     assert figures["overshoot_pct"] == pytest.approx(16.30, abs=0.05)
+    assert figures["ringing_pct"] == pytest.approx(100 * (RING_PEAK - RING_VALLEY), abs=0.05)
+    assert figures["settle_small_us"] == pytest.approx(second_order_settling(0.5, 2 * math.pi * 200e3) * 1e6, rel=0.01)
 
 
 def test_noise_figure_in_nanovolts(tmp_path):
@@ -384,6 +444,34 @@ def test_follower_case_file(tmp_path):
     assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
 
 
+@pytest.mark.parametrize("offset_mv", [0.5, -0.5])
+def test_follower_settles_to_input_and_prints_its_error(tmp_path, offset_mv):
+    follower_record(tmp_path, 2e-6, 3e-6, offset=offset_mv * 1e-3)
+    figures = benches.follower(tmp_path)
+    assert figures["error_high_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert figures["error_low_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    # The band is 1.5 mV about the input. An edge that ends on the far side of
+    # the input from its start enters the band 2 mV from the output's rest,
+    # and the other edge 1 mV from it.
+    beyond, short = math.log(150 / 2.0), math.log(150 / 1.0)
+    rise, fall = (2 * beyond, 3 * short) if offset_mv > 0 else (2 * short, 3 * beyond)
+    assert figures["settle_rise_us"] == pytest.approx(rise, rel=2e-3)
+    assert figures["settle_fall_us"] == pytest.approx(fall, rel=2e-3)
+
+
+def test_follower_resting_off_its_input_has_not_settled(tmp_path):
+    # the output settles to its own level, 24 mV under the input
+    follower_record(tmp_path, 2e-6, 3e-6, offset=-24e-3)
+    with pytest.raises(MeasureError, match="from its target"):
+        benches.follower(tmp_path)
+
+
+def test_follower_without_input_column_raises(tmp_path):
+    shutil.copy(CASES / "measure_follower_nocolumn.txt", tmp_path / "follower.txt")
+    with pytest.raises(MeasureError, match="no column"):
+        benches.follower(tmp_path)
+
+
 def test_follower_that_has_not_settled_raises(tmp_path):
     follower_record(tmp_path, 2e-6, 100e-6)
     with pytest.raises(MeasureError, match="not settled"):
@@ -397,6 +485,20 @@ def test_follower_that_has_not_settled_raises(tmp_path):
 def test_startup_takes_later_of_settled_and_ready(tmp_path, out_tau, ready_at, expected_us):
     startup_record(tmp_path, out_tau, [(ready_at, True)])
     assert benches.startup(tmp_path)["ready_us"] == pytest.approx(expected_us, rel=2e-3)
+
+
+def test_startup_prints_error_and_settles_to_input(tmp_path):
+    startup_record(tmp_path, 10e-6, [(5e-6, True)], offset=1e-3)
+    figures = benches.startup(tmp_path)
+    assert figures["error_mv"] == pytest.approx(1.0, abs=1e-3)
+    # band 2.5 mV about 0.25 V, reached from 0 V at 0.9 us on the way to 0.251 V
+    assert figures["ready_us"] == pytest.approx(10 * math.log(251 / 3.5), rel=2e-3)
+
+
+def test_startup_resting_off_its_input_raises(tmp_path):
+    startup_record(tmp_path, 10e-6, [(5e-6, True)], offset=-24e-3)
+    with pytest.raises(MeasureError, match="from its target"):
+        benches.startup(tmp_path)
 
 
 def test_startup_counts_last_rise_of_ready(tmp_path):
@@ -419,8 +521,8 @@ def test_startup_without_ready_raises(tmp_path):
 def test_startup_with_supply_high_from_start_raises(tmp_path):
     t = np.linspace(0, 301.1e-6, 3012)
     out = first_order(t, 0.0, 0.0, 0.25, 10e-6)
-    columns = [t, np.full(t.size, 0.9), out, np.full(t.size, 0.9), np.full(t.size, t[-1])]
-    write_table(tmp_path / "startup.txt", ["time", "v(vdd)", "v(out)", "v(ready)", "window_stop"], columns)
+    columns = [t, np.full(t.size, 0.9), out, np.full(t.size, 0.25), np.full(t.size, 0.9), np.full(t.size, t[-1])]
+    write_table(tmp_path / "startup.txt", ["time", "v(vdd)", "v(out)", "v(vin)", "v(ready)", "window_stop"], columns)
     with pytest.raises(MeasureError, match="90%"):
         benches.startup(tmp_path)
 
@@ -466,7 +568,7 @@ def test_command_reads_working_folder(tmp_path):
     run = run_measure(["follower"], cwd=tmp_path)
     assert run.returncode == 0, run.stderr
     figures = figures_of(run.stdout)
-    assert list(figures) == ["settle_rise_us", "settle_fall_us", "settle_us"]
+    assert list(figures) == ["settle_rise_us", "settle_fall_us", "settle_us", "error_high_mv", "error_low_mv"]
     assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
 
 

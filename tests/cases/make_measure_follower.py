@@ -2,8 +2,9 @@
 
     python tests/cases/make_measure_follower.py
 
-Rise and fall are first-order with time constants of 2 and 3 us. The edges
-column holds its three values and then junk, as ngspice writes a short vector.
+Rise and fall are first-order with time constants of 2 and 3 us, behind an
+input that steps between 0.2 and 0.35 V. The edges column holds its three
+values and then junk, as ngspice writes a short vector.
 """
 
 import numpy as np
@@ -28,6 +29,8 @@ def main():
     top = 0.35 - 0.15 * np.exp(-100e-6 / 2e-6)
     out[fall] = 0.2 + (top - 0.2) * np.exp(-(time[fall] - 120e-6) / 3e-6)
 
+    vin = np.where((time > 20e-6) & (time <= 120e-6), 0.35, 0.2)
+
     # junk past the third edge value
     generator = np.random.default_rng(7)
     edges = list(10.0 ** generator.uniform(-320, 300, time.size))
@@ -36,9 +39,9 @@ def main():
     edges[9] = "inf"
 
     with open("tests/cases/measure_follower.txt", "w") as table:
-        table.write(header(["time", "v(out)", "edges"]))
-        for t, v, e in zip(time, out, edges):
-            table.write(row([float(t), float(v), e if isinstance(e, str) else float(e)]))
+        table.write(header(["time", "v(out)", "v(vin)", "edges"]))
+        for t, v, u, e in zip(time, out, vin, edges):
+            table.write(row([float(t), float(v), float(u), e if isinstance(e, str) else float(e)]))
 
 
 if __name__ == "__main__":
