@@ -44,9 +44,14 @@ mc: $(PY)
 selftest: $(PY) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
+
+# the kit's PCells are made by KLayout's Python, $PYTHON_EXE
+layout: $(PY)
+	$(PY) layout/core.py
+	signoff extract signoff/core.toml scumble_core
 
 test: $(PY)
 	$(PY) -m pytest -q tests

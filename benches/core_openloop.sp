@@ -1,0 +1,26 @@
+scumble core open-loop gain
+.include spice/bias.spice
+.param vcm=0.25
+
+vdd vdd 0 {vdd}
+* bias generator as in the macro, test bias off
+xbias 0 ib vdd ready vdd 0 scumble_bias
+* source, 10 kOhm
+vsrc src 0 dc {vcm} ac 1
+rsrc src inp 10k
+xdut inp inn out ib vdd 0 scumble_core
+cl out 0 20p
+* dc loop through 1 GH, open above 1 mHz
+lfeedback out inn 1g
+cground inn 0 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 0.1 100meg
+let gain = v(out)/(v(inp)-v(inn))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata openloop.txt gain_re gain_im
+.endc
+.end

@@ -54,9 +54,9 @@ doc/gmid.png, which `make doc/gmid.png` regenerates.
 All figures are from the schematic at the typical corner (tt, 0.9 V, 27 C),
 from the run `signoff run signoff/scumble.toml`, in which every bench
 instantiates the whole circuit with the core biased by scumble_bias. The slow
-and fast corners of the same run meet every row listed here. No layout is
-drawn yet, so the rows that the specification states on the extracted core are
-judged on the schematic.
+and fast corners of the same run meet every row listed here. This
+configuration does not take the core's layout yet, so the rows that the
+specification states on the extracted core are judged here on the schematic.
 
 | Figure | Conditions | Value | Limit |
 |---|---|---|---|
@@ -80,6 +80,38 @@ slow corner the follower settles in 23.9 us, within the stretch limit of 30 us.
 The start-up figure at the 1 ms ramp is zero because the reference and the
 follower have settled before the supply reaches 90% of its final value.
 
+## Layout of the core
+
+`make layout` draws scumble_core with layout/core.py, a gdstk script that
+places the kit's PCells and wires them, and writes the drawing doc/core.png.
+The script reads every device's size from the core's subcircuits, so a resize
+is redrawn by running it again; the position of each device is set in the
+script.
+
+| Part | Placement |
+|---|---|
+| mirror, stage-2 driver, stage-3 load, stage-4 pull-down | one row of equal 1 um x 4 um fingers with a dummy at each end, a ptap strip along it |
+| input pair | two rows of 10 um x 4 um fingers, ABBA over BAAB, a dummy at each row end; its own n-well, tied to the tail node |
+| PMOS on VDD (master diode, tails, stage-2 load, stage-3 driver, pull-up) | one row in one n-well with an ntap strip |
+| Cp, Cm in two squares | MIM beside the pull-up |
+| wiring | a channel of Metal4 tracks, one a net, between the rows; Metal3 from the NMOS row, Metal5 from above; ports labelled on Metal4 |
+
+`signoff run signoff/core.toml` signs off the drawn core alone at the tt,
+slow and fast corners, with its own open-loop bench (the core biased by
+scumble_bias, 20 pF); its last line is SIGNOFF PASS.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation (density and antenna rules not run) |
+| LVS | 22 devices and 6 ports match |
+| Size | 354.0 um x 83.1 um, 29,425 um2 |
+| Wiring capacitance, extracted | 479 fF |
+| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.1 and 98.7 dB at tt, 98.9 and 100.0 dB at slow, 91.1 and 96.5 dB at fast (at least 85 dB) |
+| Planted fault, pair well tied to VDD | caught by LVS |
+
+The macro's configuration, signoff/scumble.toml, still simulates the core's
+schematic, since its scumble_core has no layout yet.
+
 ## Set-up
 
 On a machine with the tools below, two commands do all set-up and run:
@@ -100,7 +132,8 @@ signoff/scumble.limits.toml.
 | make selftest | the whole circuit with the sequencer through d_cosim |
 | make test | pytest on the model, the gm/ID tables and the measurements |
 | make check | the venv, the gm/ID tables, the sequencer build and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
-| make layout, make model, make datasheet | not built yet; they stop with a message |
+| make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
+| make model, make datasheet | not built yet; they stop with a message |
 
 The tools that the project needs are not installed by it:
 
@@ -109,8 +142,9 @@ The tools that the project needs are not installed by it:
 | signoff | the project's sign-off command |
 | ngspice 45 with XSPICE and the ivlng d_cosim library | every bench |
 | Icarus Verilog 13 (iverilog, vvp) | the sequencer in d_cosim |
-| Python 3.11 | the virtual environment in build/venv (numpy, scipy, control, matplotlib, pytest from requirements.txt) |
-| IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE |
+| Python 3.11 | the virtual environment in build/venv (gdstk, numpy, scipy, control, matplotlib, pytest from requirements.txt) |
+| KLayout's Python, named by PYTHON_EXE | the kit's PCells in make layout |
+| IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE, PCells |
 
 ## Sign-off
 
