@@ -160,6 +160,13 @@ class Drawing:
 
     def channel(self, y0):
         """Metal4 tracks from y0 up; closes every drop on its own track."""
+        spans = []
+        for i, net in enumerate(TRACKS):
+            y = y0 + TRACK / 2 + i * TRACK
+            spans += [(x, upward, min(y, end), max(y, end)) for x, upward, end in self.drops[net]]
+        for j, (x, upward, low, high) in enumerate(spans):
+            for x2, upward2, low2, high2 in spans[j + 1:]:
+                assert upward != upward2 or abs(x - x2) > 0.6 or high < low2 or high2 < low, f"drops cross at x {x:.2f}"
         for i, net in enumerate(TRACKS):
             if not self.drops[net]:
                 continue
@@ -178,9 +185,10 @@ class Drawing:
         return y0 + len(TRACKS) * TRACK
 
 
-def mos(drawing, model, nets, w, l, ng, x, y, upward, slots):
+def mos(drawing, model, nets, w, l, ng, x, y, upward, slots, span=3):
     """A kit MOS at (x, y), its gates joined by poly below the active, its drains and sources on Metal2
-    bars across it; its nets drop to the channel at the given slots. Gives its right edge."""
+    bars across it; its nets drop to the channel at the given slots, of span slots across. Gives its right
+    edge."""
     cell = pcell("pmos" if "pmos" in model else "nmos", {"w": um(w), "l": um(l), "ng": ng})
     drawing.place(cell, x, y)
     strips = sorted({round(p.bounding_box()[0][0], 3) for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Metal1"]})
@@ -191,7 +199,7 @@ def mos(drawing, model, nets, w, l, ng, x, y, upward, slots):
     drain, gate, source = nets[:3]
     names = list(dict.fromkeys([gate, drain, source]))
     xs = [x + 0.6 + s * SLOT for s in slots[:len(names)]]
-    right = max(x + strips[-1] + 0.3, max(xs) + 0.35)
+    right = max(x + strips[-1] + 0.3, x + 0.6 + (span - 1) * SLOT + 0.35)
     # gates: poly bar below the active, one contact per finger, Metal1 along it
     drawing.rect("GatPoly", x + gates[0][0], y - 0.64, right, y - 0.18)
     for g0, g1 in gates:
@@ -254,7 +262,7 @@ def draw(devices):
         for c in "D" + row + "D":
             model, nets = {"A": a[:2], "B": b[:2], "D": finger_dummy}[c]
             slots = [0, 1, 2] if r == 0 else [3, 4, 5]
-            x = round(mos(d, model, nets, fw, fl, 1, x, y, False, slots) + GAP, 2)
+            x = round(mos(d, model, nets, fw, fl, 1, x, y, False, slots, 6) + GAP, 2)
         y += fw * 1e6 + 2.5
     pair_right = x - GAP
     # the well's ties below and above the rows, on the pair's bulk

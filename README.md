@@ -105,7 +105,7 @@ scumble_bias, 20 pF); its last line is SIGNOFF PASS.
 | DRC, kit deck | no violation (density and antenna rules not run) |
 | LVS | 22 devices and 6 ports match |
 | Size | 354.0 um x 83.1 um, 29,425 um2 |
-| Wiring capacitance, extracted | 479 fF |
+| Wiring capacitance, extracted | 481 fF |
 | DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.1 and 98.7 dB at tt, 98.9 and 100.0 dB at slow, 91.1 and 96.5 dB at fast (at least 85 dB) |
 | Planted fault, pair well tied to VDD | caught by LVS |
 
