@@ -4,10 +4,11 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/scumble.toml
 CORNER ?= tt
 SIM_BENCHES := openloop loopgain noise follower startup
+CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc selftest layout model datasheet test check clean
+.PHONY: all venv gmid sim mc selftest rules layout model datasheet test check clean
 
 all: sim
 
@@ -43,6 +44,10 @@ mc: $(PY)
 
 selftest: $(PY) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+# LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
+rules: $(PY)
+	$(PY) -m layout.rules $(CORE_GDS) --cell scumble_core
 
 layout model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2

@@ -98,7 +98,8 @@ signoff/scumble.limits.toml.
 | make sim | openloop, loopgain, noise, follower and startup at CORNER (default tt) |
 | make mc | the offset bench with 30 fixed-seed mismatch samples |
 | make selftest | the whole circuit with the sequencer through d_cosim |
-| make test | pytest on the model, the gm/ID tables and the measurements |
+| make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
+| make test | pytest on the model, the gm/ID tables, the measurements and the layout rule script |
 | make check | the venv, the gm/ID tables, the sequencer build and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 | make layout, make model, make datasheet | not built yet; they stop with a message |
 
@@ -109,7 +110,7 @@ The tools that the project needs are not installed by it:
 | signoff | the project's sign-off command |
 | ngspice 45 with XSPICE and the ivlng d_cosim library | every bench |
 | Icarus Verilog 13 (iverilog, vvp) | the sequencer in d_cosim |
-| Python 3.11 | the virtual environment in build/venv (numpy, scipy, control, matplotlib, pytest from requirements.txt) |
+| Python 3.11 | the virtual environment in build/venv (numpy, scipy, control, matplotlib, pytest, klayout from requirements.txt) |
 | IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE |
 
 ## Sign-off
