@@ -46,8 +46,9 @@ selftest: $(PY) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
+# the core is wired up to Metal5 and has no TopMetal2
 rules: $(PY)
-	$(PY) -m layout.rules $(CORE_GDS) --cell scumble_core
+	$(PY) -m layout.rules $(CORE_GDS) --cell scumble_core --metals Metal1,Metal2,Metal3,Metal4,Metal5
 
 model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
@@ -61,7 +62,7 @@ layout: $(PY)
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-check: $(PY) gmid build/rtl/sequencer.vvp test
+check: $(PY) gmid build/rtl/sequencer.vvp layout rules test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	for config in signoff/*.toml; do \

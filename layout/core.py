@@ -22,13 +22,14 @@ PORTS = ["INP", "INN", "OUT", "IB", "VDD", "VSS"]
 # device to position
 NMOS_ROW = ["xinput.xmirror_d1", "xinput.xmirror_o1", "xinput.xmirror_d2", "xinput.xmirror_o2",
             "xinput.xmirror_o3", "xinput.xmirror_d3", "xinput.xmirror_o4", "xinput.xmirror_d4",
-            "xgain_n.xdriver", "xgain_p.xfeedforward", "xoutput.xpull_down"]
-PMOS_ROW = ["xmaster", "xinput.xtail_a", "xinput.xtail_b", "xgain_n.xload", "xgain_p.xdriver",
+            "xvbn_1", "xvbn_2", "xvbn_3", "xvbn_4",
+            "xgain_n.xdriver", "xgain_p.xfeedforward", "xgain_p.xload", "xoutput.xpull_down"]
+PMOS_ROW = ["xmaster", "xvbn_source", "xinput.xtail_a", "xinput.xtail_b", "xgain_n.xload", "xgain_p.xdriver",
             "xoutput.xpull_up"]
 PAIR = ("xinput.xpair_p", "xinput.xpair_n")
 CAPS = ["xcp", "xcm_a", "xcm_b"]
 # channel tracks, bottom to top
-TRACKS = ["VSS", "xinput.MD1", "xinput.MD2", "xinput.MO1", "xinput.MO2", "N1D", "N1", "N2", "N3",
+TRACKS = ["VSS", "xinput.MD1", "xinput.MD2", "xinput.MO1", "xinput.MO2", "VB1", "VB2", "VBN", "N1D", "N1", "N2", "N3",
           "OUT", "IB", "xinput.TAIL", "INP", "INN", "VDD"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
