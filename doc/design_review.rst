@@ -134,3 +134,82 @@ Second review
        source in place of the bias.
      - openloop, loopgain, noise, follower, offset, idle, startup, psrr and
        selftest benches, each through spice/scumble.spice
+
+Review of the first circuit
+---------------------------
+
+The first circuit that met every transistor row was reviewed from its
+netlists, benches and waveforms, from a clean-clone run of CI and from copies
+of the circuit broken on purpose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The phase margin is 58.2 degrees at fast, 30 pF, vcm 0.15 V, under
+       the design target of 60, and extraction will add capacitance on n1,
+       n1d and n3. The sizing asked the model for 80 degrees to stand in for
+       the missing n1d pole.
+     - moderate
+     - The stage-3 load has one finger of three on n1d (see finding 3). The
+       model's corner set takes the pair's measured gm spread and asks for
+       60 degrees, and chose Cm 9.2 pF and Cp 1.7 pF. The least phase margin
+       on the extracted core is in the README's results.
+     - phase_margin row on the extracted core at every corner; pm_mismatch
+       row; crossing runs (make crossings); tests/test_compensation.py
+   * - 2
+     - With half of the n1-side mirror deleted the offset is near -24 mV in
+       every sample, and every row passes: the sigma row cancels a shift
+       common to all samples, and the follower and start-up figures settle
+       to the output's own final value.
+     - serious
+     - The follower and start-up figures settle to the input's level and
+       print the final error (OUT minus VIN). A row of the project's own,
+       offset_worst, holds every one of 30 samples to 12 mV, three times the
+       specification's sigma limit. The slip is kept as a planted fault.
+     - offset_worst row; fault mirror_half in the scumble configuration;
+       tests/test_measure.py
+   * - 3
+     - A closed-loop real pole near 43 kHz and a zero near 63 kHz carry about
+       a quarter of every step. The 1% settling is 14.6 us at typical and
+       23.9 us at slow, and the 10 mV step at 30 pF rings under the slow tail,
+       which the overshoot figure reported as zero.
+     - moderate
+     - The loopgain bench prints the ringing (peak less the following valley)
+       and the small step's 1% settling. The zero came from the feedforward
+       gmf3 into n3. With one finger of three on n1d it moved to 168 kHz,
+       above the crossing, and the closed-loop real pole to 75 kHz (model).
+       The pair still sets the 1% settling but no longer rings: 4.3% at fast
+       with 30 pF, 9.9 us of settling at typical and 16.4 us at slow
+       (schematic).
+     - loopgain bench at every corner (ringing_pct, settle_small_us);
+       design failures, entry "Feedforward zero under the loop's crossing"
+   * - 4
+     - The UGB spreads 3.5 times from slow (195 kHz) to fast (683 kHz),
+       against about 2.4 times from the rhigh and MIM spreads, and the fast
+       corner's UGB is what costs phase margin at 30 pF.
+     - moderate
+     - The pair's gm spreads 2.5 times (4.13 uS at slow, 10.4 uS at fast),
+       not 2, because the bias current rises 14% from 0.85 to 1.0 V and the
+       pair's gm rises 1.25 times from 0 to 70 C against 1.18 from rhigh
+       alone (tt, ngspice .op of the follower). The MIM adds 1.22 times, and
+       the feedforward zero lifts the crossing 1.18 to 1.37 times above
+       gm1 / (2 pi Cm). The slow corner's margin was spent: its UGB is now
+       near 77 kHz and the fast corner's near 274 kHz, where the phase
+       margin at 30 pF rose above 100 degrees.
+     - ugb and phase_margin rows at every corner; crossing runs
+   * - 5
+     - Only the offset sees mismatch. The output stage's quiescent current,
+       the phase margin and the comparators' trip points move with it too.
+     - moderate
+     - make mc runs 200 samples of the offset and 30 of the phase margin at
+       30 pF, the idle power and each comparator's trip point, and records
+       them. The phase margin at 30 pF over 10 samples is a row of the
+       project's own.
+     - make mc record (doc/mismatch.rst); pm_mismatch row

@@ -37,9 +37,34 @@ Slow doublet from the first compensation choice
    pole near 27 kHz then carried almost half of every step, and the 1%
    settling of a small step was 23 us in the model. The 10 mV step of the
    loopgain bench showed the same slow tail on transistors.
-   The rule now takes the Butterworth pair with the shortest settling that
-   keeps the UGB target, a corner damping of 0.5 and a corner PM of 60
-   degrees, which gave Cm 7.7 pF and Cp 3.7 pF.
+   The rule was changed to take the Butterworth pair with the shortest
+   settling that keeps the UGB target, a corner damping of 0.5 and a corner
+   PM of 60 degrees, which gave Cm 7.7 pF and Cp 3.7 pF. That shortened the
+   tail but did not remove the doublet, whose cause is the next entry.
+
+Feedforward zero under the loop's crossing
+   With all three fingers of the stage-3 load gated by n1d, the feedforward
+   current k gmf3 vd into n3 matched the current of the path through n1 and
+   stages 2 and 3 near 63 kHz, which put a zero there, under the follower's
+   crossing, and a closed-loop real pole at 43 kHz (model, Cm 9.3 pF, Cp
+   2.9 pF). The pair carried about a quarter of every step. The 1% settling
+   of the 150 mV step was 14.6 us at typical and 23.9 us at slow, and the
+   10 mV step at 30 pF rang under the tail by 12% at typical and 24% at fast
+   (ringing figure of the loopgain bench), which the overshoot figure had
+   reported as zero. The zero lies near (gm2 / g2) (gm3 / gmf3) 2 gmd / C1,
+   with C1 the capacitance that n1 shows, so neither Cm nor Cp moves it far
+   without losing phase margin or UGB: Cm from 9.3 to 15 pF lowered the fast
+   corner's ringing only to 10% and lengthened the settling to 35 us at slow.
+   The stage-3 load now has one finger of three on n1d and two on VBN, a
+   diode that copies the n1d level without its signal. The model then moved
+   the zero to 168 kHz, above the 138 kHz crossing, and the closed-loop real
+   pole to 75 kHz. It still sets the 1% settling, so the pair was moved
+   apart rather than above the closed-loop bandwidth (612 kHz). A share near
+   one tenth moved the zero further in the model, but needs finer fingers
+   than the 1 um family unit and was not drawn. The follower now settles in
+   9.9 us at typical and 16.4 us at slow, and the worst ringing at 30 pF is
+   4.3% at fast (schematic, ``signoff sim signoff/scumble.toml follower``
+   and ``loopgain``).
 
 Phase margin short at the fast corner
    With Cm 7.7 pF and Cp 3.7 pF the follower had 49.3 degrees at the fast
@@ -48,9 +73,13 @@ Phase margin short at the fast corner
    the stacked mirror brings down to near 2.7 MHz (removing the stack gave
    5.7 degrees back), and at the fast corner the pair's gm grows 1.66 times
    while the other stages grow 1.53 times, which the model's uniform scaling
-   of every gm does not show. The sizing now asks the model for 80 degrees at
-   every corner, which gives Cm 9.3 pF and Cp 2.9 pF and 58.2 degrees at the
-   fast corner on transistors.
+   of every gm does not show. The sizing then asked the model for 80 degrees
+   at every corner, which gave Cm 9.3 pF and Cp 2.9 pF and 58.2 degrees at
+   the fast corner on transistors. With the split stage-3 load the zero that
+   lifted the fast corner's crossing is gone from under it, the model's
+   corner set takes the pair's measured gm spread (0.66 to 1.66 of typical),
+   and it asks for 60 degrees. It chose Cm 9.2 pF and Cp 1.7 pF, which give
+   at least 103 degrees at 10 and 30 pF at every corner on transistors.
 
 Input noise near its limit
    With a 40 um2 pair and a one-unit mirror the input noise was 261 nV/rtHz
