@@ -22,9 +22,9 @@ is SystemVerilog under rtl/.
   INP --+------+ |            |                            |          |
         | pair |-+-- n1 --+-- stage 2 --- n2 --- stage 3 --+-- n3 -- stage 4 --+-- OUT
   INN --+------+          |  (NMOS into PMOS diode)  (PMOS CS)          PMOS   |   20 pF
-        | mirror --- n1d -------------------------- gmf3 (stage-3 load)        |
-        +------+ -- n1 ------------------------------------------ gmf4 (NMOS) -+
-           IB
+        | mirror --- n1d -------------------------- gmf3 (one third of the   |
+        +------+ -- n1 -------------------------   stage-3 load) gmf4 (NMOS) -+
+           IB -- master diode -- vbn diode ------- rest of the stage-3 load
   bias: beta multiplier with rhigh and start-up -> IBCORE, IBTEST (test only), READY
   test path: input and feedback switches, rppd ladder, two window comparators
   sequencer: CLK, TEST_EN, READY -> TEST, LEVEL, WINDOW; ABOVE, BELOW -> DONE, PASS
@@ -36,7 +36,7 @@ is SystemVerilog under rtl/.
 | scumble_core | spice/core.spice | INP INN OUT IB VDD VSS |
 | scumble_input | spice/input_stage.spice | INP INN N1 N1D VBP VDD VSS |
 | scumble_gain_n | spice/gain_n.spice | N1 N2 VDD VSS |
-| scumble_gain_p | spice/gain_p.spice | N2 N1D N3 VDD VSS |
+| scumble_gain_p | spice/gain_p.spice | N2 N1D VBN N3 VDD VSS |
 | scumble_output | spice/output_stage.spice | N3 N1 OUT VDD VSS |
 | scumble_bias | spice/bias.spice | TEST IBCORE IBTEST READY VDD VSS |
 | scumble_testpath | spice/testpath.spice | VIN INP INN OUT TEST LEVEL WINDOW ABOVE BELOW IB VDD VSS |
@@ -44,41 +44,52 @@ is SystemVerilog under rtl/.
 | scumble_comparator | spice/comparator.spice | INP INN OUTP EN IB VDD VSS |
 | scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS |
 
-Cm is 9.3 pF and Cp is 2.9 pF, both chosen by `python -m model.compensation`
+Cm is 9.2 pF and Cp is 1.7 pF, both chosen by `python -m model.compensation`
 on the four-node model with the schematic's operating point
-(model/parameters.py). The sizing tables come from `make gmid` and are drawn in
-doc/gmid.png, which `make doc/gmid.png` regenerates.
+(model/parameters.py) and the pair's gm spread over the corners as the
+transistors give it (0.66 to 1.66 of typical). One of the three fingers of the
+stage-3 load is gated by n1d and is the feedforward gmf3; the other two are
+gated by VBN, a diode in the core that copies the n1d level without its
+signal. With the whole load on n1d the feedforward zero sat under the loop's
+crossing (see Design failures). The sizing tables come from `make gmid` and
+are drawn in doc/gmid.png, which `make doc/gmid.png` regenerates.
 
 ## Results
 
-All figures are from the schematic at the typical corner (tt, 0.9 V, 27 C),
-from the run `signoff run signoff/scumble.toml`, in which every bench
-instantiates the whole circuit with the core biased by scumble_bias. The slow
-and fast corners of the same run meet every row listed here. This
-configuration does not take the core's layout yet, so the rows that the
-specification states on the extracted core are judged here on the schematic.
+Figures are from the run `signoff run signoff/scumble.toml`, in which every
+bench instantiates the whole circuit with the core biased by scumble_bias.
+The core (scumble_core) is simulated from its extracted layout, with the
+wiring capacitance that Magic finds; the bias, the test path and the
+sequencer's gates are simulated from their schematics, since they are not
+drawn. signoff's table therefore marks every row "met on the schematic". The
+typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
+fast is ff, 1.0 V, 70 C with bcs passives.
 
-| Figure | Conditions | Value | Limit |
-|---|---|---|---|
-| DC open-loop gain | vcm 0.15 V, 0.35 V | 97.1 dB, 98.6 dB | at least 85 dB |
-| Unity-gain bandwidth | vcm 0.15 V, 0.35 V | 361 kHz, 350 kHz | at least 60 kHz |
-| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | 95.5 to 96.3 deg | at least 55 deg |
-| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | 74.1 to 77.6 deg | at least 55 deg |
-| Overshoot of a 10 mV step | 10 pF and 30 pF | below 0.001% | printed only |
-| Power, test path off | | 6.61 uW | at most 8 uW |
-| Input offset sigma | 30 mismatch samples | 0.83 mV | at most 4 mV |
-| Input noise at 1 kHz | vcm 0.15 V, 0.35 V | 155 nV/rtHz | at most 300 nV/rtHz |
-| Follower 1% settling, 0.2 to 0.35 V and back | 20 pF | 14.6 us | at most 100 us |
-| Settled after the supply ramp | 1 us, 1 ms ramp | 10.1 us, 0 us | at most 200 us |
-| Self-test PASS | whole circuit with the sequencer | 33 cycles | at most 64 cycles |
-| PSRR at DC | | 93.0 dB | at least 50 dB (stretch) |
+| Figure | Conditions | Typical | Worst corner | Limit |
+|---|---|---|---|---|
+| DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | 97.0 dB, 98.6 dB | 91.0 dB (fast, 0.15 V) | at least 85 dB |
+| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | 137 kHz, 135 kHz | 76.8 kHz (slow, 0.35 V) | at least 60 kHz |
+| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | 103.6 deg | 102.7 deg (fast) | at least 55 deg |
+| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | 104.4 deg | 102.1 deg (fast, 0.15 V) | at least 55 deg |
+| Ringing of a 10 mV step (peak less the following valley) | 30 pF | 0.53% | 5.8% (fast, 0.15 V) | printed only |
+| 1% settling of a 10 mV step | 10 pF and 30 pF | 8.7 to 8.9 us | 14.6 us (slow) | printed only |
+| Power, test path off | | 6.85 uW | | at most 8 uW |
+| Input offset sigma | 30 mismatch samples | 0.83 mV | | at most 4 mV |
+| Worst input offset magnitude (own row) | 30 mismatch samples | 2.15 mV | | at most 12 mV |
+| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | 155 nV/rtHz | 167 nV/rtHz (slow) | at most 300 nV/rtHz |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | 9.9 us | 16.4 us (slow) | at most 100 us |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | -0.002 mV | -0.026 mV (fast) | printed only |
+| Settled to the input after the supply ramp | 1 us, 1 ms ramp | 6.8 us, 0 us | 9.7 us (slow, 1 us) | at most 200 us |
+| Self-test PASS | whole circuit with the sequencer | 33 cycles | 33 cycles | at most 64 cycles |
+| PSRR at DC | | 97.2 dB | 79.6 dB (fast) | at least 50 dB (stretch) |
+| Follower 1% settling at slow | 20 pF | | 16.4 us | at most 30 us (stretch) |
 
-The lowest phase margin of the run is 58.2 degrees, at the fast corner with
-30 pF, which meets the limit but not the design target of 60 degrees. At the
-slow corner the follower settles in 23.9 us, within the stretch limit of 30 us.
-
-The start-up figure at the 1 ms ramp is zero because the reference and the
-follower have settled before the supply reaches 90% of its final value.
+The offset rows run 30 fixed-seed mismatch samples at typical on the same
+netlists as the other rows, so the core's devices carry their extracted
+wiring. The start-up figure at the 1 ms ramp is zero because the reference and
+the follower have settled before the supply reaches 90% of its final value.
+The follower and start-up figures settle to the input's level, so an offset
+of more than 1% of the step fails them.
 
 ## Layout of the core
 
@@ -90,9 +101,9 @@ script.
 
 | Part | Placement |
 |---|---|
-| mirror, stage-2 driver, stage-3 load, stage-4 pull-down | one row of equal 1 um x 4 um fingers with a dummy at each end, a ptap strip along it |
+| mirror, vbn diode, stage-2 driver, stage-3 load, stage-4 pull-down | one row of equal 1 um x 4 um fingers with a dummy at each end, a ptap strip along it |
 | input pair | two rows of 10 um x 4 um fingers, ABBA over BAAB, a dummy at each row end; its own n-well, tied to the tail node |
-| PMOS on VDD (master diode, tails, stage-2 load, stage-3 driver, pull-up) | one row in one n-well with an ntap strip |
+| PMOS on VDD (master diode, vbn source, tails, stage-2 load, stage-3 driver, pull-up) | one row in one n-well with an ntap strip |
 | Cp, Cm in two squares | MIM beside the pull-up |
 | wiring | a channel of Metal4 tracks, one a net, between the rows; Metal3 from the NMOS row, Metal5 from above; ports labelled on Metal4 |
 
@@ -103,14 +114,29 @@ scumble_bias, 20 pF); its last line is SIGNOFF PASS.
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation (density and antenna rules not run) |
-| LVS | 22 devices and 6 ports match |
-| Size | 354.0 um x 83.1 um, 29,425 um2 |
-| Wiring capacitance, extracted | 481 fF |
-| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.1 and 98.7 dB at tt, 98.9 and 100.0 dB at slow, 91.1 and 96.5 dB at fast (at least 85 dB) |
+| LVS | 28 devices and 6 ports match |
+| Size | 400.9 um x 85.8 um, 34,405 um2 |
+| Wiring capacitance, extracted | 537 fF |
+| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.0 and 98.6 dB at tt, 98.9 and 99.9 dB at slow, 91.0 and 96.5 dB at fast (at least 85 dB) |
 | Planted fault, pair well tied to VDD | caught by LVS |
 
-The macro's configuration, signoff/scumble.toml, still simulates the core's
-schematic, since its scumble_core has no layout yet.
+The core is 15% larger than the 0.03 mm2 that the plan set as its target,
+because the n-channel row of 100 fingers sets its width.
+
+`make rules` measures the latch-up rule LU.b and the wide-metal spacing rules
+of the specification on the drawn core with the project's own script
+(layout/rules.py), apart from signoff's DRC. It prints the worst figure of
+each and fails on a violation. On this layout it gives:
+
+| Rule | Worst | Limit |
+|---|---|---|
+| LU.b, N+ to the nearest substrate tie | 2.40 um | at most 20 um |
+| Metal1 beside a line wider than 0.3 um | 0.87 um | at least 0.22 um |
+| Metal2 beside a line wider than 0.39 um | no such pair over a run above 1 um | at least 0.24 um |
+| Metal3 beside a line wider than 0.39 um | 1.00 um | at least 0.24 um |
+| Metal4 beside a line wider than 0.39 um | 0.50 um | at least 0.24 um |
+| Metal5 beside a line wider than 0.39 um | 4.00 um | at least 0.24 um (0.6 um past 10 um) |
+| TopMetal2 | not used by the core | |
 
 ## Set-up
 
