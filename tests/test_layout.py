@@ -22,7 +22,7 @@ def test_values():
 
 
 def test_flattened_core(devices):
-    assert len(devices) == 22
+    assert len(devices) == 28
     model, nets, size = devices["xinput.xpair_p"]
     assert model == "sg13_lv_pmos"
     assert nets == ["N1", "INP", "xinput.TAIL", "xinput.TAIL"]
@@ -32,6 +32,7 @@ def test_flattened_core(devices):
     assert devices["xoutput.xpull_down"][1] == ["OUT", "N1", "VSS", "VSS"]
     assert devices["xoutput.xpull_down"][2]["w"] == pytest.approx(50e-6)
     assert devices["xcp"][1] == ["N3", "N1"]
+    assert devices["xgain_p.xload"][1] == ["N3", "VBN", "VSS", "VSS"]
 
 
 def test_unparsed_line_fails():
