@@ -6,6 +6,9 @@ import numpy as np
 from measure import frequency, waves
 from measure.waves import MeasureError, read_table
 
+# half width of the self-test window
+WINDOW_MV = 40.0
+
 
 def openloop(folder):
     table = read_table(os.path.join(folder, "openloop.txt"), ["frequency", "gain_re", "gain_im"])
@@ -103,6 +106,21 @@ def selftest(folder):
     return figures
 
 
+def trip(folder):
+    columns = ["time", "v(vdd)", "v(out)", "v(above)", "v(below)", "low", "high", "span"]
+    table = read_table(os.path.join(folder, "trip.txt"), columns, lengths={"span": 2})
+    time, level = table["time"], table["v(out)"]
+    begin, end = table["span"]
+    half = 0.5 * table["v(vdd)"][-1]
+    figures = {}
+    for name, reference, rising in (("above", "low", True), ("below", "high", False)):
+        at = waves.single_edge(time, table[f"v({name})"], half, begin, end, rising)
+        offset = np.interp(at, time, level) - np.interp(at, time, table[reference])
+        figures[f"{name}_offset_mv"] = offset * 1e3
+        figures[f"{name}_margin_mv"] = WINDOW_MV - abs(offset) * 1e3
+    return figures
+
+
 def psrr(folder):
     table = read_table(os.path.join(folder, "psrr.txt"), ["frequency", "supply_re", "supply_im"])
     gain = table["supply_re"] + 1j * table["supply_im"]
@@ -118,6 +136,7 @@ BENCHES = {
     "startup": startup,
     "selftest": selftest,
     "psrr": psrr,
+    "trip": trip,
 }
 
 

@@ -57,6 +57,26 @@ def crossings(time, value, level, rising=True):
     return np.array(times)
 
 
+def single_edge(time, value, level, start, end, rising=True):
+    """Time of the one crossing of level between start and end, which must go the way given.
+
+    The value must lie on the far side of level at start and on the near side at end, so a
+    comparator that never switches, switches the wrong way or chatters raises.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("edge window lies outside the record")
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    way, other = ("rises", "falls") if rising else ("falls", "rises")
+    wanted = crossings(t, v, level, rising)
+    unwanted = crossings(t, v, level, not rising)
+    if unwanted.size:
+        raise MeasureError(f"the output {other} where it must only {way[:-1]}")
+    if wanted.size != 1:
+        raise MeasureError(f"the output {way} {wanted.size} times where it must once")
+    return float(wanted[0])
+
+
 def _moved(initial, final):
     # the mean of a flat tail differs from its samples in the last bit
     return abs(final - initial) > 1e-6 * max(abs(initial), abs(final))

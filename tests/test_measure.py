@@ -447,6 +447,86 @@ def test_selftest_without_done_raises(tmp_path):
         benches.selftest(tmp_path)
 
 
+def trip_record(folder, above_mv=2.0, below_mv=-3.0, above_rises=True, below_falls=True, chatter=False, stuck=False, vdd=0.9):
+    """Output ramped 0.1 to 0.3 V from 200 us to 3.4 ms against references at 0.16 and 0.24 V."""
+    t = np.round(np.arange(0, 3400e-6 + 1e-12, 1e-6), 12)
+    out = np.interp(t, [200e-6, 3400e-6], [0.1, 0.3])
+    low, high = np.full(t.size, 0.16), np.full(t.size, 0.24)
+
+    def at_level(level):
+        return np.interp(level, [0.1, 0.3], [200e-6, 3400e-6])
+
+    above_at, below_at = at_level(0.16 + above_mv / 1e3), at_level(0.24 + below_mv / 1e3)
+    above = edge(t, above_at, 0, vdd) if above_rises else edge(t, above_at, vdd, 0)
+    below = edge(t, below_at, vdd, 0) if below_falls else edge(t, below_at, 0, vdd)
+    if chatter:
+        above = np.maximum(above, np.minimum(edge(t, 400e-6, 0, vdd), edge(t, 420e-6, vdd, 0)))
+    if stuck:
+        above = np.full(t.size, vdd)
+    span = np.zeros(t.size)
+    span[:2] = [200e-6, 3400e-6]
+    names = ["time", "v(vdd)", "v(out)", "v(above)", "v(below)", "low", "high", "span"]
+    write_table(folder / "trip.txt", names, [t, np.full(t.size, vdd), out, above, below, low, high, span])
+
+
+@pytest.mark.parametrize("above_mv, below_mv", [(2.0, -3.0), (-3.0, 2.0), (12.5, 0.0)])
+def test_trip_offsets_against_references(tmp_path, above_mv, below_mv):
+    trip_record(tmp_path, above_mv, below_mv)
+    figures = benches.trip(tmp_path)
+    # 1 us steps of a ramp of 0.0625 mV/us
+    assert figures["above_offset_mv"] == pytest.approx(above_mv, abs=0.05)
+    assert figures["below_offset_mv"] == pytest.approx(below_mv, abs=0.05)
+    assert figures["above_margin_mv"] == pytest.approx(40 - abs(above_mv), abs=0.05)
+    assert figures["below_margin_mv"] == pytest.approx(40 - abs(below_mv), abs=0.05)
+
+
+def test_trip_reads_references_at_the_edge(tmp_path):
+    trip_record(tmp_path, 2.0, -3.0)
+    table = (tmp_path / "trip.txt").read_text().splitlines()
+    # the lower reference 10 mV higher from 1 ms to 2 ms, around the edge of ABOVE at 1.19 ms
+    rows = [line.split() for line in table[1:]]
+    for row in rows:
+        if 1e-3 <= float(row[0]) < 2e-3:
+            row[5] = f"{float(row[5]) + 0.01:.10e}"
+    (tmp_path / "trip.txt").write_text("\n".join([table[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = benches.trip(tmp_path)
+    assert figures["above_offset_mv"] == pytest.approx(-8.0, abs=0.05)
+    assert figures["above_margin_mv"] == pytest.approx(32.0, abs=0.05)
+    assert figures["below_offset_mv"] == pytest.approx(-3.0, abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        ({"above_rises": False}, "falls where it must only rise"),
+        ({"below_falls": False}, "rises where it must only fall"),
+        ({"chatter": True}, "falls where it must only rise"),
+        ({"stuck": True}, "rises 0 times"),
+    ],
+)
+def test_trip_with_wrong_edges_raises(tmp_path, options, message):
+    trip_record(tmp_path, **options)
+    with pytest.raises(MeasureError, match=message):
+        benches.trip(tmp_path)
+
+
+def test_trip_with_comparators_swapped_raises(tmp_path):
+    trip_record(tmp_path)
+    lines = (tmp_path / "trip.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(above)", "v(swap)").replace("v(below)", "v(above)").replace("v(swap)", "v(below)")
+    (tmp_path / "trip.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="falls where it must only rise"):
+        benches.trip(tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [("measure_trip_garbled.txt", "do not match"), (None, "cannot read")])
+def test_trip_with_broken_record_raises(tmp_path, name, message):
+    if name:
+        shutil.copy(CASES / name, tmp_path / "trip.txt")
+    with pytest.raises(MeasureError, match=message):
+        benches.trip(tmp_path)
+
+
 # command line
 
 def run_measure(argv, cwd, folder=None):
