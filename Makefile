@@ -7,7 +7,7 @@ SIM_BENCHES := openloop loopgain noise follower startup
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc selftest layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest layout model datasheet test check clean
 
 all: sim
 
@@ -38,8 +38,12 @@ sim: $(PY)
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# records for doc/, outside CI; two simulations at a time
 mc: $(PY)
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+	$(PY) -m records.mismatch
+
+crossings: $(PY) build/rtl/sequencer.vvp
+	$(PY) -m records.crossings
 
 selftest: $(PY) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)

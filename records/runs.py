@@ -1,0 +1,134 @@
+import re
+import statistics
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z]\w*)\s*=\s*({NUMBER})\s*$", re.M)
+ROW = re.compile(r"^row ([\w.+-]+), ([^:]+): (.*)$", re.M)
+SEED = re.compile(r"^\.option seed=(\d+)\b", re.M)
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+@dataclass
+class Simulation:
+    """One call of signoff sim, and what it printed."""
+
+    config: str
+    bench: str
+    corner: str
+    out: Path
+    at: dict = field(default_factory=dict)
+    samples: int = 0
+    cores: int = 1
+    code: int = None
+    stdout: str = ""
+
+    @property
+    def argv(self):
+        argv = ["signoff", "sim", self.config, self.bench, "--corner", self.corner]
+        for name, value in self.at.items():
+            argv += ["--at", f"{name}={value}"]
+        return argv + ["--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.out)]
+
+    @property
+    def command(self):
+        return " ".join(self.argv)
+
+    def rows(self):
+        """signoff's verdict on each row that it judged, as {name: (status, detail)}."""
+        return {name: (status, detail) for name, status, detail in ROW.findall(self.stdout)}
+
+    def folders(self):
+        """The run folders that signoff left for the bench, plain and sampled."""
+        return sorted(path for path in (self.out / "spec" / self.bench).glob("*") if path.is_dir())
+
+
+def run_all(simulations, parallel):
+    """Run the simulations, at most `parallel` of them at once, in the order given."""
+
+    def run(simulation):
+        done = subprocess.run(simulation.argv, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        simulation.code, simulation.stdout = done.returncode, done.stdout + done.stderr
+        print(f"{simulation.command}: exit {simulation.code}", flush=True)
+        return simulation
+
+    with ThreadPoolExecutor(parallel) as pool:
+        return list(pool.map(run, simulations))
+
+
+def figures(folder):
+    """Figures printed as 'name = number' in a run's ngspice log and, first, its measurement's log."""
+    folder = Path(folder)
+    if not (folder / "run.log").is_file():
+        raise RecordError(f"{folder} holds no run.log")
+    found = {}
+    for log in ("post.log", "run.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for name, value in FIGURE.findall(path.read_text(errors="replace")):
+            if name in found and found[name] != float(value):
+                raise RecordError(f"{path} prints {name} twice with different values")
+            found[name] = float(value)
+    return found
+
+
+def seed(folder):
+    """The mismatch seed that signoff wrote into the run's deck."""
+    path = Path(folder) / "run.sp"
+    try:
+        seeds = SEED.findall(path.read_text(errors="replace"))
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if len(seeds) != 1:
+        raise RecordError(f"{path} sets {len(seeds)} seeds where it must set one")
+    return int(seeds[0])
+
+
+def worst(values, sense):
+    """The least, the greatest, or the farthest from zero, of values."""
+    if not values:
+        raise RecordError("no values to take the worst of")
+    pick = {"min": min, "max": max, "abs": lambda numbers: max(numbers, key=abs)}
+    if sense not in pick:
+        raise RecordError(f"unknown sense {sense!r} of worst")
+    return pick[sense](values)
+
+
+def summary(values, sense):
+    """Mean, sample sigma and worst of one figure over the samples."""
+    if len(values) < 2:
+        raise RecordError(f"{len(values)} samples are too few for a sigma")
+    return statistics.fmean(values), statistics.stdev(values), worst(values, sense)
+
+
+def spec_rows(config):
+    """The [[spec]] entries of a configuration and of every file that it includes, by name."""
+    rows = {}
+    path = Path(config)
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        rows |= spec_rows(other)
+    rows |= {row["name"]: row for row in data.get("spec", [])}
+    return rows
+
+
+def corners(config):
+    """The [[corner]] entries that a configuration adds to those of its includes."""
+    return tomllib.loads(Path(config).read_text()).get("corner", [])
+
+
+def rst_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + (str(cell) or " "))
+    return lines + [""]
