@@ -52,7 +52,7 @@ def verdict(simulation, rows, printed):
     if simulation.bench == "loopgain" and "pm_deg" in printed:
         met = printed["pm_deg"] >= PM_TARGET_DEG
         words.append(f"design target of {PM_TARGET_DEG} deg {'met' if met else 'missed'}")
-    if simulation.code != 0 and not any(" missed" in word or " not measured" in word for word in words):
+    if simulation.code != 0 and not any("missed" in word or "not measured" in word for word in words):
         words.append(f"signoff sim exited with {simulation.code}")
     return "; ".join(words) or "no row of the specification"
 
@@ -66,7 +66,7 @@ def describe(corner):
 def lines_of(simulations, config=CONFIG):
     rows = spec_rows(config)
     described = {corner["name"]: describe(corner) for corner in corners(config)}
-    table, failed = [], []
+    table, failed, margins, missed = [], [], [], []
     for simulation in simulations:
         folders = simulation.folders()
         try:
@@ -79,6 +79,17 @@ def lines_of(simulations, config=CONFIG):
         shown = ", ".join(f"{name} {value:.4g}" for name, value in printed.items()) or "none"
         conditions = ", ".join(f"{name} {value}" for name, value in simulation.at.items()) or "-"
         table.append([simulation.corner, simulation.bench, conditions, shown, verdict(simulation, rows, printed)])
+        if "pm_deg" in printed:
+            margins.append((printed["pm_deg"], f"{simulation.corner} with {conditions}"))
+        missed += [f"{name} at {simulation.corner}" for name, (status, _) in simulation.rows().items()
+                   if name in rows and binding(rows[name]) and not status.startswith("met")]
+    least = min(margins) if margins else None
+    outcome = [
+        f"Of {len(simulations)} runs, {len(failed)} gave no figures, and {len(missed)} binding rows were not met"
+        + (f" ({', '.join(missed)})." if missed else "."),
+    ]
+    if least:
+        outcome.append(f"The least phase margin is {least[0]:.1f} degrees, at {least[1]}.")
 
     lines = [
         "Crossing runs",
@@ -97,6 +108,8 @@ def lines_of(simulations, config=CONFIG):
         "holds at every corner, with signoff's status and value. The power and the typical",
         "follower rows are stated at typical alone, so they are marked as not binding here.",
         f"The loop gain also shows the design target of {PM_TARGET_DEG} degrees of phase margin.",
+        "",
+        *outcome,
         "",
         *rst_table(["Corner", "Conditions"], [[name, text] for name, text in described.items()], [30, 70]),
         *rst_table(["Corner", "Bench", "Conditions", "Figures", "Verdict"], table, [14, 9, 13, 32, 32]),

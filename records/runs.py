@@ -56,6 +56,9 @@ def run_all(simulations, parallel):
     def run(simulation):
         done = subprocess.run(simulation.argv, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         simulation.code, simulation.stdout = done.returncode, done.stdout + done.stderr
+        # beside the folder, which signoff refuses to reuse once it holds a file of another's
+        simulation.out.parent.mkdir(parents=True, exist_ok=True)
+        Path(f"{simulation.out}.log").write_text(f"{simulation.command}\n{simulation.stdout}")
         print(f"{simulation.command}: exit {simulation.code}", flush=True)
         return simulation
 

@@ -150,6 +150,13 @@ def test_crossing_verdict_marks_rows_and_target(tmp_path):
     assert "exited" not in text
 
 
+def test_crossing_verdict_of_row_missed_where_not_binding(tmp_path):
+    rows = spec_rows(rows_config(tmp_path))
+    stdout = "row power, missed on the schematic: 8.5 uW (at most 8) at fast_low_supply_hot\n"
+    simulation = Simulation("c.toml", "idle", "fast_low_supply_hot", Path("x"), code=1, stdout=stdout)
+    assert crossings.verdict(simulation, rows, {"power_uw": 8.5}) == "power not binding here (missed on the schematic, 8.5 uW (at most 8))"
+
+
 def test_crossing_verdict_of_failed_run_says_so(tmp_path):
     simulation = Simulation("c.toml", "idle", "fast_low_supply_hot", Path("x"), code=2, stdout="SIGNOFF ERROR: no bench\n")
     assert crossings.verdict(simulation, {}, {}) == "signoff sim exited with 2"
