@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 * test mode, test high through 1 kOhm as from the sequencer's gates
 vtest test_source 0 {vdd}
 rtest test_source test 1k
+* level and window select, both low or both high
 vselect select 0 {window*vdd}
 rlevel select level 1k
 rwindow select window 1k
