@@ -8,7 +8,7 @@ CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc selftest rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest rules layout model datasheet test check clean
 
 all: sim
 
@@ -34,15 +34,19 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-sim: $(PY)
+sim: $(PY) $(CORE_GDS)
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-mc: $(PY)
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+# records for doc/, outside CI; two simulations at a time
+mc: $(PY) $(CORE_GDS)
+	$(PY) -m records.mismatch
 
-selftest: $(PY) build/rtl/sequencer.vvp
+crossings: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
+	$(PY) -m records.crossings
+
+selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
@@ -58,6 +62,9 @@ model datasheet:
 layout: $(PY)
 	$(PY) layout/core.py
 	signoff extract signoff/core.toml scumble_core
+
+$(CORE_GDS):
+	$(MAKE) layout
 
 test: $(PY)
 	$(PY) -m pytest -q tests

@@ -1,12 +1,12 @@
 .subckt scumble_bias TEST IBCORE IBTEST READY VDD VSS
 * beta multiplier, K = 4
-* weak inversion, so I = n UT ln(4) / R, near 200 nA with 233 kOhm of rhigh
+* weak inversion, so I = n UT ln(4) / R, near 190 nA at tt
 xunit NG NG VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_a PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_b PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_c PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_d PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
-* 171 squares of rhigh
+* 171 squares of rhigh, 277 kOhm at tt with its heads
 xdegen RS VSS VSS rhigh w=0.5u l=85.5u b=0
 xmirror_n NG PG VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xmirror_p PG PG VDD VDD sg13_lv_pmos w=2u l=4u ng=1
