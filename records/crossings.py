@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-from records.runs import RecordError, Simulation, corners, figures, rst_table, run_all, spec_rows
+from records.runs import (RecordError, Simulation, corners, failure_section, figures, rst_table, run_all, spec_rows,
+                          write_record)
 
 CONFIG = "crossings/scumble.toml"
 OUT = Path("build/crossings")
@@ -104,7 +105,8 @@ def lines_of(simulations, config=CONFIG):
         "",
         f"``{simulations[0].command}``",
         "",
-        "All figures are from the schematic. A verdict names each row of the specification that",
+        "The core is simulated from its extracted layout, the bias, test path and sequencer gates",
+        "from their schematics. A verdict names each row of the specification that",
         "holds at every corner, with signoff's status and value. Rows that the specification",
         "states at one corner alone (power, the typical follower and the slow settling) are",
         "judged by signoff all the same, and are marked as not binding here.",
@@ -121,17 +123,13 @@ def lines_of(simulations, config=CONFIG):
         "crossings.",
         "",
     ]
-    if failed:
-        lines += ["Runs without figures", "--------------------", "", *(f"- {text}" for text in failed), ""]
-    return lines, failed
+    return lines + failure_section("Runs without figures", failed), failed
 
 
 def main():
     simulations = run_all(plan(), PARALLEL)
     lines, failed = lines_of(simulations)
-    DOCUMENT.write_text("\n".join(lines))
-    print(f"wrote {DOCUMENT}: {len(simulations)} runs, {len(failed)} without figures")
-    return 1 if failed else 0
+    return write_record(DOCUMENT, lines, f"{len(simulations)} runs", failed)
 
 
 if __name__ == "__main__":

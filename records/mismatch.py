@@ -2,7 +2,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from records.runs import RecordError, Simulation, figures, rst_table, run_all, seed, summary
+from records.runs import (RecordError, Simulation, failure_section, figures, rst_table, run_all, seed, summary,
+                          write_record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/mismatch")
@@ -85,7 +86,8 @@ def lines_of(sets, simulations):
         "Each set below is one call of ``signoff sim`` at the typical corner (tt, 0.9 V, 27 C) with",
         "the kit's mismatch models, fixed seeds and two ngspice runs at a time, each on one thread.",
         "Sigma is the sample standard deviation. The worst is taken in the sense given beside it.",
-        "All figures are from the schematic. The trip offsets are each comparator's trip level",
+        "The core is simulated from its extracted layout, the bias, test path and sequencer gates",
+        "from their schematics. The trip offsets are each comparator's trip level",
         "minus its reference, and the margins are what is left of the 40 mV half window.",
         "",
         *rst_table(["Figure", "Conditions", "Mean", "Sigma", "Worst", "Samples", "Seeds", "Command"], table,
@@ -97,17 +99,13 @@ def lines_of(sets, simulations):
         "",
         *rst_table(["Row", "Status", "Value", "Command"], judged, [14, 14, 36, 36]),
     ]
-    if failed:
-        lines += ["Sets without figures", "--------------------", "", *(f"- {text}" for text in failed), ""]
-    return lines, failed
+    return lines + failure_section("Sets without figures", failed), failed
 
 
 def main():
     simulations = run_all(plan(), PARALLEL)
     lines, failed = lines_of(SETS, simulations)
-    DOCUMENT.write_text("\n".join(lines))
-    print(f"wrote {DOCUMENT}: {len(simulations)} sets, {len(failed)} without figures")
-    return 1 if failed else 0
+    return write_record(DOCUMENT, lines, f"{len(simulations)} sets", failed)
 
 
 if __name__ == "__main__":

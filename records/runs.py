@@ -135,3 +135,17 @@ def rst_table(header, rows, widths):
         for index, cell in enumerate(row):
             lines.append(("   * - " if index == 0 else "     - ") + (str(cell) or " "))
     return lines + [""]
+
+
+def failure_section(title, failed):
+    """The closing section that lists the runs that gave no figures, if any."""
+    if not failed:
+        return []
+    return [title, "-" * len(title), "", *(f"- {text}" for text in failed), ""]
+
+
+def write_record(document, lines, count, failed):
+    """Writes a record; exits non-zero when a run gave no figures."""
+    document.write_text("\n".join(lines))
+    print(f"wrote {document}: {count}, {len(failed)} without figures")
+    return 1 if failed else 0

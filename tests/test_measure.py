@@ -222,15 +222,17 @@ def test_overshoot_of_second_order_step(initial, final):
     assert 16 < expected < 17
 
 
-def test_first_order_step_has_no_overshoot():
+@pytest.mark.parametrize("figure", [waves.overshoot_pct, waves.ringing_pct])
+def test_first_order_step_has_no_overshoot_or_ringing(figure):
     t = np.arange(0, 80e-6, 20e-9)
-    assert waves.overshoot_pct(t, first_order(t, 20e-6, 0.25, 0.26, 1e-6), 20e-6, 80e-6) == 0.0
+    assert figure(t, first_order(t, 20e-6, 0.25, 0.26, 1e-6), 20e-6, 80e-6) == 0.0
 
 
-def test_overshoot_of_flat_output_raises():
+@pytest.mark.parametrize("figure", [waves.overshoot_pct, waves.ringing_pct])
+def test_flat_output_raises(figure):
     t = np.arange(0, 80e-6, 20e-9)
     with pytest.raises(MeasureError, match="did not move"):
-        waves.overshoot_pct(t, np.full(t.size, 0.25), 20e-6, 80e-6)
+        figure(t, np.full(t.size, 0.25), 20e-6, 80e-6)
 
 
 @pytest.mark.parametrize("initial, final", [(0.25, 0.26), (0.26, 0.25)])
@@ -250,17 +252,6 @@ def test_ringing_under_a_slow_tail_that_overshoot_misses():
     # the tail rises 0.7% of the step between the fast peak and its valley
     ringing = waves.ringing_pct(t, v, 20e-6, 1.02e-3)
     assert 0.75 * 100 * (RING_PEAK - RING_VALLEY) - 0.8 < ringing < 0.75 * 100 * (RING_PEAK - RING_VALLEY) - 0.5
-
-
-def test_monotonic_step_does_not_ring():
-    t = np.arange(0, 80e-6, 20e-9)
-    assert waves.ringing_pct(t, first_order(t, 20e-6, 0.25, 0.26, 1e-6), 20e-6, 80e-6) == 0.0
-
-
-def test_ringing_of_flat_output_raises():
-    t = np.arange(0, 80e-6, 20e-9)
-    with pytest.raises(MeasureError, match="did not move"):
-        waves.ringing_pct(t, np.full(t.size, 0.25), 20e-6, 80e-6)
 
 
 def test_settling_to_a_given_target():
