@@ -16,10 +16,10 @@ xgain_n N1 N2 VDD VSS scumble_gain_n
 xgain_p N2 N1D VBN N3 VDD VSS scumble_gain_p
 xoutput N3 N1 OUT VDD VSS scumble_output
 
-* compensation, Cm 9.2 pF and Cp 1.7 pF from python -m model.compensation
-* miller, output to n1, two 55.3 um squares
-xcm_a N1 OUT cap_cmim w=55.3u l=55.3u
-xcm_b N1 OUT cap_cmim w=55.3u l=55.3u
-* positive feedback around stages 2 and 3, one 33.6 um square
-xcp N3 N1 cap_cmim w=33.6u l=33.6u
+* compensation, Cm 9.9 pF and Cp 2.0 pF from python -m model.compensation
+* miller, output to n1, two 57.4 um squares
+xcm_a N1 OUT cap_cmim w=57.4u l=57.4u
+xcm_b N1 OUT cap_cmim w=57.4u l=57.4u
+* positive feedback around stages 2 and 3, one 36.5 um square
+xcp N3 N1 cap_cmim w=36.5u l=36.5u
 .ends
