@@ -159,8 +159,9 @@ of the circuit broken on purpose.
      - moderate
      - The stage-3 load has one finger of three on n1d (see finding 3). The
        model's corner set takes the pair's measured gm spread and asks for
-       60 degrees, and chose Cm 9.2 pF and Cp 1.7 pF. The least phase margin
-       on the extracted core is in the README's results.
+       60 degrees. With the output stage of finding 5 it chose Cm 9.9 pF and
+       Cp 2.0 pF. The least phase margin on the extracted core is 101.5
+       degrees (fast, 30 pF), and 103 degrees or more at the crossings.
      - phase_margin row on the extracted core at every corner; pm_mismatch
        row; crossing runs (make crossings); tests/test_compensation.py
    * - 2
@@ -185,9 +186,9 @@ of the circuit broken on purpose.
        and the small step's 1% settling. The zero came from the feedforward
        gmf3 into n3. With one finger of three on n1d it moved to 168 kHz,
        above the crossing, and the closed-loop real pole to 75 kHz (model).
-       The pair still sets the 1% settling but no longer rings: 4.3% at fast
-       with 30 pF, 9.9 us of settling at typical and 16.4 us at slow
-       (schematic).
+       The pair still sets the 1% settling but no longer rings: 5.7% at fast
+       with 30 pF, 10.7 us of settling at typical and 17.7 us at slow
+       (extracted core).
      - loopgain bench at every corner (ringing_pct, settle_small_us);
        design failures, entry "Feedforward zero under the loop's crossing"
    * - 4
@@ -201,8 +202,8 @@ of the circuit broken on purpose.
        alone (tt, ngspice .op of the follower). The MIM adds 1.22 times, and
        the feedforward zero lifts the crossing 1.18 to 1.37 times above
        gm1 / (2 pi Cm). The slow corner's margin was spent: its UGB is now
-       near 77 kHz and the fast corner's near 274 kHz, where the phase
-       margin at 30 pF rose above 100 degrees.
+       72 kHz and the fast corner's 261 kHz (extracted core), where the
+       phase margin at 30 pF rose above 100 degrees.
      - ugb and phase_margin rows at every corner; crossing runs
    * - 5
      - Only the offset sees mismatch. The output stage's quiescent current,
@@ -210,6 +211,8 @@ of the circuit broken on purpose.
      - moderate
      - make mc runs 200 samples of the offset and 30 of the phase margin at
        30 pF, the idle power and each comparator's trip point, and records
-       them. The phase margin at 30 pF over 10 samples is a row of the
-       project's own.
+       them. One idle-power sample of the first run drew 8.10 uW, so the
+       output stage went from 25 to 22 units (design failures, entry "Idle
+       power over 8 uW in a mismatch sample"). The phase margin at 30 pF over
+       10 samples is a row of the project's own, held to 60 degrees.
      - make mc record (doc/mismatch.rst); pm_mismatch row

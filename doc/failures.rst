@@ -81,6 +81,17 @@ Phase margin short at the fast corner
    and it asks for 60 degrees. It chose Cm 9.2 pF and Cp 1.7 pF, which give
    at least 103 degrees at 10 and 30 pF at every corner on transistors.
 
+Idle power over 8 uW in a mismatch sample
+   With the output stage at 25 units of the n1 family, the idle power was
+   6.85 uW at typical but spread with mismatch (sigma 0.55 uW over 30
+   samples of ``make mc``), and one sample drew 8.10 uW. The output stage's
+   current is 25 / 1.5 times that of the stage-2 driver, so it follows the
+   match of the small stage-2 and stage-3 devices and the bias current. The
+   pull-down is now 22 units, which gives 6.26 uW at typical. The weaker
+   output stage lowered the model's corner damping, and the model then chose
+   Cm 9.9 pF and Cp 2.0 pF. The records of ``make mc`` and ``make crossings``
+   in this folder are from that circuit.
+
 Input noise near its limit
    With a 40 um2 pair and a one-unit mirror the input noise was 261 nV/rtHz
    at 1 kHz at typical, split almost evenly between pair and mirror flicker.

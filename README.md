@@ -44,7 +44,7 @@ is SystemVerilog under rtl/.
 | scumble_comparator | spice/comparator.spice | INP INN OUTP EN IB VDD VSS |
 | scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS |
 
-Cm is 9.2 pF and Cp is 1.7 pF, both chosen by `python -m model.compensation`
+Cm is 9.9 pF and Cp is 2.0 pF, both chosen by `python -m model.compensation`
 on the four-node model with the schematic's operating point
 (model/parameters.py) and the pair's gm spread over the corners as the
 transistors give it (0.66 to 1.66 of typical). One of the three fingers of the
@@ -65,31 +65,48 @@ drawn. signoff's table therefore marks every row "met on the schematic". The
 typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
 fast is ff, 1.0 V, 70 C with bcs passives.
 
-| Figure | Conditions | Typical | Worst corner | Limit |
-|---|---|---|---|---|
-| DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | 97.0 dB, 98.6 dB | 91.0 dB (fast, 0.15 V) | at least 85 dB |
-| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | 137 kHz, 135 kHz | 76.8 kHz (slow, 0.35 V) | at least 60 kHz |
-| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | 103.6 deg | 102.7 deg (fast) | at least 55 deg |
-| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | 104.4 deg | 102.1 deg (fast, 0.15 V) | at least 55 deg |
-| Ringing of a 10 mV step (peak less the following valley) | 30 pF | 0.53% | 5.8% (fast, 0.15 V) | printed only |
-| 1% settling of a 10 mV step | 10 pF and 30 pF | 8.7 to 8.9 us | 14.6 us (slow) | printed only |
-| Power, test path off | | 6.85 uW | | at most 8 uW |
-| Input offset sigma | 30 mismatch samples | 0.83 mV | | at most 4 mV |
-| Worst input offset magnitude (own row) | 30 mismatch samples | 2.15 mV | | at most 12 mV |
-| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | 155 nV/rtHz | 167 nV/rtHz (slow) | at most 300 nV/rtHz |
-| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | 9.9 us | 16.4 us (slow) | at most 100 us |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | -0.002 mV | -0.026 mV (fast) | printed only |
-| Settled to the input after the supply ramp | 1 us, 1 ms ramp | 6.8 us, 0 us | 9.7 us (slow, 1 us) | at most 200 us |
-| Self-test PASS | whole circuit with the sequencer | 33 cycles | 33 cycles | at most 64 cycles |
-| PSRR at DC | | 97.2 dB | 79.6 dB (fast) | at least 50 dB (stretch) |
-| Follower 1% settling at slow | 20 pF | | 16.4 us | at most 30 us (stretch) |
+| Figure | Conditions | Netlist | Typical | Worst corner | Limit |
+|---|---|---|---|---|---|
+| DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | core extracted | 97.4 dB, 99.0 dB | 91.4 dB (fast, 0.15 V) | at least 85 dB |
+| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 130 kHz, 128 kHz | 72.4 kHz (slow, 0.35 V) | at least 60 kHz |
+| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 103.7 deg | 102.5 deg (fast, 0.15 V) | at least 55 deg |
+| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 104.4 deg | 101.5 deg (fast, 0.15 V) | at least 55 deg |
+| Ringing of a 10 mV step (peak less the following valley) | 30 pF | core extracted | 0.55% | 5.7% (fast, 0.15 V) | printed only |
+| 1% settling of a 10 mV step | 10 pF and 30 pF | core extracted | 9.4 to 9.6 us | 15.8 us (slow) | printed only |
+| Power, test path off | | core extracted | 6.26 uW | | at most 8 uW |
+| Input offset sigma | 30 mismatch samples | core extracted | 0.80 mV | | at most 4 mV |
+| Worst input offset magnitude (own row) | 30 mismatch samples | core extracted | 1.82 mV | | at most 12 mV |
+| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | core extracted | 155 nV/rtHz | 167.6 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.7 us | 17.7 us (slow) | at most 100 us |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | below 0.001 mV | -0.024 mV (fast, 0.35 V) | printed only |
+| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 7.7 us, 0 us | 9.5 us (slow, 1 us) | at most 200 us |
+| Self-test PASS | whole circuit with the sequencer | core extracted | 33 cycles | 33 cycles | at most 64 cycles |
+| PSRR at DC | | core extracted | 98.0 dB | 79.8 dB (fast) | at least 50 dB (stretch) |
+| Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
+| Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 104.3 deg or more | | at least 60 deg |
 
 The offset rows run 30 fixed-seed mismatch samples at typical on the same
 netlists as the other rows, so the core's devices carry their extracted
-wiring. The start-up figure at the 1 ms ramp is zero because the reference and
-the follower have settled before the supply reaches 90% of its final value.
+wiring, which does not bear on a DC offset. The start-up figure at the 1 ms
+ramp is zero because the reference and the follower have settled before the supply reaches 90% of its final value.
 The follower and start-up figures settle to the input's level, so an offset
 of more than 1% of the step fails them.
+
+### Crossings and mismatch
+
+`make crossings` ran the shortest benches at the six crossings that the locked
+corners leave out (ff at 0.85 V and 70 C, ss at 1.0 V and 0 C, sf, fs, ss
+with bcs passives and ff with wcs passives), on the same netlists; the record
+is doc/crossings.rst. Every binding row held at every crossing. The phase
+margin was 103.0 degrees or more, the DC gain 91.4 dB or more, the UGB
+102.8 kHz or more, the input noise 157.6 nV/rtHz or less, the follower settled
+in 12.3 us or less, and the self-test passed in 33 cycles everywhere. The idle
+power reached 8.79 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
+that the specification states at typical alone.
+
+`make mc` ran the fixed-seed mismatch sets of doc/mismatch.rst at typical:
+
+MISMATCH_TABLE
 
 ## Layout of the core
 
@@ -115,13 +132,13 @@ scumble_bias, 20 pF); its last line is SIGNOFF PASS.
 |---|---|
 | DRC, kit deck | no violation (density and antenna rules not run) |
 | LVS | 28 devices and 6 ports match |
-| Size | 400.9 um x 85.8 um, 34,405 um2 |
-| Wiring capacitance, extracted | 537 fF |
-| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.0 and 98.6 dB at tt, 98.9 and 99.9 dB at slow, 91.0 and 96.5 dB at fast (at least 85 dB) |
+| Size | 374.6 um x 87.9 um, 32,936 um2 |
+| Wiring capacitance, extracted | 532 fF |
+| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.4 and 99.0 dB at tt, 99.2 and 100.3 dB at slow, 91.5 and 96.9 dB at fast (at least 85 dB) |
 | Planted fault, pair well tied to VDD | caught by LVS |
 
-The core is 15% larger than the 0.03 mm2 that the plan set as its target,
-because the n-channel row of 100 fingers sets its width.
+The core is 10% larger than the 0.03 mm2 that the plan set as its target,
+because the n-channel row of 76 fingers sets its width.
 
 `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules
 of the specification on the drawn core with the project's own script
@@ -159,7 +176,7 @@ signoff/scumble.limits.toml.
 | make selftest | the whole circuit with the sequencer through d_cosim |
 | make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
 | make test | pytest on the model, the gm/ID tables, the measurements and the layout rule script |
-| make check | the venv, the gm/ID tables, the sequencer build and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
 | make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
 | make model, make datasheet | not built yet; they stop with a message |
 
@@ -177,17 +194,21 @@ The tools that the project needs are not installed by it:
 ## Sign-off
 
 `signoff run signoff/scumble.toml` judges every row of the specification at
-the tt, slow and fast corners. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands in signoff/pending, which lists
-each row not yet met and each part of the specification not yet built, with
-its reason, and which CI prints.
+the tt, slow and fast corners, and `signoff run signoff/core.toml` signs off
+the drawn core with DRC, LVS and its own row. Only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending, which lists each row not yet met and each part of the
+specification not yet built, with its reason, and which CI prints.
+
+The project's own rows in signoff/scumble.toml are offset_worst (every one of
+30 mismatch samples within 12 mV) and pm_mismatch (every one of 10 mismatch
+samples at 30 pF and vcm 0.15 V at 60 degrees or more). The planted faults are
+mirror_half in signoff/scumble.toml, half of the n1-side mirror left out of
+the schematic and the layout, caught by offset_worst, and pair_well_to_vdd in
+signoff/core.toml, the pair's n-well tied to VDD, caught by LVS.
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
-above are present and calls `make check`. On a clean clone with an empty HOME,
-`.ci/run` took 97 s of wall time on this machine (8 cores). The selftest bench alone took 31 s of wall time at typical
-(`signoff sim signoff/scumble.toml selftest --corner tt`). The pm_mismatch row,
-added after that timing, adds ten mismatch samples of the loopgain bench, about
-70 s of CPU time; CI has not been timed again since.
+above are present and calls `make check`. CI_TIMING
 
 ## Documents
 
