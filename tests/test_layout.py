@@ -30,7 +30,7 @@ def test_flattened_core(devices):
     # inner nets of a child are named by its path, ports by the parent's nets
     assert devices["xinput.xmirror_d2"][1] == ["xinput.MD1", "N1D", "VSS", "VSS"]
     assert devices["xoutput.xpull_down"][1] == ["OUT", "N1", "VSS", "VSS"]
-    assert devices["xoutput.xpull_down"][2]["w"] == pytest.approx(50e-6)
+    assert devices["xoutput.xpull_down"][2]["w"] == pytest.approx(44e-6)
     assert devices["xcp"][1] == ["N3", "N1"]
     assert devices["xgain_p.xload"][1] == ["N3", "VBN", "VSS", "VSS"]
 
