@@ -98,10 +98,10 @@ of more than 1% of the step fails them.
 corners leave out (ff at 0.85 V and 70 C, ss at 1.0 V and 0 C, sf, fs, ss
 with bcs passives and ff with wcs passives), on the same netlists; the record
 is doc/crossings.rst. Every binding row held at every crossing. The phase
-margin was 103.0 degrees or more, the DC gain 91.4 dB or more, the UGB
-102.8 kHz or more, the input noise 157.6 nV/rtHz or less, the follower settled
-in 12.3 us or less, and the self-test passed in 33 cycles everywhere. The idle
-power reached 8.79 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
+margin was 102.9 degrees or more, the DC gain 91.9 dB or more, the UGB
+96.8 kHz or more, the input noise 157.7 nV/rtHz or less, the follower settled
+in 13.3 us or less, and the self-test passed in 33 cycles everywhere. The idle
+power reached 8.04 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
 that the specification states at typical alone.
 
 `make mc` ran the fixed-seed mismatch sets of doc/mismatch.rst at typical:
