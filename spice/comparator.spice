@@ -9,7 +9,7 @@ xtail TAIL IB TAIL_S VDD sg13_lv_pmos w=2u l=4u ng=1
 * pmos pair, bulk on tail as in stage 1
 * 8u/1u keeps 100 nA in weak inversion
 * The trip point moves by about 4 mV sigma, mostly from the load and the second stage,
-* which leaves at least 29 mV of the 40 mV window over 30 samples (make mc).
+* which leaves at least 28 mV of the 40 mV half window over 30 samples (make mc).
 xpair_p D1 INP TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1
 xpair_n D2 INN TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1
 * 1u/2u, weak inversion at 100 nA, d1 near 0.21 V leaves the pair its vsd at 0.16 V in

@@ -106,7 +106,17 @@ that the specification states at typical alone.
 
 `make mc` ran the fixed-seed mismatch sets of doc/mismatch.rst at typical:
 
-MISMATCH_TABLE
+| Figure | Samples | Mean | Sigma | Worst |
+|---|---|---|---|---|
+| Input offset | 200 | 0.009 mV | 0.78 mV | 1.84 mV |
+| Phase margin, 30 pF, vcm 0.15 V | 30 | 104.6 deg | 0.41 deg | 103.7 deg |
+| Phase margin, 30 pF, vcm 0.35 V | 30 | 104.6 deg | 0.40 deg | 103.7 deg |
+| Idle power | 30 | 6.25 uW | 0.43 uW | 7.21 uW |
+| ABOVE trip point less its reference | 30 | -0.58 mV | 4.45 mV | 11.2 mV, 28.8 mV of the 40 mV half window left |
+| BELOW trip point less its reference | 30 | 1.11 mV | 2.99 mV | 6.8 mV, 33.2 mV left |
+
+The trip points are the same in both windows within 0.05 mV. Each set runs
+on the same netlists as the rows, the core extracted.
 
 ## Layout of the core
 
