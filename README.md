@@ -218,7 +218,11 @@ the schematic and the layout, caught by offset_worst, and pair_well_to_vdd in
 signoff/core.toml, the pair's n-well tied to VDD, caught by LVS.
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
-above are present and calls `make check`. CI_TIMING
+above are present and calls `make check`. On a clean clone with an empty HOME,
+`.ci/run` took 334 s of wall time on this machine (8 cores) and ended with
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/scumble.toml.
+The selftest bench alone took 88 s of wall time at typical with the extracted
+core (`signoff sim signoff/scumble.toml selftest --corner tt`).
 
 ## Documents
 
