@@ -129,35 +129,34 @@ def tail_mean(time, value, start, end, tail=0.05):
     return float(np.mean(value[zone]))
 
 
-def overshoot_pct(time, value, start, end, tail=0.05):
-    """Peak excursion past the final value, as a share of the step."""
+def _step(time, value, start, end, tail=0.05):
+    """The window of a step response, with its value at start and its final value."""
     inside = (time >= start) & (time <= end)
     t, v = time[inside], value[inside]
     if t.size < 3:
-        raise MeasureError("overshoot window holds too few points")
+        raise MeasureError("step window holds too few points")
     initial = np.interp(start, time, value)
-    final = float(np.mean(v[t >= end - tail * (end - start)]))
-    step = final - initial
+    final = tail_mean(time, value, start, end, tail)
     if not _moved(initial, final):
         raise MeasureError("the output did not move")
+    return v, initial, final
+
+
+def overshoot_pct(time, value, start, end, tail=0.05):
+    """Peak excursion past the final value, as a share of the step."""
+    v, initial, final = _step(time, value, start, end, tail)
+    step = final - initial
     peak = np.max(v) if step > 0 else np.min(v)
     return float(max(0.0, (peak - final) / step * 100.0))
 
 
-def ringing_pct(time, value, start, end):
+def ringing_pct(time, value, start, end, tail=0.05):
     """Largest fall from a peak to a later valley, as a share of the step.
 
     A monotonic step gives zero; a response that overshoots and settles back
     gives its overshoot; a response that rings under its final value, as a
     doublet's slow tail allows, gives the first peak less the valley after it.
     """
-    inside = (time >= start) & (time <= end)
-    t, v = time[inside], value[inside]
-    if t.size < 3:
-        raise MeasureError("ringing window holds too few points")
-    initial = np.interp(start, time, value)
-    final = float(np.mean(v[t >= end - 0.05 * (end - start)]))
-    if not _moved(initial, final):
-        raise MeasureError("the output did not move")
+    v, initial, final = _step(time, value, start, end, tail)
     progress = (v - initial) / (final - initial)
     return float(np.max(np.maximum.accumulate(progress) - progress) * 100.0)
