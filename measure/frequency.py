@@ -48,8 +48,7 @@ def phase_margin_deg(frequency, loop_gain):
     """Phase margin of a loop gain that is positive at DC, and its highest unity crossing.
 
     The margin at a crossing is 180 degrees plus the phase there; a loop that peaks
-    back through one has several, and the least of them is returned, as in
-    model.cfpfc.phase_margin.
+    back through one has several, and the least of them is returned.
     """
     if np.real(loop_gain[0]) <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency")
