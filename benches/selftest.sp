@@ -33,7 +33,7 @@ cw_ready ready 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk test_en done pass test level window above below
-* DONE rises at cycle 33 after TEST_EN, near 1.02 ms
+* DONE rises at cycle 35 after TEST_EN, near 1.08 ms
 tran 0.2u 1.2m
 meas tran supply find v(vdd) at=1.1m
 let half = supply/2

@@ -15,6 +15,8 @@ module sequencer (
 
     localparam logic [3:0] SETTLE_CYCLES = 4'd8;
     localparam logic [3:0] EDGE_CYCLES = 4'd3;
+    // the last readings still in the synchroniser
+    localparam logic [3:0] DRAIN_CYCLES = 4'd2;
 
     typedef enum logic [2:0] {
         WAITING,
@@ -23,6 +25,7 @@ module sequencer (
         HIGH_INSIDE,
         HIGH_OVER,
         LOW_RETURN,
+        DRAINING,
         FINISHED
     } phase_type;
 
@@ -36,11 +39,15 @@ module sequencer (
 
     phase_type  phase;
     logic [3:0] remaining;
+    logic       last;
     logic       failed;
+    logic       capture;
     logic       expect_above;
     logic       expect_below;
-    logic       reading_good;
-    logic       sample;
+    logic [1:0] capture_pipe;
+    logic [1:0] expect_above_pipe;
+    logic [1:0] expect_below_pipe;
+    logic       reading_bad;
 
     // reset, asserted asynchronously, released on clk
     assign clear_n = test_en & ready;
@@ -66,19 +73,48 @@ module sequencer (
     assign above_now = above_sync[1];
     assign below_now = below_sync[1];
 
-    // expected reading in each phase
+    assign last = (remaining == 4'd0);
+
+    // readings taken at this edge
+    // Every edge after a change of LEVEL or WINDOW reads the comparators, up to
+    // and including the edge that ends the phase, so the first reading comes one
+    // period after the change and a slow, ringing or drifting OUT fails. The first
+    // phase reads once, at its end: TEST has just started the comparators and the
+    // ladder there, and OUT moves from the sensor's level to T2.
     always_comb begin
+        capture = 1'b0;
         expect_above = 1'b1;
         expect_below = 1'b1;
         case (phase)
-            LOW_UNDER: expect_above = 1'b0;
-            HIGH_OVER: expect_below = 1'b0;
+            LOW_INSIDE: capture = last;
+            LOW_UNDER: begin
+                capture = 1'b1;
+                expect_above = 1'b0;
+            end
+            HIGH_INSIDE: capture = 1'b1;
+            HIGH_OVER: begin
+                capture = 1'b1;
+                expect_below = 1'b0;
+            end
+            LOW_RETURN: capture = 1'b1;
             default: ;
         endcase
     end
 
-    assign reading_good = (above_now == expect_above) && (below_now == expect_below);
-    assign sample = (remaining == 4'd0);
+    // expected readings, delayed as the synchronisers delay the comparators
+    always_ff @(posedge clk or negedge enabled)
+        if (!enabled) begin
+            capture_pipe      <= 2'b00;
+            expect_above_pipe <= 2'b00;
+            expect_below_pipe <= 2'b00;
+        end else begin
+            capture_pipe      <= {capture_pipe[0], capture};
+            expect_above_pipe <= {expect_above_pipe[0], expect_above};
+            expect_below_pipe <= {expect_below_pipe[0], expect_below};
+        end
+
+    assign reading_bad = capture_pipe[1]
+                         && ((above_now != expect_above_pipe[1]) || (below_now != expect_below_pipe[1]));
 
     // step sequence
     // The analog controls are registered, not decoded from the phase, so they
@@ -93,44 +129,54 @@ module sequencer (
             window    <= 1'b0;
             done      <= 1'b0;
             pass      <= 1'b0;
-        end else if (phase == WAITING) begin
-            phase     <= LOW_INSIDE;
-            remaining <= SETTLE_CYCLES - 4'd1;
-            test      <= 1'b1;
-        end else if (phase != FINISHED) begin
-            if (!sample) begin
-                remaining <= remaining - 4'd1;
-            end else begin
-                failed <= failed | !reading_good;
-                case (phase)
-                    LOW_INSIDE: begin
-                        phase     <= LOW_UNDER;
-                        remaining <= EDGE_CYCLES - 4'd1;
-                        window    <= 1'b1;
+        end else begin
+            failed <= failed | reading_bad;
+            case (phase)
+                WAITING: begin
+                    phase     <= LOW_INSIDE;
+                    remaining <= SETTLE_CYCLES - 4'd1;
+                    test      <= 1'b1;
+                end
+                FINISHED: ;
+                default: begin
+                    if (!last) begin
+                        remaining <= remaining - 4'd1;
+                    end else begin
+                        case (phase)
+                            LOW_INSIDE: begin
+                                phase     <= LOW_UNDER;
+                                remaining <= EDGE_CYCLES - 4'd1;
+                                window    <= 1'b1;
+                            end
+                            LOW_UNDER: begin
+                                phase     <= HIGH_INSIDE;
+                                remaining <= SETTLE_CYCLES - 4'd1;
+                                level     <= 1'b1;
+                            end
+                            HIGH_INSIDE: begin
+                                phase     <= HIGH_OVER;
+                                remaining <= EDGE_CYCLES - 4'd1;
+                                window    <= 1'b0;
+                            end
+                            HIGH_OVER: begin
+                                phase     <= LOW_RETURN;
+                                remaining <= SETTLE_CYCLES - 4'd1;
+                                level     <= 1'b0;
+                            end
+                            LOW_RETURN: begin
+                                phase     <= DRAINING;
+                                remaining <= DRAIN_CYCLES - 4'd1;
+                                test      <= 1'b0;
+                            end
+                            default: begin
+                                phase <= FINISHED;
+                                done  <= 1'b1;
+                                pass  <= !failed && !reading_bad;
+                            end
+                        endcase
                     end
-                    LOW_UNDER: begin
-                        phase     <= HIGH_INSIDE;
-                        remaining <= SETTLE_CYCLES - 4'd1;
-                        level     <= 1'b1;
-                    end
-                    HIGH_INSIDE: begin
-                        phase     <= HIGH_OVER;
-                        remaining <= EDGE_CYCLES - 4'd1;
-                        window    <= 1'b0;
-                    end
-                    HIGH_OVER: begin
-                        phase     <= LOW_RETURN;
-                        remaining <= SETTLE_CYCLES - 4'd1;
-                        level     <= 1'b0;
-                    end
-                    default: begin
-                        phase <= FINISHED;
-                        test  <= 1'b0;
-                        done  <= 1'b1;
-                        pass  <= !failed && reading_good;
-                    end
-                endcase
-            end
+                end
+            endcase
         end
 
 endmodule
