@@ -8,7 +8,7 @@ CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest logic rules layout model datasheet test check clean
 
 all: sim
 
@@ -48,6 +48,11 @@ crossings: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 
 selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+# Icarus benches of the sequencer, behavioural test path
+logic: $(PY)
+	$(PY) -m logic.bench sequencer --build build/logic
+	$(PY) -m logic.bench reset --build build/logic
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
 # the core is wired up to Metal5 and has no TopMetal2

@@ -1,0 +1,1 @@
+"""Icarus benches of the self-test sequencer."""

@@ -1,0 +1,3 @@
+module broken_tb;
+    logic a
+endmodule
