@@ -80,7 +80,7 @@ fast is ff, 1.0 V, 70 C with bcs passives.
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.7 us | 17.7 us (slow) | at most 100 us |
 | Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | below 0.001 mV | -0.024 mV (fast, 0.35 V) | printed only |
 | Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 7.7 us, 0 us | 9.5 us (slow, 1 us) | at most 200 us |
-| Self-test PASS | whole circuit with the sequencer | core extracted | 33 cycles | 33 cycles | at most 64 cycles |
+| Self-test PASS | whole circuit with the sequencer | core extracted | 35 cycles (see Logic) | not rerun since the early readings | at most 64 cycles |
 | PSRR at DC | | core extracted | 98.0 dB | 79.8 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
 | Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 104.3 deg or more | | at least 60 deg |
@@ -100,7 +100,8 @@ with bcs passives and ff with wcs passives), on the same netlists; the record
 is doc/crossings.rst. Every binding row held at every crossing. The phase
 margin was 102.9 degrees or more, the DC gain 91.9 dB or more, the UGB
 96.8 kHz or more, the input noise 157.7 nV/rtHz or less, the follower settled
-in 13.3 us or less, and the self-test passed in 33 cycles everywhere. The idle
+in 13.3 us or less, and the self-test passed in 33 cycles everywhere (with the
+sequencer before its early readings). The idle
 power reached 8.04 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
 that the specification states at typical alone.
 
@@ -165,6 +166,94 @@ each and fails on a violation. On this layout it gives:
 | Metal5 beside a line wider than 0.39 um | 4.00 um | at least 0.24 um (0.6 um past 10 um) |
 | TopMetal2 | not used by the core | |
 
+## Logic
+
+The self-test sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog.
+TEST_EN low or READY low clears it at once; the clear is released through a
+two-stage synchroniser, and ABOVE and BELOW each pass through a two-stage
+synchroniser too. TEST, LEVEL and WINDOW are registered. Edges in the table
+count clock rises after TEST_EN and READY are both high.
+
+| Phase | Controls set at edge | Length | LEVEL, WINDOW | INP, references | Comparators captured at edges | Expected |
+|---|---|---|---|---|---|---|
+| reset synchroniser, waiting | | 3 cycles | 0, 0 | sensor | none | |
+| low inside | 3, TEST rises | 8 cycles | 0, 0 | T2; T1, T3 | 11 only | ABOVE and BELOW high |
+| low under | 11 | 3 cycles | 0, 1 | T2; T4, T6 | 12 to 14 | ABOVE low, BELOW high |
+| high inside | 14 | 8 cycles | 1, 1 | T5; T4, T6 | 15 to 22 | ABOVE and BELOW high |
+| high over | 22 | 3 cycles | 1, 0 | T5; T1, T3 | 23 to 25 | ABOVE high, BELOW low |
+| low return | 25 | 8 cycles | 0, 0 | T2; T1, T3 | 26 to 33 | ABOVE and BELOW high |
+| draining | 33, TEST falls | 2 cycles | 0, 0 | sensor | none | |
+| finished | 35, DONE rises | | 0, 0 | sensor | none | |
+
+After every change of LEVEL or WINDOW the comparators are captured at every
+edge from the first one, one period (30.5 us) after the change, to the edge
+that ends the phase, and each of these 22 readings must be as expected, so a
+follower that is not inside the window one period after a step, or that rings
+or drifts out of it later, fails. The first phase reads once, at its end,
+because TEST starts the comparators and the ladder there and OUT moves from
+the sensor's level to T2. Each reading is judged two edges after its capture,
+when it leaves the synchroniser, so DONE rises two cycles after TEST falls.
+PASS rises with DONE only if all 23 readings were as expected; both are held
+until TEST_EN or READY falls.
+
+`signoff sim signoff/scumble.toml selftest --corner tt` ran the whole circuit
+with this sequencer: PASS at 35 cycles (DONE at 35), and ABOVE and BELOW at the
+five phase ends as expected (the two low readings at -2.5 uV and -1.3 uV, the
+others within 0.1 mV of 0.9 V). The slow, fast and crossing runs of the
+selftest row have not been repeated with it.
+
+### Benches
+
+Both benches run in Icarus (`iverilog -g2012`) through `python -m
+logic.bench`, which compiles into $SIGNOFF_DIR or the folder given by
+--build, reads the transcript strictly and prints the figure. It fails when
+the compile or the run fails, or when a case or the last line is missing or
+garbled.
+
+The self-checking bench (benches/logic/sequencer_tb.sv) drives the sequencer
+at 32.768 kHz against a behavioural test path (benches/logic/testpath_model.sv):
+S_in, the ladder's taps at 16, 20, 24, 31, 35 and 39 ninetieths of 0.9 V, a
+follower that is a first-order lag towards INP with time constant +tau_ns
+after a dead time +delay_ns, and two comparators that are thresholds with a
+1 us delay, low while TEST is low. In every case that runs to DONE it checks
+TEST, LEVEL, WINDOW, DONE and PASS after every edge against the phase table,
+DONE within 64 cycles and at cycle 35 exactly, PASS, and DONE and PASS held
+four cycles later with the controls low.
+
+| Case | Follower or fault | Expected | Own checks |
+|---|---|---|---|
+| good | tau from --tau-ns, dead time from --delay-ns | PASS | OUT inside the window one period after LEVEL rises; all outputs low when TEST_EN falls after DONE |
+| slow | tau of two periods (61 us) | PASS low | OUT outside the window one period after LEVEL rises, inside it before that phase ends |
+| above_stuck_high, above_stuck_low, below_stuck_high, below_stuck_low | one comparator output forced | PASS low | |
+| test_en_drop | TEST_EN falls four cycles into the high level, then rises again | PASS on the second test | all outputs low at once and over three cycles with TEST_EN low |
+| ready_drop | READY falls four cycles into the high level, then rises again | PASS on the second test | all outputs low at once and over three cycles with READY low |
+
+The bench prints one line per case and `failures = N`, the number of failed
+checks. --tau-ns and --delay-ns set the good case's follower; their defaults
+are a single pole at the 130 kHz design UGB (1224 ns) and no dead time, until
+the model's settling at each corner is passed in. The good case passes with
+--tau-ns 21000 and fails with --tau-ns 23500 (failures = 10).
+
+The reset test (benches/logic/reset_tb.sv) holds three sequencers whose inputs
+and registers all start unknown. It applies the clear with TEST_EN and READY
+low (both_low), with READY low and TEST_EN high (ready_low, a supply ramp
+with TEST_EN already high) and with TEST_EN low and READY high (test_en_low),
+then looks at the five outputs of each after the clear with the clock still
+unknown, at three clock cycles with the clear held and at 45 cycles after its
+release, with ideal comparators. It prints one line per case and
+`unknown_outputs = N`, the number of output bits found x or z.
+
+| Bench | By hand | In signoff | Row | Result |
+|---|---|---|---|---|
+| logic | `build/venv/bin/python -m logic.bench sequencer --build build/logic` | `signoff sim signoff/scumble.toml logic --corner tt` | logic_bench | failures = 0 |
+| logic_reset | `build/venv/bin/python -m logic.bench reset --build build/logic` | `signoff sim signoff/scumble.toml logic_reset --corner tt` | logic_reset | unknown_outputs = 0 |
+
+`make logic` runs both by hand. The bench on the sequencer as it was before
+the early readings (one reading at each phase's end) fails the slow case with
+PASS high. The planted fault pass_last_reading (tests/faults/pass_last_reading.patch)
+takes PASS from the last reading alone; on a patched copy the bench gives
+failures = 9 (the slow case and both stuck-high cases end with PASS high).
+
 ## Set-up
 
 On a machine with the tools below, two commands do all set-up and run:
@@ -184,8 +273,9 @@ signoff/scumble.limits.toml.
 | make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin at 30 pF (vcm 0.15 V and 0.35 V), the idle power and the trip points of both comparators in both windows |
 | make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, into doc/crossings.rst |
 | make selftest | the whole circuit with the sequencer through d_cosim |
+| make logic | the sequencer's self-checking bench and reset test in Icarus, into build/logic/ |
 | make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
-| make test | pytest on the model, the gm/ID tables, the measurements and the layout rule script |
+| make test | pytest on the model, the gm/ID tables, the measurements, the layout rule script and the logic benches' parser |
 | make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
 | make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
 | make model, make datasheet | not built yet; they stop with a message |
@@ -196,7 +286,7 @@ The tools that the project needs are not installed by it:
 |---|---|
 | signoff | the project's sign-off command |
 | ngspice 45 with XSPICE and the ivlng d_cosim library | every bench |
-| Icarus Verilog 13 (iverilog, vvp) | the sequencer in d_cosim |
+| Icarus Verilog 13 (iverilog, vvp) | the sequencer in d_cosim and the logic benches |
 | Python 3.11 | the virtual environment in build/venv (gdstk, klayout, numpy, scipy, control, matplotlib, pytest from requirements.txt) |
 | KLayout's Python, named by PYTHON_EXE | the kit's PCells in make layout |
 | IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE, PCells |
@@ -215,7 +305,9 @@ The project's own rows in signoff/scumble.toml are offset_worst (every one of
 samples at 30 pF and vcm 0.15 V at 60 degrees or more). The planted faults are
 mirror_half in signoff/scumble.toml, half of the n1-side mirror left out of
 the schematic and the layout, caught by offset_worst, and pair_well_to_vdd in
-signoff/core.toml, the pair's n-well tied to VDD, caught by LVS.
+signoff/core.toml, the pair's n-well tied to VDD, caught by LVS, and
+pass_last_reading in signoff/scumble.toml, PASS taken from the sequencer's
+last reading alone, aimed at logic_bench.
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty HOME,
