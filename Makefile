@@ -8,7 +8,7 @@ CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest flow rules layout model datasheet test check clean
 
 all: sim
 
@@ -48,6 +48,10 @@ crossings: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 
 selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+# the sequencer through the kit's stock OpenROAD flow, timed at slow and fast
+flow: $(PY)
+	$(PY) -m flow.bench build/flow
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
 # the core is wired up to Metal5 and has no TopMetal2
