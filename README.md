@@ -165,6 +165,74 @@ each and fails on a violation. On this layout it gives:
 | Metal5 beside a line wider than 0.39 um | 4.00 um | at least 0.24 um (0.6 um past 10 um) |
 | TopMetal2 | not used by the core | |
 
+## Flow of the sequencer
+
+`make flow` runs rtl/sequencer.sv, whatever it holds, through the stock
+OpenROAD-flow-scripts flow in $FLOW_HOME on its ihp-sg13g2 platform, with
+the project's flow/config.mk and flow/sequencer.sdc, from its own Makefile.
+Every output lands in build/flow/; the routed design is
+build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb and 6_final.gds.
+The target calls `python -m flow.bench build/flow`, and signoff runs the same
+module as the command bench flow in $SIGNOFF_DIR.
+
+After the flow, the module times 6_final.odb in one openroad session for each
+corner, with that corner's Liberty alone, the committed SDC with propagated
+clocks and the flow's own extraction (6_final.spef, from the platform's one
+set of RC rules, so both corners see the same wiring). It reads the detailed
+router's count after its last iteration from the route log. It prints
+`violations`, the worst setup and hold slack of each corner and
+`setup_slack_ns` and `hold_slack_ns`, the worst over both, and exits non-zero
+when the flow fails, leaves no routed design, or a log or report is missing
+or unreadable.
+
+| Corner | Liberty | Supply | Temperature |
+|---|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | 1.08 V | 125 C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 1.32 V | -40 C |
+
+The kit's standard-cell Liberty starts at 1.08 V, so the flow times the logic
+only at 1.08 and 1.32 V. At the rated 0.85 to 1.0 V the logic is covered only
+by the self-test (the selftest row at each corner), a transistor-level run of
+the whole circuit in which the sequencer's input and output gates are kit
+transistors and its logic runs as RTL in Icarus through d_cosim. No row
+therefore times the sequencer's own gates at the rated supply.
+
+| Constraint | Setting |
+|---|---|
+| clk | 32.768 kHz tester clock, 30517.578 ns |
+| above, below | input delay 20% of the period (max) and 0 (min); they are synchronised in two stages |
+| test, level, window, done, pass | output delay 20% of the period (max) and 0 (min), 10 fF load |
+| test_en, ready | asynchronous: at most 20% of the period to the reset synchroniser, no removal check |
+| inputs | driven by sg13g2_buf_1, the kit buffer at each edge of the sequencer |
+| derate | 5%, early and late, on cells and nets |
+
+| Flow setting | Value |
+|---|---|
+| die, core | 141 um x 145 um; core 100.32 um x 102.06 um on the site grid, 20 um inside the die for the power ring |
+| CORNERS | slow fast, with SLOW_LIB_FILES and FAST_LIB_FILES as above; synthesis maps to the slow Liberty |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| clock tree | CTS_CLUSTER_SIZE 8 (Liberty's fanout limit), CTS_BUF_DISTANCE 100 um |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), layer adjustment 0.3 (flow/fastroute.tcl) |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+| detailed router | at most 20 iterations |
+| NUM_CORES | 2 |
+
+`make flow` (build/flow) and `signoff sim signoff/scumble.toml flow --corner
+tt` (build/signoff/scumble.sim.flow) printed the same figures:
+
+| Figure | Slow | Fast | Worst | Limit |
+|---|---|---|---|---|
+| Detailed router violations | | | 0 | at most 0 |
+| Worst setup slack | 6102.9863 ns | 6103.2969 ns | 6102.9863 ns | at least 0 ns |
+| Worst hold slack | 0.2637 ns | 0.1114 ns | 0.1114 ns | at least 0 ns |
+
+The worst setup slack is that of the bound on ready into the reset
+synchroniser; the worst clocked path (done to its output) has 24413.19 ns at
+slow. The worst hold slack is between the two stages of the above
+synchroniser. The routed design holds 22 flip-flops, 5 clock buffers and 13
+buffers of timing repair among 96 cells besides fill, 1814 um2 in all. Each
+run took 1 min 55 s to 2 min 3 s of wall time.
+
 ## Set-up
 
 On a machine with the tools below, two commands do all set-up and run:
@@ -184,8 +252,9 @@ signoff/scumble.limits.toml.
 | make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin at 30 pF (vcm 0.15 V and 0.35 V), the idle power and the trip points of both comparators in both windows |
 | make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, into doc/crossings.rst |
 | make selftest | the whole circuit with the sequencer through d_cosim |
+| make flow | the sequencer through the stock OpenROAD flow into build/flow/, timed at slow and fast (`python -m flow.bench`) |
 | make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
-| make test | pytest on the model, the gm/ID tables, the measurements and the layout rule script |
+| make test | pytest on the model, the gm/ID tables, the measurements, the layout rule script and the flow's report parsing |
 | make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
 | make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
 | make model, make datasheet | not built yet; they stop with a message |
@@ -199,7 +268,9 @@ The tools that the project needs are not installed by it:
 | Icarus Verilog 13 (iverilog, vvp) | the sequencer in d_cosim |
 | Python 3.11 | the virtual environment in build/venv (gdstk, klayout, numpy, scipy, control, matplotlib, pytest from requirements.txt) |
 | KLayout's Python, named by PYTHON_EXE | the kit's PCells in make layout |
-| IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE, PCells |
+| IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE and Liberty, PCells |
+| OpenROAD-flow-scripts under FLOW_HOME, with its ihp-sg13g2 platform | make flow and the flow bench |
+| OpenROAD 26Q2, Yosys 0.69 with read_slang, KLayout 0.30 | the flow's tools |
 
 ## Sign-off
 
@@ -222,7 +293,10 @@ above are present and calls `make check`. On a clean clone with an empty HOME,
 `.ci/run` took 334 s of wall time on this machine (8 cores) and ended with
 SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/scumble.toml.
 The selftest bench alone took 88 s of wall time at typical with the extracted
-core (`signoff sim signoff/scumble.toml selftest --corner tt`).
+core (`signoff sim signoff/scumble.toml selftest --corner tt`). That CI time
+predates the flow bench, whose run alone took 2 min 3 s of wall time
+(`signoff sim signoff/scumble.toml flow --corner tt`); CI has not been timed
+with it.
 
 ## Documents
 
