@@ -8,7 +8,7 @@ CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest logic rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest logic flow rules layout model datasheet test check clean
 
 all: sim
 
@@ -53,6 +53,10 @@ selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 logic: $(PY)
 	$(PY) -m logic.bench sequencer --build build/logic
 	$(PY) -m logic.bench reset --build build/logic
+
+# the sequencer through the kit's stock OpenROAD flow, timed at slow and fast
+flow: $(PY)
+	$(PY) -m flow.bench build/flow
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
 # the core is wired up to Metal5 and has no TopMetal2
