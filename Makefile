@@ -63,7 +63,11 @@ flow: $(PY)
 rules: $(PY)
 	$(PY) -m layout.rules $(CORE_GDS) --cell scumble_core --metals Metal1,Metal2,Metal3,Metal4,Metal5
 
-model datasheet:
+# the model's sensor record at each corner, into doc/model.rst and doc/model.png
+model: $(PY) $(CORE_GDS)
+	$(PY) -m model.record
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -109,6 +109,21 @@ def run(name, folder, plusargs=()):
     return ran.stdout, parse(ran.stdout, bench)
 
 
+def model_time_constant(folder):
+    """The first-order time constant with the model's 1% settling of the follower step, at the run's corner."""
+    from model import bench as model_bench
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"--model needs {error.args[0]}; run it through signoff") from error
+    corner = os.environ.get("SIGNOFF_CAP") or "typ"
+    low, low_point = model_bench.extract_core(folder, header, netlist, model_bench.LOW, corner)
+    high, high_point = model_bench.extract_core(folder, header, netlist, model_bench.HIGH, corner)
+    rise, *_ = model_bench.model_step(high, low_point, high_point, rising=True)
+    fall, *_ = model_bench.model_step(low, high_point, low_point, rising=False)
+    return max(rise, fall) / math.log(100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m logic.bench", description="Icarus benches of the sequencer")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -117,14 +132,19 @@ def main(argv=None):
         "--tau-ns", type=float, default=TAU_NS, help="follower time constant of the good case, ns (single pole at 130 kHz)"
     )
     parser.add_argument("--delay-ns", type=float, default=DELAY_NS, help="follower dead time of the good case, ns")
+    parser.add_argument("--model", action="store_true",
+                        help="take the good case's time constant from the model's settling at the signoff corner")
     args = parser.parse_args(argv)
     folder = args.build or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("give --build or set SIGNOFF_DIR")
     if not (args.tau_ns > 0 and args.delay_ns >= 0 and math.isfinite(args.tau_ns + args.delay_ns)):
         parser.error("tau must be positive and the delay not negative")
-    plusargs = [f"+tau_ns={args.tau_ns:.6g}", f"+delay_ns={args.delay_ns:.6g}"] if args.bench == "sequencer" else []
     try:
+        if args.model:
+            args.tau_ns = model_time_constant(folder) * 1e9
+            print(f"model_tau_ns = {args.tau_ns:.1f}")
+        plusargs = [f"+tau_ns={args.tau_ns:.6g}", f"+delay_ns={args.delay_ns:.6g}"] if args.bench == "sequencer" else []
         transcript, figure = run(args.bench, folder, plusargs)
     except (BenchError, OSError) as error:
         print(f"logic {args.bench}: {error}", file=sys.stderr)

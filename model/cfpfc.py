@@ -175,11 +175,19 @@ def large_signal_follower(core):
                          states=len(NODES), inputs=2, outputs=1, name="follower")
 
 
-def step(core, time, vp, start=None):
-    """OUT of the large-signal follower for the input vp(time), from state start."""
+def respond(core, time, vp, start=None, resolution=2000):
+    """Node voltages (nodes x time) of the large-signal follower for the input vp(time), from state start.
+
+    The solver's step is at most the record's length over resolution.
+    """
     slope = np.gradient(vp, time)
     x0 = np.zeros(len(NODES)) if start is None else start
     response = control.input_output_response(
-        large_signal_follower(core), time, np.vstack([vp, slope]), X0=x0,
-        solve_ivp_method="LSODA", solve_ivp_kwargs={"max_step": (time[-1] - time[0]) / 2000})
-    return np.asarray(response.outputs).reshape(-1)
+        large_signal_follower(core), time, np.vstack([vp, slope]), X0=x0, return_x=True,
+        solve_ivp_method="LSODA", solve_ivp_kwargs={"max_step": (time[-1] - time[0]) / resolution})
+    return np.asarray(response.states)
+
+
+def step(core, time, vp, start=None):
+    """OUT of the large-signal follower for the input vp(time), from state start."""
+    return respond(core, time, vp, start)[OUT]
