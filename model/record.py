@@ -101,7 +101,7 @@ def sensor_record(cores, points, white, flicker, seed=SEED, steps=STEPS):
     count = steps * (POINTS - 1) + 1
     hum = noise.waveform(white, flicker, step, count, rng)
     record_time = np.arange(count) * step
-    response = control.forced_response(cfpfc.follower(cores["high"]), record_time, hum).outputs
+    response = np.asarray(control.forced_response(cfpfc.follower(cores["high"]), record_time, hum).outputs)
     sampled = (POINTS - 1) * np.arange(1, steps + 1)
     return errors + response[sampled]
 
@@ -149,19 +149,32 @@ def plot(steps, errors, path):
     plt.close(figure)
 
 
+def noise_fit(simulation):
+    """The fit of the noisier of the bench's runs (one for each vcm of its row)."""
+    folders = simulation.folders()
+    if not folders:
+        raise RecordError(f"{simulation.command} left no run folder")
+    fits = []
+    for folder in folders:
+        table = waves.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+        fits.append((noise.fit(table["frequency"], table["inoise_spectrum"]), folder.name))
+    return max(fits, key=lambda item: item[0][0])
+
+
 def main():
     simulations = run_all(plan(), PARALLEL)
-    by_name = {simulation.out.name: simulation for simulation in simulations}
+    return write({simulation.out.name: simulation for simulation in simulations})
+
+
+def write(by_name):
     failed = []
-    fits, settling, folders = {}, {}, {}
+    fits, settling, folders, noise_runs = {}, {}, {}, {}
     for corner in CORNERS:
         try:
             folder = one_folder(by_name[f"settling_{corner}"])
             settling[corner] = command_figures(folder)
             folders[corner] = folder
-            table = waves.read_table(one_folder(by_name[f"noise_{corner}"]) / "noise.txt",
-                                     ["frequency", "inoise_spectrum"])
-            fits[corner] = noise.fit(table["frequency"], table["inoise_spectrum"])
+            fits[corner], noise_runs[corner] = noise_fit(by_name[f"noise_{corner}"])
         except (RecordError, waves.MeasureError, noise.FitError) as error:
             failed.append(f"{corner}: {error}")
     try:
@@ -194,17 +207,17 @@ def main():
 
     lines += ["Noise and offset", "----------------", "",
               f"The input noise is S(f) = S_white + K / f, fitted from {noise.BAND[0]:g} Hz to {noise.BAND[1]:g} Hz "
-              "to the noise bench at vcm 0.25 V.", ""]
+              "to the noise bench at each vcm of its row, and the noisier fit is kept.", ""]
     rows = []
     for corner in corners:
         white, flicker = fits[corner]
-        rows.append([corner, f"{np.sqrt(white) * 1e9:.1f}", f"{noise.corner_frequency(white, flicker):.0f}",
+        rows.append([corner, noise_runs[corner], f"{np.sqrt(white) * 1e9:.1f}", f"{noise.corner_frequency(white, flicker):.0f}",
                      f"{noise.density(white, flicker, 1e3) * 1e9:.1f}", f"``{by_name[f'noise_{corner}'].command}``"])
-    lines += rst_table(["Corner", "White (nV/rtHz)", "1/f corner (Hz)", "Fit at 1 kHz (nV/rtHz)", "Run"],
-                       rows, [8, 12, 12, 12, 40])
+    lines += rst_table(["Corner", "Run folder", "White (nV/rtHz)", "1/f corner (Hz)", "Fit at 1 kHz (nV/rtHz)", "Run"],
+                       rows, [8, 12, 12, 12, 12, 34])
     if offset is not None:
         sigma = float(np.std(offset, ddof=1))
-        lines += [f"The input offset sigma over {offset.size} schematic mismatch samples at tt is "
+        lines += [f"The input offset sigma over {offset.size} mismatch samples at tt (the offset bench, extracted core) is "
                   f"{sigma * 1e3:.2f} mV (``{by_name['offset'].command}``).", ""]
 
     lines += ["Sensor record", "-------------", "",

@@ -1,0 +1,246 @@
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import waves
+from records.runs import FIGURE, RecordError, Simulation, run_all
+
+CONFIG = "signoff/scumble.toml"
+RUN = Path("build/signoff/scumble")
+RUN_COMMAND = "signoff run signoff/scumble.toml"
+OUT = Path("build/datasheet")
+DOCUMENT = Path("doc/datasheet.rst")
+PLOTS = Path("doc")
+COMMAND = "make datasheet"
+MODULE = "records.datasheet"
+CORNERS = ("tt", "slow", "fast")
+CORNER_TEXT = {"tt": "tt, 0.9 V, 27 C", "slow": "ss, 0.85 V, 0 C, wcs passives", "fast": "ff, 1.0 V, 70 C, bcs passives"}
+
+# what each row's bench simulates
+SOURCE = {
+    "model_agreement": "model and extracted core",
+    "logic_bench": "RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow_violations": "routed sequencer",
+    "setup_slack": "routed sequencer, slow and fast Liberty",
+    "hold_slack": "routed sequencer, slow and fast Liberty",
+}
+EXTRACTED = "extracted core, schematic bias and test path"
+
+RECORDS = [
+    ("doc/model.rst", "make model", "the model's sensor record, noise fit and offset at each corner"),
+    ("doc/crossings.rst", "make crossings", "the shortest benches at the crossings of supply, temperature and process"),
+    ("doc/mismatch.rst", "make mc", "offset, phase margin, idle power and trip points over mismatch samples"),
+    ("doc/selftest_coverage.rst", "make coverage", "the self-test against slower amplifiers"),
+]
+
+
+def read_table(path):
+    """Rows of signoff's spec/table.md as dictionaries."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise RecordError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise RecordError(f"{path} has a row of {len(cells)} cells under {len(header)} headings")
+        rows.append(dict(zip(header, cells)))
+    for name in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
+        if name not in header:
+            raise RecordError(f"{path} has no column {name}")
+    return rows
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
+        raise RecordError(f"{path} holds no values")
+    return rows
+
+
+def verdict(run=RUN):
+    try:
+        report = json.loads((run / "report.json").read_text())
+    except (OSError, ValueError) as error:
+        raise RecordError(f"cannot read {run}/report.json: {error}") from error
+    return report["verdict"]
+
+
+def plot_openloop(run, path):
+    import matplotlib.pyplot as plt
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for corner in CORNERS:
+        table = waves.read_table(run / "spec/openloop" / f"{corner}_vcm_0.15" / "openloop.txt",
+                                 ["frequency", "gain_re", "gain_im"])
+        gain = table["gain_re"] + 1j * table["gain_im"]
+        gain_axes.semilogx(table["frequency"], 20 * np.log10(np.abs(gain)), label=CORNER_TEXT[corner])
+        phase_axes.semilogx(table["frequency"], np.degrees(np.unwrap(np.angle(gain))))
+    gain_axes.set_ylabel("gain (dB)")
+    gain_axes.axhline(0, color="grey", linewidth=0.5)
+    gain_axes.legend(fontsize=7)
+    gain_axes.set_title("open-loop gain, 20 pF, vcm 0.15 V, extracted core")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    save(figure, path)
+
+
+def plot_follower(run, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        table = waves.read_table(run / "spec/follower" / corner / "follower.txt",
+                                 ["time", "v(out)", "v(vin)", "edges"], lengths={"edges": 3})
+        axes.plot(table["time"] * 1e6, table["v(out)"], label=CORNER_TEXT[corner])
+    axes.plot(table["time"] * 1e6, table["v(vin)"], "k:", linewidth=0.8, label="VIN")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title("follower, 0.2 to 0.35 V and back, 20 pF, extracted core")
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def plot_noise(run, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        table = waves.read_table(run / "spec/noise" / f"{corner}_vcm_0.15" / "noise.txt",
+                                 ["frequency", "inoise_spectrum"])
+        axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=CORNER_TEXT[corner])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("input-referred noise, vcm 0.15 V, extracted core")
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def offsets(run):
+    values = []
+    for folder in sorted((run / "spec/offset").glob("*_sample_*")):
+        found = dict(FIGURE.findall((folder / "run.log").read_text(errors="replace")))
+        if "vos_mv" not in found:
+            raise RecordError(f"{folder} printed no vos_mv")
+        values.append(float(found["vos_mv"]))
+    if len(values) < 2:
+        raise RecordError(f"{run}/spec/offset holds {len(values)} samples")
+    return np.array(values)
+
+
+def plot_offset(values, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3))
+    axes.hist(values, bins=12, color="#4070a0")
+    axes.set_xlabel("input offset (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"input offset, {values.size} mismatch samples at tt, extracted core")
+    save(figure, path)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+
+
+def grid(header, rows):
+    """A reStructuredText list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + (str(cell) or " "))
+    return lines + [""]
+
+
+def value_of(values, row, where):
+    for entry in values:
+        if entry["row"] == row and entry["where"] == where:
+            return float(entry["value"])
+    raise RecordError(f"values.csv holds no {row} at {where}")
+
+
+def main():
+    import matplotlib
+    matplotlib.use("Agg")
+
+    table = read_table(RUN / "spec/table.md")
+    values = read_values(RUN / "spec/values.csv")
+    overall = verdict()
+    power_runs = [Simulation(CONFIG, "idle", corner, OUT / f"idle_{corner}") for corner in ("slow", "fast")]
+    run_all(power_runs, 2)
+    power = {"tt": (value_of(values, "power", "tt"), RUN_COMMAND)}
+    for simulation in power_runs:
+        folders = simulation.folders()
+        found = dict(FIGURE.findall((folders[0] / "post.log").read_text())) if folders else {}
+        if simulation.code != 0 or "power_uw" not in found:
+            raise RecordError(f"{simulation.command} printed no power_uw")
+        power[simulation.corner] = (float(found["power_uw"]), simulation.command)
+
+    plot_openloop(RUN, PLOTS / "datasheet_openloop.png")
+    plot_follower(RUN, PLOTS / "datasheet_follower.png")
+    plot_noise(RUN, PLOTS / "datasheet_noise.png")
+    offset = offsets(RUN)
+    plot_offset(offset, PLOTS / "datasheet_offset.png")
+
+    text = Path("records/datasheet_head.rst").read_text().rstrip().splitlines()
+    text[2:2] = ["", f"Generated by records/datasheet.py (``python -m {MODULE}``), which ``{COMMAND}`` runs, from "
+                 f"the tables of ``{RUN_COMMAND}`` (verdict {overall}) and the records named below. Do not edit."]
+    text += ["", "Results", "-------", "",
+             f"Every figure below is from ``{RUN_COMMAND}``, whose last verdict was {overall}. The worst is taken over "
+             "the corners and conditions that the row names. Rows on transistors simulate the extracted core "
+             "with the schematic bias and test path.", ""]
+    rows = []
+    for entry in table:
+        name = entry["Row"]
+        rows.append([name, entry["Limit"] + (" " + entry["Unit"] if entry["Unit"] else ""),
+                     entry["Worst"] or "not measured", entry["Where"], entry["Status"]])
+    text += grid(["Row", "Limit", "Worst", "Where", "Status"], rows)
+
+    text += ["Power at each corner", "--------------------", "",
+             "Power is specified at typical alone. The other corners are given for reference, with the test path off.", ""]
+    text += grid(["Corner", "Power (uW)", "Run"],
+                 [[CORNER_TEXT[corner], f"{power[corner][0]:.2f}", f"``{power[corner][1]}``"] for corner in CORNERS])
+
+    model_rows = []
+    for corner in CORNERS:
+        try:
+            model_rows.append([CORNER_TEXT[corner], f"{value_of(values, 'model_agreement', corner):.2f}"])
+        except RecordError:
+            model_rows.append([CORNER_TEXT[corner], "not measured"])
+    text += ["Model against transistors", "-------------------------", "",
+             "The settling_model bench extracts the model's conductances and capacitances from the core at each "
+             "corner and compares the model's 1% settling of the follower step with the transistor follower's. "
+             "doc/model.rst (``make model``) gives both settling times, and the model's sensor record.", ""]
+    text += grid(["Corner", "Settling error of the model (%)"], model_rows)
+    text += [".. image:: model.png", ""]
+
+    text += ["Curves", "------", "",
+             f"Plotted from the run folders of ``{RUN_COMMAND}``.", "",
+             ".. image:: datasheet_openloop.png", "", ".. image:: datasheet_follower.png", "",
+             ".. image:: datasheet_noise.png", "", ".. image:: datasheet_offset.png", "",
+             f"The offset histogram holds the {offset.size} samples of the offset_sigma row (sigma "
+             f"{np.std(offset, ddof=1):.2f} mV).", "",
+             "Layout", "------", "", ".. image:: core.png", ""]
+    tail = Path("records/datasheet_tail.rst").read_text().rstrip().splitlines()
+    text += tail + ["", "Records", "-------", ""]
+    text += grid(["Record", "Made by", "Content"],
+                 [[path, f"``{command}``", about] for path, command, about in RECORDS if Path(path).is_file()])
+    DOCUMENT.write_text("\n".join(text) + "\n")
+    print(f"wrote {DOCUMENT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
