@@ -16,7 +16,7 @@ xgain_n N1 N2 VDD VSS scumble_gain_n
 xgain_p N2 N1D VBN N3 VDD VSS scumble_gain_p
 xoutput N3 N1 OUT VDD VSS scumble_output
 
-* compensation, Cm 9.9 pF and Cp 2.0 pF from python -m model.compensation
+* compensation, Cm 9.9 pF and Cp 2.0 pF, sized on the four-node model before layout
 * miller, output to n1, two 57.4 um squares
 xcm_a N1 OUT cap_cmim w=57.4u l=57.4u
 xcm_b N1 OUT cap_cmim w=57.4u l=57.4u

@@ -12,7 +12,7 @@ CORES = compensation.load_cores([CASES / f"settling_model_{name}.json" for name 
 PF = 1e-12
 
 
-@pytest.mark.parametrize("index, name", enumerate(("tt", "slow", "fast")))
+@pytest.mark.parametrize("index, name", list(enumerate(("tt", "slow", "fast"))))
 @pytest.mark.parametrize("load", compensation.LOADS)
 def test_drawn_follower_is_stable_with_margin(index, name, load):
     core = cfpfc.with_load(CORES[index], load)

@@ -44,15 +44,70 @@ is SystemVerilog under rtl/.
 | scumble_comparator | spice/comparator.spice | INP INN OUTP EN IB VDD VSS |
 | scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS |
 
-Cm is 9.9 pF and Cp is 2.0 pF, both chosen by `python -m model.compensation`
-on the four-node model with the schematic's operating point
-(model/parameters.py) and the pair's gm spread over the corners as the
-transistors give it (0.66 to 1.66 of typical). One of the three fingers of the
-stage-3 load is gated by n1d and is the feedforward gmf3; the other two are
-gated by VBN, a diode in the core that copies the n1d level without its
-signal. With the whole load on n1d the feedforward zero sat under the loop's
-crossing (see Design failures). The sizing tables come from `make gmid` and
-are drawn in doc/gmid.png, which `make doc/gmid.png` regenerates.
+Cm is 9.9 pF and Cp is 2.0 pF. They were chosen before the layout on a
+four-node model with the schematic's operating point and the pair's gm spread
+over the corners as the transistors give it (0.66 to 1.66 of typical). One of
+the three fingers of the stage-3 load is gated by n1d and is the feedforward
+gmf3; the other two are gated by VBN, a diode in the core that copies the n1d
+level without its signal. With the whole load on n1d the feedforward zero sat
+under the loop's crossing (see Design failures). The sizing tables come from
+`make gmid` and are drawn in doc/gmid.png, which `make doc/gmid.png`
+regenerates.
+
+## Model
+
+The model (model/) is the nodal model of the core, (G + sC) v + (g_p + s c_p)
+vp + (g_n + s c_n) vn = 0, at the nodes n1, n1d, n2, n3 and OUT, with the
+load on OUT and INN tied to OUT as a follower. python-control gives its
+open-loop gain, loop gain margins, poles and step response. The large-signal
+follower keeps every term linear except the pair, whose current into n1 and
+n1d saturates as g_p v_sat tanh((vp - vo) / v_sat).
+
+Its parameters come from the command bench settling_model (`python -m
+model.bench`), which lists scumble_core, scumble_bias and scumble_testpath and
+simulates at the corner that signoff gives it, from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the core is the extracted one:
+
+| Deck | What it gives |
+|---|---|
+| operating point, core and bias as a follower at 0.2 V and at 0.35 V | the node voltages |
+| admittances, every model node and both inputs held at the operating point, one source excited at a time, AC at 1 kHz | G and C of the stages, devices and wiring together, and the input columns |
+| pair saturation, INP moved by 0.3 V either way with the nodes held | the pair's current into n1 and n1d, hence v_sat |
+| the netlist's cap_cmim instances | the drawn Cm (n1 to OUT) and Cp (n3 to n1) |
+| benches/follower.sp itself, on the same header and netlist | the transistors' 1% settling |
+
+The bench then steps the large-signal model from 0.2 to 0.35 V (linearised at
+0.35 V, from the operating point at 0.2 V) and back, and prints the model's
+and the transistors' 1% settling and error_pct, their difference as a share
+of the transistors' figure: the model_agreement row. It also prints the
+model's DC gain, UGB and phase margin, and writes the parameters to
+core.json in its run folder.
+
+`make model` (`python -m model.record`) runs settling_model and the noise
+bench at tt, slow and fast and 200 offset samples at tt, fits S(f) = S_white +
+K / f to the noise, and runs the model over a record of 500 sensor steps at
+each corner (a new level from 0.15 to 0.35 V every 30 us, fixed seed, the
+fitted noise added), reading the error at the end of each hold. It writes
+doc/model.rst and doc/model.png:
+
+| Corner | Model 1% settling | Transistors | Error | Model UGB | RMS error at 30 us | 99% of error with offset |
+|---|---|---|---|---|---|---|
+| tt | 10.62 us | 10.71 us | 0.87% | 127.7 kHz | 50.3 uV | 1.87 mV |
+| slow | 17.66 us | 17.72 us | 0.35% | 72.6 kHz | 55.1 uV | 2.03 mV |
+| fast | 5.99 us | 6.04 us | 0.73% | 259.4 kHz | 58.0 uV | 2.03 mV |
+
+`python -m model.compensation CORE_TT CORE_SLOW CORE_FAST` applies the sizing
+rule of Cm and Cp to the extracted model of each corner (the core.json files
+of settling_model): the region where every coefficient of the open-loop
+denominator is positive, then Cp for a least damping of 1/sqrt(2) at typical
+and the Cm of the shortest settling that keeps 100 kHz of UGB at typical, 60
+degrees of phase margin and a least damping of 0.5 at every corner and load
+(10, 20 and 30 pF). On the extracted model it chooses Cm 10.9 pF and Cp 2.4
+pF, against the drawn 9.9 pF and 2.0 pF, whose least damping is 0.632 at
+typical and 0.436 at fast with 30 pF (design failures, entry "Drawn
+compensation under the damping target of the extracted model"). The test
+cases tests/cases/settling_model_*.json are the core.json files of the three
+corners.
 
 ## Results
 
