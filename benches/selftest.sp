@@ -2,22 +2,39 @@ scumble self-test with the sequencer
 .include spice/scumble.spice
 .include spice/sequencer.spice
 .param period={1/32768}
+.param ramp=1u
+.param enable_delay=20u
+* 0 leaves INN open outside the IP, as a broken or high-ohmic application feedback would
+.param external_feedback=1
+* .if takes no braces, and signoff finds a parameter's use by its braces
+.param feedback_tied={external_feedback}
+* ngspice's default maximum step, set apart for runs that need less
+.param max_step=0.2u
+.csparam tran_stop={max(1.2m, ramp + 0.2m)}
+.csparam supply_at={max(1.2m, ramp + 0.2m) - 0.1m}
+.csparam tran_max_step={max_step}
 
-* supply, 1 us ramp, 1 Ohm of source and bond wire
-vsupply supply 0 pwl(0 0 1u {vdd})
+* supply, 1 Ohm of source and bond wire
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
 
 * tester clock and test enable, 1 kOhm sources with 10 ns edges
+* an enable_delay inside the ramp makes TEST_EN follow the supply, so 0 holds it high from time zero
 vclock clock_source 0 pulse(0 {vdd} 10u 10n 10n {period/2-10n} {period})
 rclock clock_source clk 1k
-vtest_en test_en_source 0 pwl(0 0 20u 0 {20u+10n} {vdd})
+vtest_en test_en_source 0 pwl(0 0 {enable_delay} 0 {max(enable_delay + 10n, ramp)} {vdd})
 rtest_en test_en_source test_en 1k
 
 * sensor, 10 kOhm at mid range, present before the supply
 vsensor sensor 0 0.25
 rsensor sensor vin 10k
 
+.if (feedback_tied == 1)
 xdut vin out out test level window above below ready vdd 0 scumble
+.else
+xdut vin inn out test level window above below ready vdd 0 scumble
+cw_inn inn 0 5f
+.endif
 cl out 0 20p
 xsequencer clk test_en ready above below test level window done pass vdd 0 scumble_sequencer
 
@@ -32,10 +49,10 @@ cw_ready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk test_en done pass test level window above below
+save vdd clk test_en ready done pass test level window above below
 * DONE rises at cycle 33 after TEST_EN, near 1.02 ms
-tran 0.2u 1.2m
-meas tran supply find v(vdd) at=1.1m
+tran 0.2u $&tran_stop 0 $&tran_max_step
+meas tran supply find v(vdd) at=$&supply_at
 let half = supply/2
 * readings just before the edge that ends each phase
 meas tran above_1 find v(above) when v(window)=half rise=1
@@ -48,6 +65,6 @@ meas tran above_4 find v(above) when v(level)=half fall=1
 meas tran below_4 find v(below) when v(level)=half fall=1
 meas tran above_5 find v(above) when v(test)=half fall=1
 meas tran below_5 find v(below) when v(test)=half fall=1
-wrdata selftest.txt v(vdd) v(clk) v(test_en) v(done) v(pass)
+wrdata selftest.txt v(vdd) v(clk) v(test_en) v(ready) v(done) v(pass)
 .endc
 .end

@@ -101,24 +101,43 @@ def startup(folder):
 
 
 def selftest(folder):
-    table = read_table(os.path.join(folder, "selftest.txt"), ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(done)", "v(pass)"])
-    time, half = table["time"], 0.5 * table["v(vdd)"][-1]
+    columns = ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(ready)", "v(done)", "v(pass)"]
+    table = read_table(os.path.join(folder, "selftest.txt"), columns)
+    time, supply = table["time"], table["v(vdd)"]
+    half = 0.5 * supply[-1]
     enable = waves.crossings(time, table["v(test_en)"], half)
     if enable.size == 0:
         raise MeasureError("TEST_EN never rises")
-    # edges before TEST_EN are power-up glitches, not results
+
+    # DONE and PASS hold until TEST_EN falls, so their last rise counts and earlier ones are power-up glitches
     done = waves.crossings(time, table["v(done)"], half)
     done = done[done > enable[0]]
     if done.size == 0:
         raise MeasureError("DONE never rises after TEST_EN")
+    if table["v(done)"][-1] < half:
+        raise MeasureError("DONE falls again before the end of the record")
     clock = waves.crossings(time, table["v(clk)"], half)
-    figures = {"done_cycles": float(np.sum((clock > enable[0]) & (clock <= done[0])))}
+    figures = {
+        "done_cycles": float(np.sum((clock > enable[0]) & (clock <= done[-1]))),
+        "done_supply_v": float(np.interp(done[-1], time, supply)),
+    }
     passed = waves.crossings(time, table["v(pass)"], half)
     passed = passed[passed > enable[0]]
-    if passed.size:
-        figures["pass_cycles"] = float(np.sum((clock > enable[0]) & (clock <= passed[0])))
+    if passed.size and table["v(pass)"][-1] >= half:
+        figures["pass_cycles"] = float(np.sum((clock > enable[0]) & (clock <= passed[-1])))
+        figures["pass_supply_v"] = float(np.interp(passed[-1], time, supply))
+    elif passed.size:
+        print("selftest: PASS fell again before the end of the record", file=sys.stderr)
     else:
         print("selftest: PASS stayed low", file=sys.stderr)
+
+    # READY against half of the supply as it ramps, which a slow ramp leaves far under its final value
+    ready = waves.crossings(time, table["v(ready)"] - 0.5 * supply, 0.0)
+    ready = ready[ready < done[-1]]
+    if ready.size:
+        figures["ready_supply_v"] = float(np.interp(ready[-1], time, supply))
+    else:
+        print("selftest: READY does not rise through half of the supply before DONE", file=sys.stderr)
     return figures
 
 

@@ -95,20 +95,29 @@ def startup_record(folder, out_tau, ready_edges, full=0.9, offset=0.0):
     write_table(folder / "startup.txt", names, [t, supply, out, vin, ready, stop])
 
 
-def selftest_record(folder, done_at=17.7e-6, pass_at=12.7e-6, glitch_at=None, vdd=0.9):
-    """A 1 MHz clock rising at n + 0.25 us; TEST_EN rises at 5.2 us."""
+def selftest_record(folder, done_at=17.7e-6, pass_at=12.7e-6, glitch_at=None, vdd=0.9, ramp=None, ready_at=2.2e-6,
+                    pass_pulse_at=None, done_falls_at=None, columns=None):
+    """A 1 MHz clock rising at n + 0.25 us; TEST_EN rises at 5.2 us; the supply is flat or ramps from zero over `ramp`."""
     t = np.round(np.arange(0, 20e-6, 5e-9), 12)
+    supply = np.full(t.size, vdd) if ramp is None else vdd * np.clip(t / ramp, 0, 1)
     phase = np.mod(t - 0.25e-6, 1e-6)
     clock = vdd * np.clip(np.minimum(phase / 20e-9 + 0.5, (0.5e-6 - phase) / 20e-9 + 0.5), 0, 1)
     clock[t < 0.2e-6] = 0
     enable = edge(t, 5.2e-6, 0, vdd)
+    ready = supply * edge(t, ready_at, 0, 1)
     done = edge(t, done_at, 0, vdd)
+    if done_falls_at:
+        done = np.minimum(done, edge(t, done_falls_at, vdd, 0))
     passed = edge(t, pass_at, 0, vdd) if pass_at else np.zeros(t.size)
+    if pass_pulse_at:
+        passed = np.maximum(passed, np.minimum(edge(t, pass_pulse_at, 0, vdd), edge(t, pass_pulse_at + 0.3e-6, vdd, 0)))
     if glitch_at:
         pulse = np.minimum(edge(t, glitch_at, 0, vdd), edge(t, glitch_at + 0.3e-6, vdd, 0))
         done, passed = np.maximum(done, pulse), np.maximum(passed, pulse)
-    names = ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(done)", "v(pass)"]
-    write_table(folder / "selftest.txt", names, [t, np.full(t.size, vdd), clock, enable, done, passed])
+    names = ["time", "v(vdd)", "v(clk)", "v(test_en)", "v(ready)", "v(done)", "v(pass)"]
+    data = dict(zip(names, [t, supply, clock, enable, ready, done, passed]))
+    names = columns or names
+    write_table(folder / "selftest.txt", names, [data[name] for name in names])
 
 
 # reading tables
@@ -520,23 +529,68 @@ def test_startup_with_supply_high_from_start_raises(tmp_path):
 
 def test_selftest_counts_clock_edges(tmp_path):
     selftest_record(tmp_path)
-    assert benches.selftest(tmp_path) == {"done_cycles": 13.0, "pass_cycles": 8.0}
+    figures = benches.selftest(tmp_path)
+    assert (figures["done_cycles"], figures["pass_cycles"]) == (13.0, 8.0)
+    assert figures["done_supply_v"] == figures["pass_supply_v"] == pytest.approx(0.9)
 
 
 def test_selftest_ignores_glitches_before_enable(tmp_path):
     selftest_record(tmp_path, glitch_at=1e-6)
-    assert benches.selftest(tmp_path) == {"done_cycles": 13.0, "pass_cycles": 8.0}
+    figures = benches.selftest(tmp_path)
+    assert (figures["done_cycles"], figures["pass_cycles"]) == (13.0, 8.0)
+
+
+def test_selftest_counts_the_rise_that_holds(tmp_path):
+    # counted from the pulse, it would read 4 cycles
+    selftest_record(tmp_path, pass_pulse_at=8.7e-6)
+    assert benches.selftest(tmp_path)["pass_cycles"] == 8.0
+
+
+def test_selftest_pass_pulse_after_enable_is_no_pass(tmp_path, capsys):
+    selftest_record(tmp_path, pass_at=None, pass_pulse_at=8.7e-6)
+    figures = benches.selftest(tmp_path)
+    assert "pass_cycles" not in figures and "pass_supply_v" not in figures
+    assert "PASS fell again" in capsys.readouterr().err
+
+
+def test_selftest_supply_at_each_rise_on_a_ramp(tmp_path):
+    # the supply reaches 0.9 V at 20 us, so it reads 0.045 V a microsecond; READY rises at 0.279 V,
+    # under half of the final supply, so a threshold at 0.45 V would read it late
+    selftest_record(tmp_path, ramp=20e-6, ready_at=6.2e-6)
+    figures = benches.selftest(tmp_path)
+    assert figures["ready_supply_v"] == pytest.approx(0.279, abs=2e-3)
+    assert figures["pass_supply_v"] == pytest.approx(0.5715, abs=2e-3)
+    assert figures["done_supply_v"] == pytest.approx(0.7965, abs=2e-3)
+
+
+def test_selftest_without_ready_leaves_figure_out(tmp_path, capsys):
+    selftest_record(tmp_path, ready_at=19e-6)
+    assert "ready_supply_v" not in benches.selftest(tmp_path)
+    assert "READY does not rise" in capsys.readouterr().err
 
 
 def test_selftest_without_pass_leaves_figure_out(tmp_path, capsys):
     selftest_record(tmp_path, pass_at=None)
-    assert benches.selftest(tmp_path) == {"done_cycles": 13.0}
+    figures = benches.selftest(tmp_path)
+    assert figures["done_cycles"] == 13.0 and "pass_cycles" not in figures
     assert "PASS stayed low" in capsys.readouterr().err
 
 
 def test_selftest_without_done_raises(tmp_path):
     selftest_record(tmp_path, done_at=30e-6)
     with pytest.raises(MeasureError, match="DONE never rises"):
+        benches.selftest(tmp_path)
+
+
+def test_selftest_with_done_falling_again_raises(tmp_path):
+    selftest_record(tmp_path, done_falls_at=19e-6)
+    with pytest.raises(MeasureError, match="DONE falls again"):
+        benches.selftest(tmp_path)
+
+
+def test_selftest_without_ready_column_raises(tmp_path):
+    selftest_record(tmp_path, columns=["time", "v(vdd)", "v(clk)", "v(test_en)", "v(done)", "v(pass)"])
+    with pytest.raises(MeasureError, match=r"no column v\(ready\)"):
         benches.selftest(tmp_path)
 
 
