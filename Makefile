@@ -8,7 +8,7 @@ CORE_GDS := build/layout/scumble_core.gds
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest selftest-ramp coverage rules layout model datasheet test check clean
 
 all: sim
 
@@ -48,6 +48,13 @@ crossings: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 
 selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
+
+selftest-ramp: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
+	$(PY) -m records.selftest_ramp
+
+# each run in a copy under build/coverage with its own sequencer build
+coverage: $(PY)
+	$(PY) -m records.coverage
 
 # LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
 # the core is wired up to Metal5 and has no TopMetal2

@@ -27,19 +27,28 @@ class Simulation:
     at: dict = field(default_factory=dict)
     samples: int = 0
     cores: int = 1
+    schematic: bool = False
+    root: Path = None
     code: int = None
     stdout: str = ""
 
     @property
     def argv(self):
         argv = ["signoff", "sim", self.config, self.bench, "--corner", self.corner]
+        if self.schematic:
+            argv.append("--schematic")
         for name, value in self.at.items():
             argv += ["--at", f"{name}={value}"]
         return argv + ["--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.out)]
 
     @property
     def command(self):
-        return " ".join(self.argv)
+        return (f"cd {self.root} && " if self.root else "") + " ".join(self.argv)
+
+    @property
+    def place(self):
+        """The output folder as seen from the project's root; out is taken from the copy's root, if any."""
+        return self.root / self.out if self.root else self.out
 
     @property
     def conditions(self):
@@ -52,18 +61,18 @@ class Simulation:
 
     def folders(self):
         """The run folders that signoff left for the bench, plain and sampled."""
-        return sorted(path for path in (self.out / "spec" / self.bench).glob("*") if path.is_dir())
+        return sorted(path for path in (self.place / "spec" / self.bench).glob("*") if path.is_dir())
 
 
 def run_all(simulations, parallel):
     """Run the simulations, at most `parallel` of them at once, in the order given."""
 
     def run(simulation):
-        done = subprocess.run(simulation.argv, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        done = subprocess.run(simulation.argv, cwd=simulation.root, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         simulation.code, simulation.stdout = done.returncode, done.stdout + done.stderr
         # beside the folder, which signoff refuses to reuse once it holds a file of another's
-        simulation.out.parent.mkdir(parents=True, exist_ok=True)
-        Path(f"{simulation.out}.log").write_text(f"{simulation.command}\n{simulation.stdout}")
+        simulation.place.parent.mkdir(parents=True, exist_ok=True)
+        Path(f"{simulation.place}.log").write_text(f"{simulation.command}\n{simulation.stdout}")
         print(f"{simulation.command}: exit {simulation.code}", flush=True)
         return simulation
 
@@ -86,6 +95,14 @@ def figures(folder):
                 raise RecordError(f"{path} prints {name} twice with different values")
             found[name] = float(value)
     return found
+
+
+def complaints(folder, bench):
+    """What a run's measurement said on its error stream, the lines 'BENCH: words' of its post.log."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        return []
+    return re.findall(rf"^{re.escape(bench)}: (.*?)\s*$", path.read_text(errors="replace"), re.M)
 
 
 def seed(folder):
@@ -132,6 +149,16 @@ def spec_rows(config):
 def corners(config):
     """The [[corner]] entries that a configuration adds to those of its includes."""
     return tomllib.loads(Path(config).read_text()).get("corner", [])
+
+
+def every_corner(config):
+    """The [[corner]] entries of a configuration and of every file that it includes, by name."""
+    found = {}
+    data = tomllib.loads(Path(config).read_text())
+    included = data.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        found |= every_corner(other)
+    return found | {corner["name"]: corner for corner in data.get("corner", [])}
 
 
 def heading(title, module, command):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from records import crossings, mismatch
-from records.runs import RecordError, Simulation, figures, seed, spec_rows, summary, worst
+from records import coverage, crossings, mismatch, selftest_ramp
+from records.runs import RecordError, Simulation, complaints, every_corner, figures, seed, spec_rows, summary, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -132,6 +132,12 @@ def test_spec_rows_follow_includes(tmp_path):
     assert rows["power"]["corners"] == ["tt"]
 
 
+def test_every_corner_follows_includes():
+    found = every_corner(ROOT / "crossings/scumble.toml")
+    assert list(found)[:3] == ["tt", "slow", "fast"] and len(found) == 9
+    assert found["slow"]["vdd"] == 0.85 and found["fast_low_supply_hot"]["vdd"] == 0.85
+
+
 def test_project_configurations_have_the_rows_recorded():
     rows = spec_rows(ROOT / "crossings/scumble.toml")
     assert rows["pm_mismatch"]["samples"] == 10
@@ -228,3 +234,196 @@ def test_mismatch_plan_keeps_two_simulations_at_once():
     simulations = mismatch.plan()
     assert mismatch.PARALLEL * mismatch.CORES == 2
     assert [simulation.samples for simulation in simulations] == [200, 30, 30, 30, 30, 30]
+
+
+# runs in a copy of the project
+
+def test_command_of_a_simulation_in_a_copy():
+    simulation = Simulation("c.toml", "openloop", "tt", Path("build/runs/openloop"), at={"vcm": 0.25}, schematic=True,
+                            root=Path("build/coverage/scale_3"))
+    assert simulation.command == ("cd build/coverage/scale_3 && signoff sim c.toml openloop --corner tt --schematic"
+                                  " --at vcm=0.25 --samples 0 -j 1 --out build/runs/openloop")
+    assert simulation.place == Path("build/coverage/scale_3/build/runs/openloop")
+
+
+def test_complaints_of_a_measurement(tmp_path):
+    folder = run_folder(tmp_path / "run", post="selftest: PASS stayed low\ndone_cycles = 33\nfollower: other\n")
+    assert complaints(folder, "selftest") == ["PASS stayed low"]
+    assert complaints(run_folder(tmp_path / "quiet"), "selftest") == []
+
+
+# coverage of a slow amplifier
+
+CORE_TEXT = (ROOT / "spice/core.spice").read_text()
+
+
+def areas(text):
+    return {name: w * l for name, (w, l) in coverage.capacitors(text).items()}
+
+
+def test_core_capacitors_in_picofarads():
+    # two 57.4 um squares of Cm and one 36.5 um square of Cp at 1.5 fF/um2
+    miller, positive = coverage.picofarads(CORE_TEXT)
+    assert miller == pytest.approx(9.884, abs=1e-3)
+    assert positive == pytest.approx(1.998, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale", [3, 30])
+def test_scaled_core_multiplies_every_area(scale):
+    text = coverage.scaled_core(CORE_TEXT, scale)
+    before, after = areas(CORE_TEXT), areas(text)
+    assert set(after) == {"xcm_a", "xcm_b", "xcp"}
+    for name in before:
+        assert after[name] == pytest.approx(scale * before[name], rel=1e-5)
+    changed = [line for old, line in zip(CORE_TEXT.splitlines(), text.splitlines()) if old != line]
+    assert len(changed) == 3 and all("cap_cmim" in line for line in changed)
+
+
+def test_scale_of_one_keeps_the_core():
+    assert coverage.scaled_core(CORE_TEXT, 1) == CORE_TEXT
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("xcp N3 N1 cap_cmim w=36.5u l=36.5u\n", "", "for xcp"),
+        ("xcm_b N1 OUT cap_cmim w=57.4u l=57.4u", "xcm_b N1 OUT cap_cmim w=57.4um l=57.4u", "for xcm_b"),
+        ("xcp N3 N1 cap_cmim w=36.5u l=36.5u\n", "xcp N3 N1 cap_cmim w=36.5u l=36.5u\n" * 2, "twice"),
+    ],
+)
+def test_broken_core_raises(old, new, message):
+    assert old in CORE_TEXT
+    with pytest.raises(RecordError, match=message):
+        coverage.scaled_core(CORE_TEXT.replace(old, new), 3)
+
+
+def test_scale_that_is_not_positive_raises():
+    with pytest.raises(RecordError, match="not positive"):
+        coverage.scaled_core(CORE_TEXT, 0)
+
+
+def test_coverage_plan_runs_each_bench_once_a_scale():
+    simulations = coverage.plan()
+    assert len(simulations) == 4 * 3
+    assert {simulation.root.name for simulation in simulations} == {"scale_1", "scale_3", "scale_10", "scale_30"}
+    assert {simulation.corner for simulation in simulations} == {"tt"} and all(s.schematic for s in simulations)
+    # each run leaves one folder only where every parameter of a row's conditions is set
+    selftest = next(simulation for simulation in simulations if simulation.bench == "selftest")
+    rows = spec_rows(ROOT / "signoff/scumble.toml")
+    swept = {name for row in rows.values() if row["figure"].startswith("selftest.") for name in row.get("at", {})}
+    assert swept <= set(selftest.at)
+    assert coverage.PARALLEL * max(simulation.cores for simulation in simulations) == 2
+
+
+def coverage_run(root, bench, post, stdout=""):
+    simulation = Simulation("c.toml", bench, "tt", Path("build/runs") / bench, schematic=True, root=root, stdout=stdout)
+    if post is not None:
+        run_folder(simulation.place / "spec" / bench / "tt", post=post, deck=None)
+    return simulation
+
+
+def coverage_copy(tmp_path, scale, selftest_post, follower_post="settle_us = 10.7\n"):
+    root = tmp_path / f"scale_{scale}"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice/core.spice").write_text(coverage.scaled_core(CORE_TEXT, scale))
+    stdout = "row selftest, met on the schematic: 33 cycles (at most 64) at tt\n"
+    return [
+        coverage_run(root, "selftest", selftest_post, stdout if "pass_cycles" in (selftest_post or "") else ""),
+        coverage_run(root, "follower", follower_post),
+        coverage_run(root, "openloop", "gain_db = 97.4\nugb_khz = 43.4\n"),
+    ]
+
+
+def test_coverage_table(tmp_path):
+    simulations = coverage_copy(tmp_path, 3, "done_cycles = 33\npass_cycles = 33\n")
+    simulations += coverage_copy(tmp_path, 30, "selftest: PASS stayed low\ndone_cycles = 33\n",
+                                 follower_post="follower: the output has not settled by the end of the window\n")
+    lines, failed = coverage.lines_of([3, 30], simulations)
+    assert failed == []
+    text = "\n".join(lines)
+    assert "``make coverage``" in text
+    rows = text.split("   * - ")[2:]
+    assert rows[0].split()[:4] == ["3", "-", "29.7", "-"]
+    assert "met on the schematic, PASS at 33 cycles" in rows[0] and "10.7" in rows[0]
+    assert rows[1].split()[:4] == ["30", "-", "296.5", "-"]
+    assert "DONE at 33 cycles and PASS low" in rows[1] and "no figure: the output has not settled" in rows[1]
+    assert "PASS rose at the scales 3, and did not at 30." in text
+
+
+def test_coverage_without_runs_is_listed(tmp_path):
+    simulations = coverage_copy(tmp_path, 10, None, follower_post="")
+    lines, failed = coverage.lines_of([10], simulations)
+    assert len(failed) == 2
+    assert any("0 run folders" in text for text in failed)
+    assert any("neither a settling time nor a reason" in text for text in failed)
+    assert "Runs without figures" in lines
+
+
+def test_copy_of_the_project_scales_its_core(tmp_path):
+    root = coverage.copy_project(3, tmp_path / "scale_3", source=ROOT)
+    assert coverage.picofarads((root / "spice/core.spice").read_text())[0] == pytest.approx(3 * 9.884, abs=3e-3)
+    assert (root / "build/rtl/sequencer.vvp").is_file()
+    assert (root / "build/venv").resolve() == (ROOT / "build/venv").resolve()
+    assert not (root / ".git").exists() and not (root / "build/coverage").exists()
+    assert (ROOT / "spice/core.spice").read_text() == CORE_TEXT
+
+
+# self-test on a slow supply ramp
+
+REVERSAL = "Error: time reversal (0.005289564725->0.00528956397) in Icarus Shim VPI!\n"
+
+
+def ramp_run(tmp_path, corner, post=None, log=None, stdout="", extra=None):
+    at = selftest_ramp.CONDITIONS | (extra or {})
+    simulation = Simulation("c.toml", "selftest", corner, tmp_path / corner, at=at, stdout=stdout)
+    folder = run_folder(simulation.out / "spec/selftest" / corner, post=post, deck=None)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return simulation
+
+
+def test_ramp_plan_sets_every_condition_of_the_selftest_rows():
+    simulations = selftest_ramp.plan()
+    rows = spec_rows(ROOT / "signoff/scumble.toml")
+    swept = {name for row in rows.values() if row["figure"].startswith("selftest.") for name in row.get("at", {})}
+    assert all(swept <= set(simulation.at) for simulation in simulations)
+    assert {simulation.corner for simulation in simulations} >= {"tt", "slow"}
+    assert all(simulation.at["ramp"] == "10m" and simulation.at["enable_delay"] == 0 for simulation in simulations)
+    assert len({simulation.command for simulation in simulations}) == len(simulations)
+
+
+def test_ramp_table_of_a_pass_and_a_voided_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    post = "done_cycles = 33\ndone_supply_v = 0.539\npass_cycles = 33\npass_supply_v = 0.5392\nready_supply_v = 0.1286\n"
+    stdout = "row selftest, met on the schematic: 33 cycles (at most 64) at tt enable_delay=0.0 ramp=10m\n"
+    passed = ramp_run(tmp_path, "tt", post=post, stdout=stdout)
+    voided = ramp_run(tmp_path, "slow", log="above_1 = 0.4496\n" + REVERSAL * 2,
+                      stdout="row selftest, not measured: 1 of 1 runs gave no value\n")
+    lines, failed = selftest_ramp.lines_of([passed, voided], "signoff/scumble.toml")
+    assert failed == []
+    rows = "\n".join(lines).split("   * - ")[2:]
+    assert rows[0].split()[:11] == ["tt", "-", "0.2u", "-", "0.129", "-", "0.539", "-", "0.539", "-", "high,"]
+    assert "met on the schematic, 33 cycles (at most 64)" in rows[0]
+    assert rows[1].split()[:10] == ["slow", "-", "0.2u", "-", "-", "-", "-", "-", "-", "-"]
+    assert "not measured" in rows[1] and "2 simulator errors, the first: Error: time reversal" in rows[1]
+    text = "\n".join(lines)
+    assert "tt (tt, 0.9 V, 27 C, passives typ), slow (ss, 0.85 V, 0 C, passives wcs)." in text
+    assert "At tt with a maximum step of 0.2u, PASS rose with the supply at 0.539 V, and the corner's supply is 0.9 V." in text
+    assert "At slow" not in text and "in 10 ms" in text
+
+
+def test_ramp_run_that_says_nothing_is_listed(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    silent = ramp_run(tmp_path, "tt", log="No. of Data Rows : 11266\n")
+    missing = Simulation("c.toml", "selftest", "slow", tmp_path / "none", at=selftest_ramp.CONDITIONS)
+    lines, failed = selftest_ramp.lines_of([silent, missing], "signoff/scumble.toml")
+    assert len(failed) == 2
+    assert "neither DONE nor a reason" in failed[0] and "0 run folders" in failed[1]
+    assert "Runs without figures" in lines
+
+
+def test_ramp_run_with_pass_low(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    run = ramp_run(tmp_path, "tt", post="selftest: PASS stayed low\ndone_cycles = 33\ndone_supply_v = 0.5\n")
+    row = selftest_ramp.row_of(run)
+    assert row[3:6] == ["0.500", "-", "low"] and row[7] == "PASS stayed low"
