@@ -122,6 +122,14 @@ def cells(simulation):
     raise RecordError("the self-test run printed neither DONE nor a reason")
 
 
+def summary(passed, other):
+    if not other:
+        return f"PASS rose at every scale run ({', '.join(passed)})."
+    if not passed:
+        return f"PASS rose at no scale run ({', '.join(other)})."
+    return f"PASS rose at the scales {', '.join(passed)}, and not at {', '.join(other)}."
+
+
 def lines_of(scales, simulations):
     table, failed, passed, other = [], [], [], []
     for scale in scales:
@@ -163,7 +171,7 @@ def lines_of(scales, simulations):
         "of each edge. The self-test column holds signoff's status of the row selftest and the",
         "cycles counted from TEST_EN to PASS.",
         "",
-        f"PASS rose at the scales {', '.join(passed) or 'none'}, and did not at {', '.join(other) or 'none'}.",
+        summary(passed, other),
         "",
         *rst_table(["Scale", "Cm (pF)", "Cp (pF)", "UGB (kHz)", "Follower settling (us)", "Self-test"], table,
                    [7, 8, 8, 10, 27, 40]),

@@ -23,6 +23,8 @@ RUNS = [
     ("tt", {}),
     ("slow", {}),
 ]
+# the bench's own max_step
+DEFAULT_STEP = "0.2u"
 STOPPED = re.compile(r"^.*(?:time reversal|error).*$", re.M | re.I)
 # a row's detail ends in its conditions
 LIMIT = re.compile(r"^(.*?) at \S+")
@@ -72,7 +74,7 @@ def row_of(simulation):
     if errors:
         said = [*said, f"{len(errors)} simulator errors, the first: {errors[0]}"]
     notes = "; ".join(said) or "-"
-    step = simulation.at.get("max_step", "0.2u")
+    step = simulation.at.get("max_step", DEFAULT_STEP)
     return [simulation.corner, step, volts(printed, "ready_supply_v"), volts(printed, "done_supply_v"),
             volts(printed, "pass_supply_v"), reads, verdict, notes]
 
@@ -83,9 +85,10 @@ def lines_of(simulations, config=CONFIG):
         try:
             table.append(row_of(simulation))
         except RecordError as error:
-            table.append([simulation.corner, simulation.at.get("max_step", "0.2u"), "-", "-", "-", "-", "-", str(error)])
+            table.append([simulation.corner, simulation.at.get("max_step", DEFAULT_STEP), "-", "-", "-", "-", "-", str(error)])
             failed.append(f"``{simulation.command}``: {error}")
     described = every_corner(config)
+    table.sort(key=lambda row: (list(described).index(row[0]), row[1] != DEFAULT_STEP))
     outcome = [f"At {row[0]} with a maximum step of {row[1]}, PASS rose with the supply at {row[4]} V,"
                f" and the corner's supply is {described[row[0]]['vdd']} V." for row in table if row[4] != "-"]
     run_corners = sorted({simulation.corner for simulation in simulations}, key=list(described).index)
@@ -93,8 +96,9 @@ def lines_of(simulations, config=CONFIG):
         *heading("Self-test on a slow supply ramp", MODULE, COMMAND),
         f"The supply of the selftest bench ramps from zero to its corner's value in {RAMP_MS} ms, with TEST_EN",
         "following the supply from time zero and INN tied to OUT outside the IP. The bench then runs",
-        "for 0.2 ms at the full supply. Each run is one call of ``signoff sim`` with one ngspice thread,",
-        "for example:",
+        "for 0.2 ms at the full supply. The core is simulated from its extracted layout, the bias,",
+        "test path and sequencer gates from their schematics. Each run is one call of ``signoff sim``",
+        "with one ngspice thread, for example:",
         "",
         f"``{simulations[0].command}``",
         "",

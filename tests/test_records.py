@@ -347,7 +347,15 @@ def test_coverage_table(tmp_path):
     assert "met on the schematic, PASS at 33 cycles" in rows[0] and "10.7" in rows[0]
     assert rows[1].split()[:4] == ["30", "-", "296.5", "-"]
     assert "DONE at 33 cycles and PASS low" in rows[1] and "no figure: the output has not settled" in rows[1]
-    assert "PASS rose at the scales 3, and did not at 30." in text
+    assert "PASS rose at the scales 3, and not at 30." in text
+
+
+@pytest.mark.parametrize("passed, other, text", [
+    (["1", "3"], [], "PASS rose at every scale run (1, 3)."),
+    ([], ["10", "30"], "PASS rose at no scale run (10, 30)."),
+])
+def test_coverage_summary_at_either_end(passed, other, text):
+    assert coverage.summary(passed, other) == text
 
 
 def test_coverage_without_runs_is_listed(tmp_path):
@@ -399,7 +407,7 @@ def test_ramp_table_of_a_pass_and_a_voided_run(tmp_path, monkeypatch):
     passed = ramp_run(tmp_path, "tt", post=post, stdout=stdout)
     voided = ramp_run(tmp_path, "slow", log="above_1 = 0.4496\n" + REVERSAL * 2,
                       stdout="row selftest, not measured: 1 of 1 runs gave no value\n")
-    lines, failed = selftest_ramp.lines_of([passed, voided], "signoff/scumble.toml")
+    lines, failed = selftest_ramp.lines_of([voided, passed], "signoff/scumble.toml")
     assert failed == []
     rows = "\n".join(lines).split("   * - ")[2:]
     assert rows[0].split()[:11] == ["tt", "-", "0.2u", "-", "0.129", "-", "0.539", "-", "0.539", "-", "high,"]

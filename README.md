@@ -81,6 +81,8 @@ fast is ff, 1.0 V, 70 C with bcs passives.
 | Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | below 0.001 mV | -0.024 mV (fast, 0.35 V) | printed only |
 | Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 7.7 us, 0 us | 9.5 us (slow, 1 us) | at most 200 us |
 | Self-test PASS | whole circuit with the sequencer | core extracted | 33 cycles | 33 cycles | at most 64 cycles |
+| Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | core extracted | 33 cycles | 33 cycles | at most 64 cycles |
+| Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | core extracted | 33 cycles | 33 cycles | at most 64 cycles |
 | PSRR at DC | | core extracted | 98.0 dB | 79.8 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
 | Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 104.3 deg or more | | at least 60 deg |
@@ -90,7 +92,56 @@ netlists as the other rows, so the core's devices carry their extracted
 wiring, which does not bear on a DC offset. The start-up figure at the 1 ms
 ramp is zero because the reference and the follower have settled before the supply reaches 90% of its final value.
 The follower and start-up figures settle to the input's level, so an offset
-of more than 1% of the step fails them.
+of more than 1% of the step fails them. The two own self-test rows were run by
+`signoff sim signoff/scumble.toml selftest --corner CORNER` at tt, slow and
+fast on the same netlists, not in a whole `signoff run`.
+
+### Self-test cases
+
+The selftest bench (benches/selftest.sp) takes four parameters. Its defaults
+give the row selftest, and each own row sets one of them.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| enable_delay | 20u | TEST_EN rises with a 10 ns edge at this time. A time within the supply ramp makes TEST_EN follow the supply, so 0 holds it high from time zero (row selftest_enable_at_start). |
+| external_feedback | 1 | 1 ties INN to OUT outside the IP, as the follower application does. 0 leaves INN open outside the IP, so OUT reaches INN through the test path's feedback switch alone (row selftest_feedback_switch). |
+| ramp | 1u | Time of the supply ramp from zero. The transient runs to 1.2 ms, or to 0.2 ms past the ramp. |
+| max_step | 0.2u | Maximum time step of the transient, which is ngspice's default for 1.2 ms. |
+
+Its measurement prints the clock cycles from TEST_EN to DONE and to PASS,
+each counted to the rise that holds to the end of the record, and the supply
+at those rises (done_supply_v, pass_supply_v) and where READY crosses half of
+the supply (ready_supply_v). PASS that rises and falls again gives no
+pass_cycles.
+
+The case with INN open exercises the feedback switch. In a copy of the
+project with the gate of S_fb tied to VSS,
+`signoff sim signoff/scumble.toml selftest --corner tt --schematic --at external_feedback=1 --at enable_delay=20u`
+still passed in 33 cycles, while the same command with external_feedback=0
+ended with PASS low (BELOW low in every reading). That copy is not kept.
+
+On a 10 ms supply ramp with TEST_EN high from time zero (`make
+selftest-ramp`, doc/selftest_ramp.rst), the self-test does not wait for the
+supply. At tt, READY crosses half of the supply at 0.129 V, and DONE and PASS
+rise together with the supply at 0.539 V. PASS then reads high to the end of
+the record, so a tester that raises TEST_EN during the ramp reads a result
+taken far below the rated supply of 0.85 to 1.0 V. The datasheet must state
+that TEST_EN may rise only once the supply is within its range. In this bench
+the sequencer sees its inputs only above half of the final supply (0.45 V at
+tt), the threshold of its input bridges, which sets where the test starts.
+At slow, ngspice reports a time reversal in the Icarus VPI at 5.29 ms and
+5.38 ms (supply near 0.45 V, at clock edges), and signoff voids the run. A
+maximum step of 50 ns (in the record) and of 0.1 us
+(`signoff sim signoff/scumble.toml selftest --corner slow --at ramp=10m --at enable_delay=0 --at external_feedback=1 --at max_step=0.1u --samples 0 -j 1`)
+gave the same reversals at the same times, so a smaller step does not cure
+it.
+
+`make coverage` (doc/selftest_coverage.rst) runs the self-test at tt with Cm
+and Cp made 1, 3, 10 and 30 times larger, on the schematic, in copies of the
+project under build/coverage. The UGB fell from 128 kHz to 3.97 kHz and the
+follower no longer settled within 100 us at 10 and 30 times, yet PASS rose in
+33 cycles at every scale. The self-test as now sequenced does not catch an
+amplifier 30 times slower than designed.
 
 ### Crossings and mismatch
 
@@ -183,7 +234,9 @@ signoff/scumble.limits.toml.
 | make sim | openloop, loopgain, noise, follower and startup at CORNER (default tt) |
 | make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin at 30 pF (vcm 0.15 V and 0.35 V), the idle power and the trip points of both comparators in both windows |
 | make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, into doc/crossings.rst |
-| make selftest | the whole circuit with the sequencer through d_cosim |
+| make selftest | the whole circuit with the sequencer through d_cosim, in the three self-test cases of the rows selftest, selftest_enable_at_start and selftest_feedback_switch |
+| make selftest-ramp | the self-test on a 10 ms supply ramp with TEST_EN high from time zero, at tt and slow, into doc/selftest_ramp.rst |
+| make coverage | the openloop, follower and selftest benches at tt with Cm and Cp 1, 3, 10 and 30 times larger, each scale in a copy of the project under build/coverage, into doc/selftest_coverage.rst |
 | make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
 | make test | pytest on the model, the gm/ID tables, the measurements and the layout rule script |
 | make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
@@ -211,8 +264,10 @@ signoff/pending, which lists each row not yet met and each part of the
 specification not yet built, with its reason, and which CI prints.
 
 The project's own rows in signoff/scumble.toml are offset_worst (every one of
-30 mismatch samples within 12 mV) and pm_mismatch (every one of 10 mismatch
-samples at 30 pF and vcm 0.15 V at 60 degrees or more). The planted faults are
+30 mismatch samples within 12 mV), pm_mismatch (every one of 10 mismatch
+samples at 30 pF and vcm 0.15 V at 60 degrees or more), and the two self-test
+cases selftest_enable_at_start and selftest_feedback_switch (PASS within 64
+cycles at every corner). The planted faults are
 mirror_half in signoff/scumble.toml, half of the n1-side mirror left out of
 the schematic and the layout, caught by offset_worst, and pair_well_to_vdd in
 signoff/core.toml, the pair's n-well tied to VDD, caught by LVS.
@@ -222,7 +277,11 @@ above are present and calls `make check`. On a clean clone with an empty HOME,
 `.ci/run` took 334 s of wall time on this machine (8 cores) and ended with
 SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/scumble.toml.
 The selftest bench alone took 88 s of wall time at typical with the extracted
-core (`signoff sim signoff/scumble.toml selftest --corner tt`).
+core (`signoff sim signoff/scumble.toml selftest --corner tt`), before the two
+own self-test rows were added. The same command now runs the three cases, and
+took 115 s of wall time with the three side by side on a machine that was
+running other simulations too. The CI time has not been measured again with
+these rows.
 
 ## Documents
 
@@ -232,3 +291,5 @@ core (`signoff sim signoff/scumble.toml selftest --corner tt`).
 | doc/failures.rst | the design failures met so far, with cause and fix |
 | doc/crossings.rst | the crossing runs, generated by `make crossings` |
 | doc/mismatch.rst | the mismatch runs, generated by `make mc` |
+| doc/selftest_ramp.rst | the self-test on a slow supply ramp, generated by `make selftest-ramp` |
+| doc/selftest_coverage.rst | the self-test of an amplifier made slow by larger Cm and Cp, generated by `make coverage` |
