@@ -74,9 +74,9 @@ rules: $(PY)
 model: $(PY) $(CORE_GDS)
 	$(PY) -m model.record
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# doc/datasheet.rst and its plots, from the last signoff run of scumble (make check) and the records in doc/
+datasheet: $(PY)
+	$(PY) -m records.datasheet
 
 # the kit's PCells are made by KLayout's Python, $PYTHON_EXE
 layout: $(PY)

@@ -5,6 +5,7 @@ The plan was reviewed before any design work, and a second review of the plan
 and the specification followed. Each finding below is kept with the case that
 showed it, its severity, the fix taken and the test or run that now covers it.
 Where the covering test is not built yet, the item stands in signoff/pending.
+Figures name the command that gave them.
 
 First review
 ------------
@@ -27,39 +28,49 @@ First review
      - Stage 2 drives a diode-connected PMOS, so n2 is a low-impedance node and
        stages 2 and 3 act as one non-inverting middle stage. Output stage near
        5 uA for damping.
-     - tests/test_compensation.py (coefficients, Hurwitz conditions and roots
-       at 10, 20 and 30 pF, gm x0.75 and x1.5, C x0.9 and x1.1); phase_margin
-       row and the small-step overshoot of the loopgain bench
+     - tests/test_compensation.py (coefficient region, roots and phase margin
+       at 10, 20 and 30 pF on the extracted model of tt, slow and fast);
+       phase_margin row and the small-step overshoot and ringing of the
+       loopgain bench
    * - 2
      - Sampling 16 cycles after a step passes an amplifier 200 times too
        slow, and with every reading expected high a comparator stuck high
        passes whatever OUT does.
      - serious
-     - Sample 8 cycles after each level change. WINDOW is apart from LEVEL,
-       and two of the five readings must be low. PASS near cycle 36.
-     - selftest row; the logic bench cases (slow amplifier, stuck comparator)
-       are pending
+     - WINDOW is apart from LEVEL, and two of the five windows must read
+       low. The sampling 8 cycles after each level change that was taken
+       here still passed an amplifier 30 times slower (finding 1 of the
+       review of the self-test below); readings now start one period after
+       each change.
+     - logic_bench row (cases slow, above_stuck_high, above_stuck_low,
+       below_stuck_high, below_stuck_low); selftest row; make coverage
+       (doc/selftest_coverage.rst)
    * - 3
      - A supply ramp with TEST_EN already high leaves the sequencer without a
        clear, so PASS can start high.
      - moderate
      - READY from the bias clears the sequencer as TEST_EN low does.
-     - rtl/sequencer.sv (asynchronous clear on either); the Icarus reset test
-       and the selftest case with TEST_EN high from time zero are pending
+     - logic_reset row (the clear from unknown inputs and state, by TEST_EN,
+       by READY and by both); selftest_enable_at_start row at every corner;
+       logic_bench cases test_en_drop and ready_drop
    * - 4
      - The large-signal model limits the injection into n1 with tanh but not
        the one into n3, which is 1.5 times too strong at the start of a
        150 mV step.
      - moderate
      - Both injections of stage 1 pass through the same tanh.
-     - model_agreement row (pending, the time-domain model is not built yet)
+     - The model's pair current into n1 and into n1d passes through one tanh
+       each, with v_sat from the pair saturation deck, and gmf3 reaches n3
+       from n1d through the linear conductance matrix. model_agreement row at
+       every corner (0.87% at most in the last run).
    * - 5
      - The NMOS devices gated by n1 or n1d share one gate voltage but had
        different inversion levels, so the output NMOS would carry 150 nA.
      - moderate
      - One L and one inversion level for the mirror, the stage-2 driver,
        gmf3 and the output NMOS, with currents set by W/L in equal fingers.
-     - openloop and idle benches; the operating point in model/parameters.py
+     - openloop and idle benches; the conductances of the settling_model
+       bench
    * - 6
      - The ladder levels follow VDD, so at 1.0 V the follower is driven to
        0.389 V, above the specified common-mode range.
@@ -88,8 +99,8 @@ First review
      - moderate
      - gm1 and Cm come from the gm/ID tables and, once drawn, from the
        transistors' operating point.
-     - make gmid; model/parameters.py from the schematic operating point;
-       openloop at every corner
+     - make gmid; the settling_model bench, which takes gm1 and Cm from the
+       extracted core at each corner; openloop at every corner
    * - 10
      - The CI run count left out the drawn core's configuration and the
        planted faults, and the selftest run time was not measured.
@@ -216,3 +227,89 @@ of the circuit broken on purpose.
        power over 8 uW in a mismatch sample"). The phase margin at 30 pF over
        10 samples is a row of the project's own, held to 60 degrees.
      - make mc record (doc/mismatch.rst); pm_mismatch row
+
+Review of the self-test and the model
+-------------------------------------
+
+The self-test, the sequencer and the model were reviewed against copies of the
+circuit made slower or broken on purpose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first sequencer took each reading when a phase's count ran out,
+       through the two-stage synchroniser, so it reflected OUT six cycles
+       (183 us) after the LEVEL edge, and the 40 mV half window asks for only
+       73% of the 150 mV step. With Cm and Cp 30 times larger (3.97 kHz of
+       UGB, the follower not settled within 100 us) the self-test still gave
+       PASS at 33 cycles (make coverage with the first sequencer). The first
+       review's claim that 8 cycles fail an
+       amplifier ten times slower was wrong.
+     - serious
+     - The comparators are read at every edge from the first after each
+       change of LEVEL or WINDOW, one period (30.5 us) after it, to the end
+       of the phase, and each reading must be as expected. PASS rises at
+       cycle 35. With Cm and Cp 30 times larger PASS now stays low; 10 times
+       larger (12 kHz of UGB) still passes, because a follower with that
+       bandwidth is inside the window within one period of the 32 kHz clock.
+       The README and the datasheet state this coverage.
+     - logic_bench row (case slow); make coverage (doc/selftest_coverage.rst,
+       scales 1, 3, 10 and 30); selftest rows at every corner
+   * - 2
+     - READY rises long before the supply is in range, and the sequencer's
+       inputs switch at half the supply, so with TEST_EN held high through a
+       10 ms supply ramp the whole test runs and reports PASS at 0.54 V, below
+       the rated 0.85 V (tt). At slow the run stops with "time reversal in
+       Icarus Shim VPI" near 0.45 V, with the maximum step at 0.2 us and at
+       50 ns alike.
+     - moderate
+     - The bias block is kept. The datasheet states that TEST_EN may rise only
+       when the supply is within 0.85 to 1.0 V. The slow-corner run stays
+       unsolved and recorded.
+     - make selftest-ramp (doc/selftest_ramp.rst); selftest_enable_at_start
+       row with a 1 us ramp at every corner
+   * - 3
+     - The selftest bench tied INN to OUT outside the IP, as the follower
+       application does, so an open feedback switch of the test path passed.
+     - moderate
+     - A case of the selftest bench leaves INN open outside the IP, so OUT
+       reaches INN only through the switch. In a copy with the switch's gate
+       tied low it gave PASS low, BELOW low in all five windows.
+     - selftest_feedback_switch row at every corner
+   * - 4
+     - The kit's Liberty starts at 1.08 V, so the flow times the sequencer at
+       1.08 V and 1.32 V only, and the transistor-level self-test runs its
+       logic as RTL in Icarus, with kit gates at its edges alone. No run
+       times the sequencer's own gates at 0.85 to 1.0 V.
+     - note
+     - None. At 32.768 kHz the worst clocked path has 24.4 us of setup slack
+       at 1.08 V; the README and the datasheet state the gap.
+     - flow bench (setup_slack, hold_slack rows); selftest rows
+   * - 5
+     - The drawn Cm and Cp were sized on the four-node model. On the nodal
+       model of the extracted core the least damping of the follower is 0.632
+       at typical with 20 pF and 0.436 at fast with 30 pF, under the sizing
+       rule's 0.707 and 0.5, and the rule chooses Cm 10.9 pF and Cp 2.4 pF.
+     - moderate
+     - Not redrawn: the transistors keep at least 101.5 degrees of phase
+       margin and at most 5.7% of ringing. Entered in the design failures.
+     - ``python -m model.compensation`` on the three settling_model runs;
+       tests/test_compensation.py; phase_margin and pm_mismatch rows
+   * - 6
+     - A fault of the compensation, one Cm square with both plates on n1,
+       leaves the phase margin at 34.8 degrees at fast with 30 pF on
+       transistors (``signoff sim signoff/scumble.toml loopgain --corner fast
+       --at cload=30p``, on a patched copy), where the nodal model of the
+       extracted fast core with Cm halved gives 48.8 degrees.
+     - note
+     - Kept as the planted fault miller_half_open, caught by the
+       phase_margin row. The model, linearised at 20 pF, does not stand in for
+       the phase-margin row.
+     - fault miller_half_open in the scumble configuration

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from records.runs import FIGURE, RecordError, Simulation, run_all
+from records.runs import FIGURE, RecordError, Simulation, run_all, spec_rows
 
 CONFIG = "signoff/scumble.toml"
 RUN = Path("build/signoff/scumble")
@@ -23,7 +23,7 @@ CORNER_TEXT = {"tt": "tt, 0.9 V, 27 C", "slow": "ss, 0.85 V, 0 C, wcs passives",
 # what each row's bench simulates
 SOURCE = {
     "model_agreement": "model and extracted core",
-    "logic_bench": "RTL in Icarus",
+    "logic_bench": "RTL in Icarus, follower from the model at tt",
     "logic_reset": "RTL in Icarus",
     "flow_violations": "routed sequencer",
     "setup_slack": "routed sequencer, slow and fast Liberty",
@@ -184,7 +184,8 @@ def main():
     for simulation in power_runs:
         folders = simulation.folders()
         found = dict(FIGURE.findall((folders[0] / "post.log").read_text())) if folders else {}
-        if simulation.code != 0 or "power_uw" not in found:
+        # signoff sim judges the power row at these corners too and exits 1 on it, so only the figure counts
+        if "power_uw" not in found:
             raise RecordError(f"{simulation.command} printed no power_uw")
         power[simulation.corner] = (float(found["power_uw"]), simulation.command)
 
@@ -199,14 +200,20 @@ def main():
                  f"the tables of ``{RUN_COMMAND}`` (verdict {overall}) and the records named below. Do not edit."]
     text += ["", "Results", "-------", "",
              f"Every figure below is from ``{RUN_COMMAND}``, whose last verdict was {overall}. The worst is taken over "
-             "the corners and conditions that the row names. Rows on transistors simulate the extracted core "
-             "with the schematic bias and test path.", ""]
+             "the corners and conditions that the row names. signoff marks a row met on the schematic when any "
+             "block of its bench is simulated from its schematic; the Simulated column says what each bench "
+             "simulates.", ""]
+    names = {row.get("about"): name for name, row in spec_rows(CONFIG).items()}
     rows = []
     for entry in table:
-        name = entry["Row"]
-        rows.append([name, entry["Limit"] + (" " + entry["Unit"] if entry["Unit"] else ""),
-                     entry["Worst"] or "not measured", entry["Where"], entry["Status"]])
-    text += grid(["Row", "Limit", "Worst", "Where", "Status"], rows)
+        if entry["Row"] not in names:
+            raise RecordError(f"no row of {CONFIG} is about {entry['Row']!r}")
+        name = names[entry["Row"]]
+        unit = " " + entry["Unit"] if entry["Unit"] else ""
+        rows.append([f"{entry['Row']} ({name})", entry["Limit"] + unit,
+                     entry["Worst"] + unit if entry["Worst"] else "not measured", entry["Where"],
+                     SOURCE.get(name, EXTRACTED), entry["Status"]])
+    text += grid(["Row", "Limit", "Worst", "Where", "Simulated", "Status"], rows)
 
     text += ["Power at each corner", "--------------------", "",
              "Power is specified at typical alone. The other corners are given for reference, with the test path off.", ""]

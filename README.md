@@ -172,8 +172,9 @@ pass_cycles.
 The case with INN open exercises the feedback switch. In a copy of the
 project with the gate of S_fb tied to VSS,
 `signoff sim signoff/scumble.toml selftest --corner tt --schematic --at external_feedback=1 --at enable_delay=20u`
-still passed in 33 cycles, while the same command with external_feedback=0
-ended with PASS low (BELOW low in every reading). That copy is not kept.
+still passed in 33 cycles with the first sequencer, while the same command
+with external_feedback=0 ended with PASS low (BELOW low in every reading).
+That copy is not kept.
 
 On a 10 ms supply ramp with TEST_EN high from time zero (`make
 selftest-ramp`, doc/selftest_ramp.rst), the self-test does not wait for the
@@ -193,10 +194,27 @@ it.
 
 `make coverage` (doc/selftest_coverage.rst) runs the self-test at tt with Cm
 and Cp made 1, 3, 10 and 30 times larger, on the schematic, in copies of the
-project under build/coverage. The UGB fell from 128 kHz to 3.97 kHz and the
-follower no longer settled within 100 us at 10 and 30 times, yet PASS rose in
-33 cycles at every scale. The self-test as now sequenced does not catch an
-amplifier 30 times slower than designed.
+project under build/coverage:
+
+| Scale | UGB | Follower 1% settling | Self-test |
+|---|---|---|---|
+| 1 | 128 kHz | 10.7 us | PASS at 35 cycles |
+| 3 | 40.5 kHz | 31 us | PASS at 35 cycles |
+| 10 | 12 kHz | not settled to 1% within 100 us | PASS at 35 cycles |
+| 30 | 3.97 kHz | not settled within 100 us | PASS low, DONE at 35 cycles |
+
+With the first sequencer, which read each window six cycles after the level
+change, the same record gave PASS at 33 cycles at every scale. The readings
+now start one clock period (30.5 us) after each change, as early as the
+32.768 kHz clock allows, so the self-test fails a follower that is still
+outside the 40 mV half window one period after a 150 mV step. That is an
+amplifier of about 4 kHz of UGB; it passes one of 12 kHz, five times under
+the specification's 60 kHz. The self-test therefore catches a dead or grossly
+slow amplifier, a comparator stuck high or low (logic bench), an open
+feedback switch (row selftest_feedback_switch), a missing bias or READY, and
+an offset beyond the 40 mV half window, which the comparators' trip points
+move by up to 11 mV over 30 mismatch samples (doc/mismatch.rst). It does not catch a UGB, gain, phase
+margin, noise or offset that misses its row by less than that.
 
 ### Crossings and mismatch
 
@@ -335,9 +353,12 @@ four cycles later with the controls low.
 | ready_drop | READY falls four cycles into the high level, then rises again | PASS on the second test | all outputs low at once and over three cycles with READY low |
 
 The bench prints one line per case and `failures = N`, the number of failed
-checks. --tau-ns and --delay-ns set the good case's follower; their defaults
-are a single pole at the 130 kHz design UGB (1224 ns) and no dead time, until
-the model's settling at each corner is passed in. The good case passes with
+checks. --tau-ns and --delay-ns set the good case's follower by hand; their
+defaults are a single pole at the 130 kHz design UGB (1224 ns) and no dead
+time. In signoff the bench is called with --model: it lists scumble_core and
+scumble_bias, extracts the model at the corner that signoff gives it (tt) as
+the settling_model bench does, and takes as tau the model's 1% settling of the
+follower step over ln 100 (2306 ns in the last run). The good case passes with
 --tau-ns 21000 and fails with --tau-ns 23500 (failures = 10).
 
 The reset test (benches/logic/reset_tb.sv) holds three sequencers whose inputs
