@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from records.runs import (RecordError, Simulation, complaints, failure_section, figures, heading, rst_table, run_all,
-                          write_record)
+                          record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/coverage")
@@ -182,9 +182,7 @@ def lines_of(scales, simulations):
 def main():
     for scale in SCALES:
         copy_project(scale, OUT / f"scale_{scale}")
-    simulations = run_all(plan(), PARALLEL)
-    lines, failed = lines_of(SCALES, simulations)
-    return write_record(DOCUMENT, lines, f"{len(simulations)} runs", failed)
+    return record(run_all(plan(), PARALLEL), lambda simulations: lines_of(SCALES, simulations), DOCUMENT)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from records.runs import (RecordError, Simulation, corners, failure_section, figures, heading, rst_table, run_all,
-                          spec_rows, write_record)
+                          spec_rows, record)
 
 CONFIG = "crossings/scumble.toml"
 OUT = Path("build/crossings")
@@ -122,9 +122,7 @@ def lines_of(simulations, config=CONFIG):
 
 
 def main():
-    simulations = run_all(plan(), PARALLEL)
-    lines, failed = lines_of(simulations)
-    return write_record(DOCUMENT, lines, f"{len(simulations)} runs", failed)
+    return record(run_all(plan(), PARALLEL), lines_of, DOCUMENT)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from records.runs import (RecordError, Simulation, failure_section, figures, heading, rst_table, run_all, seed,
-                          summary, write_record)
+                          summary, record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/mismatch")
@@ -98,9 +98,7 @@ def lines_of(sets, simulations):
 
 
 def main():
-    simulations = run_all(plan(), PARALLEL)
-    lines, failed = lines_of(SETS, simulations)
-    return write_record(DOCUMENT, lines, f"{len(simulations)} sets", failed)
+    return record(run_all(plan(), PARALLEL), lambda simulations: lines_of(SETS, simulations), DOCUMENT, "sets")
 
 
 if __name__ == "__main__":

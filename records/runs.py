@@ -182,6 +182,12 @@ def failure_section(title, failed):
     return [title, "-" * len(title), "", *(f"- {text}" for text in failed), ""]
 
 
+def record(simulations, lines_of, document, unit="runs"):
+    """Writes the record that lines_of makes of the simulations; exits non-zero when a run gave no figures."""
+    lines, failed = lines_of(simulations)
+    return write_record(document, lines, f"{len(simulations)} {unit}", failed)
+
+
 def write_record(document, lines, count, failed):
     """Writes a record; exits non-zero when a run gave no figures."""
     document.write_text("\n".join(lines))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from records.crossings import describe
 from records.runs import (RecordError, Simulation, complaints, every_corner, failure_section, figures, heading, rst_table,
-                          run_all, write_record)
+                          run_all, record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/selftest_ramp")
@@ -119,9 +119,7 @@ def lines_of(simulations, config=CONFIG):
 
 
 def main():
-    simulations = run_all(plan(), PARALLEL)
-    lines, failed = lines_of(simulations)
-    return write_record(DOCUMENT, lines, f"{len(simulations)} runs", failed)
+    return record(run_all(plan(), PARALLEL), lines_of, DOCUMENT)
 
 
 if __name__ == "__main__":

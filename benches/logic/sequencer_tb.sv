@@ -112,6 +112,24 @@ module sequencer_tb;
         check({test, level, window, done, pass} === 5'b00000, {"all outputs low ", when});
     endtask
 
+    // a clear four cycles into the high level, by TEST_EN or by READY
+    task automatic clear_mid_test(bit by_ready);
+        string pin = by_ready ? "READY" : "TEST_EN";
+        idle;
+        start;
+        repeat (LEVEL_UP + 4) @(posedge clk);
+        mid_period;
+        if (by_ready)
+            ready = 1'b0;
+        else
+            test_en = 1'b0;
+        #100;
+        check_cleared({"at once when ", pin, " falls"});
+        repeat (3) @(posedge clk);
+        #1;
+        check_cleared({"while ", pin, " is low"});
+    endtask
+
     // one test from the released clear to DONE, and DONE held
     task automatic finish(bit good);
         bit in_order = 1'b1;
@@ -196,31 +214,13 @@ module sequencer_tb;
         end_case;
 
         begin_case("test_en_drop");
-        idle;
-        start;
-        repeat (LEVEL_UP + 4) @(posedge clk);
-        mid_period;
-        test_en = 1'b0;
-        #100;
-        check_cleared("at once when TEST_EN falls");
-        repeat (3) @(posedge clk);
-        #1;
-        check_cleared("while TEST_EN is low");
+        clear_mid_test(1'b0);
         start;
         finish(1'b1);
         end_case;
 
         begin_case("ready_drop");
-        idle;
-        start;
-        repeat (LEVEL_UP + 4) @(posedge clk);
-        mid_period;
-        ready = 1'b0;
-        #100;
-        check_cleared("at once when READY falls");
-        repeat (3) @(posedge clk);
-        #1;
-        check_cleared("while READY is low");
+        clear_mid_test(1'b1);
         mid_period;
         ready = 1'b1;
         cycle = 0;
