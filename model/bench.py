@@ -97,6 +97,9 @@ def main():
     transistors = transistor_follower(folder, header, netlist)["settle_us"] * 1e-6
     ugb, phase_margin = cfpfc.margins(high)
 
+    for name, value in high.stages.items():
+        unit, scale = ("pf", 1e12) if name.startswith("C") else ("us", 1e6)
+        print(f"{name.lower()}_{unit} = {value * scale:.4g}")
     print(f"model_gain_db = {cfpfc.dc_gain_db(high):.2f}")
     print(f"model_ugb_khz = {ugb / 1e3:.2f}")
     print(f"model_pm_deg = {phase_margin:.2f}")
