@@ -91,7 +91,7 @@ test: $(PY)
 
 check: $(PY) gmid build/rtl/sequencer.vvp layout rules test
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \

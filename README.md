@@ -323,8 +323,9 @@ until TEST_EN or READY falls.
 `signoff sim signoff/scumble.toml selftest --corner tt` ran the whole circuit
 with this sequencer: PASS at 35 cycles (DONE at 35), and ABOVE and BELOW at the
 five phase ends as expected (the two low readings at -2.5 uV and -1.3 uV, the
-others within 0.1 mV of 0.9 V). The slow, fast and crossing runs of the
-selftest row have not been repeated with it.
+others within 0.1 mV of 0.9 V). The three self-test cases pass in 35 cycles
+at tt, slow and fast in the sign-off run (Results), and at the six crossings
+(doc/crossings.rst).
 
 ### Benches
 
