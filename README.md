@@ -179,18 +179,19 @@ That copy is not kept.
 On a 10 ms supply ramp with TEST_EN high from time zero (`make
 selftest-ramp`, doc/selftest_ramp.rst), the self-test does not wait for the
 supply. At tt, READY crosses half of the supply at 0.129 V, and DONE and PASS
-rise together with the supply at 0.539 V. PASS then reads high to the end of
-the record, so a tester that raises TEST_EN during the ramp reads a result
-taken far below the rated supply of 0.85 to 1.0 V. The datasheet must state
-that TEST_EN may rise only once the supply is within its range. In this bench
+rise together with the supply at 0.545 V, 35 cycles after TEST_EN. PASS then
+reads high to the end of the record, so a tester that raises TEST_EN during
+the ramp reads a result taken far below the rated supply of 0.85 to 1.0 V. The
+datasheet therefore states that TEST_EN may rise only once the supply is
+within its range. In this bench
 the sequencer sees its inputs only above half of the final supply (0.45 V at
 tt), the threshold of its input bridges, which sets where the test starts.
 At slow, ngspice reports a time reversal in the Icarus VPI at 5.29 ms and
 5.38 ms (supply near 0.45 V, at clock edges), and signoff voids the run. A
 maximum step of 50 ns (in the record) and of 0.1 us
-(`signoff sim signoff/scumble.toml selftest --corner slow --at ramp=10m --at enable_delay=0 --at external_feedback=1 --at max_step=0.1u --samples 0 -j 1`)
-gave the same reversals at the same times, so a smaller step does not cure
-it.
+(`signoff sim signoff/scumble.toml selftest --corner slow --at ramp=10m --at enable_delay=0 --at external_feedback=1 --at max_step=0.1u --samples 0 -j 1`,
+with the first sequencer) gave the same reversals at the same times, so a
+smaller step does not cure it.
 
 `make coverage` (doc/selftest_coverage.rst) runs the self-test at tt with Cm
 and Cp made 1, 3, 10 and 30 times larger, on the schematic, in copies of the
