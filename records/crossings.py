@@ -42,9 +42,16 @@ def binding(row):
     return not row.get("stretch", False) and "corners" not in row
 
 
-def verdict(simulation, rows, printed):
+def run_folder_name(detail):
+    """The run folder that signoff names after a row's place, 'corner name=value' to corner_name_value."""
+    return detail.rsplit(" at ", 1)[-1].replace("=", "_").replace(" ", "_")
+
+
+def verdict(simulation, rows, printed, folder=None):
     words = []
     for name, (status, detail) in simulation.rows().items():
+        if folder is not None and run_folder_name(detail) != folder.name:
+            continue
         value = detail.split(" at ")[0]
         if name in rows and binding(rows[name]):
             words.append(f"{name} {status}, {value}")
@@ -69,23 +76,29 @@ def lines_of(simulations, config=CONFIG):
     described = {corner["name"]: describe(corner) for corner in corners(config)}
     table, failed, margins, missed = [], [], [], []
     for simulation in simulations:
-        folders = simulation.folders()
-        try:
-            if len(folders) != 1:
-                raise RecordError(f"signoff left {len(folders)} run folders where one was expected")
-            printed = figures(folders[0])
-        except RecordError as error:
-            printed = {}
-            failed.append(f"``{simulation.command}``: {error}")
-        shown = ", ".join(f"{name} {value:.4g}" for name, value in printed.items()) or "none"
-        table.append([simulation.corner, simulation.bench, simulation.conditions, shown, verdict(simulation, rows, printed)])
-        if "pm_deg" in printed:
-            margins.append((printed["pm_deg"], f"{simulation.corner} with {simulation.conditions}"))
+        # a bench whose own rows set parameters runs once for each, in a folder of its own
+        folders = simulation.folders() or [None]
+        for folder in folders:
+            conditions = simulation.conditions
+            if len(folders) > 1:
+                conditions = folder.name[len(simulation.corner):].lstrip("_").replace("_", " ") or "default"
+            try:
+                if folder is None:
+                    raise RecordError("signoff left no run folder")
+                printed = figures(folder)
+            except RecordError as error:
+                printed = {}
+                failed.append(f"``{simulation.command}``: {error}")
+            shown = ", ".join(f"{name} {value:.4g}" for name, value in printed.items()) or "none"
+            judged = verdict(simulation, rows, printed, folder if len(folders) > 1 else None)
+            table.append([simulation.corner, simulation.bench, conditions, shown, judged])
+            if "pm_deg" in printed:
+                margins.append((printed["pm_deg"], f"{simulation.corner} with {conditions}"))
         missed += [f"{name} at {simulation.corner}" for name, (status, _) in simulation.rows().items()
                    if name in rows and binding(rows[name]) and not status.startswith("met")]
     least = min(margins) if margins else None
     outcome = [
-        f"Of {len(simulations)} runs, {len(failed)} gave no figures, and {len(missed)} binding rows were not met"
+        f"Of {len(table)} runs in {len(simulations)} calls of signoff sim, {len(failed)} gave no figures, and {len(missed)} binding rows were not met"
         + (f" ({', '.join(missed)})." if missed else "."),
     ]
     if least:

@@ -181,8 +181,28 @@ def test_crossing_without_run_folder_is_listed(tmp_path, monkeypatch):
     config = "crossings/scumble.toml"
     simulation = Simulation(config, "noise", "fast_low_supply_hot", tmp_path / "none", at={"vcm": 0.15}, code=2)
     lines, failed = crossings.lines_of([simulation], config)
-    assert len(failed) == 1 and "0 run folders" in failed[0]
+    assert len(failed) == 1 and "no run folder" in failed[0]
     assert "Runs without figures" in lines
+
+
+def test_crossing_with_a_folder_for_each_case_judges_each(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = "crossings/scumble.toml"
+    corner = "fast_low_supply_hot"
+    simulation = Simulation(config, "selftest", corner, tmp_path / "out", code=1)
+    for name, cycles in ((corner, 35), (f"{corner}_enable_delay_0", 41)):
+        folder = simulation.out / "spec/selftest" / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"pass_cycles = {cycles}\n")
+    simulation.stdout = (f"row selftest, met on the schematic: 35 cycles (at most 64) at {corner}\n"
+                         f"row selftest_enable_at_start, missed on the schematic: 41 cycles (at most 64) at {corner} enable_delay=0\n")
+    lines, failed = crossings.lines_of([simulation], config)
+    assert not failed
+    text = "\n".join(lines)
+    assert "     - default\n     - pass_cycles 35\n     - selftest met on the schematic, 35 cycles (at most 64)" in text
+    assert ("     - enable delay 0\n     - pass_cycles 41\n     - selftest_enable_at_start missed on the schematic, "
+            "41 cycles (at most 64)") in text
+    assert "Of 2 runs in 1 calls of signoff sim, 0 gave no figures, and 1 binding rows were not met" in text
 
 
 # mismatch

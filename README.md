@@ -225,8 +225,8 @@ with bcs passives and ff with wcs passives), on the same netlists; the record
 is doc/crossings.rst. Every binding row held at every crossing. The phase
 margin was 102.9 degrees or more, the DC gain 91.9 dB or more, the UGB
 96.8 kHz or more, the input noise 157.7 nV/rtHz or less, the follower settled
-in 13.3 us or less, and the self-test passed in 33 cycles everywhere (with the
-sequencer before its early readings). The idle
+in 13.3 us or less, and the three self-test cases passed in 35 cycles
+everywhere. The idle
 power reached 8.04 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
 that the specification states at typical alone.
 
