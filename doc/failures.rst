@@ -121,3 +121,17 @@ Drawn compensation under the damping target of the extracted model
    margin or more and at most 5.7% of ringing of a 10 mV step, and the
    damping floor is the project's own target, not a limit of the
    specification.
+
+Self-test blind to a slow amplifier
+   The first sequencer took each reading when a phase's count ran out,
+   behind the two-stage synchroniser, so each reflected OUT six cycles after
+   the level change. ``make coverage`` with that sequencer gave PASS at 33
+   cycles with Cm and Cp 30 times larger (3.97 kHz of UGB). The sequencer now
+   reads the comparators at every edge from one period after each change of
+   LEVEL or WINDOW to the end of the phase, and the same record gives PASS
+   low at 30 times and PASS at 10 times (12 kHz), the limit that one period
+   of the 32.768 kHz clock sets.
+
+Selftest bench blind to the feedback switch
+   The selftest bench tied INN to OUT outside the IP, so an open S_fb passed.
+   A second case of the bench leaves INN open (row selftest_feedback_switch).

@@ -1,11 +1,3 @@
-"""settling_model: the model's follower step against the transistors' at one corner.
-
-    python -m model.bench
-
-runs in $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the
-core's parameters at both step levels to core.json, and prints the figures.
-"""
-
 import json
 import os
 import sys

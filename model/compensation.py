@@ -1,12 +1,3 @@
-"""Sizing of Cm and Cp on the nodal model of the extracted core.
-
-    python -m model.compensation CORE_TT CORE_SLOW CORE_FAST
-
-takes the core.json of the settling_model bench at each corner, replaces the
-drawn Cm and Cp, and prints the region where every coefficient of the open-loop
-denominator is positive, the Butterworth choice and its corner table.
-"""
-
 import itertools
 import json
 import math

@@ -1,14 +1,10 @@
-"""Block benches of the core: operating point, admittances and pair saturation.
-
-Each deck runs the core and its bias from the corner's header and netlist, as
-a follower at one input level. The admittance deck then holds every model
-node and both inputs at that operating point with a voltage source, excites
-one source at a time, and reads the small-signal current in each source:
+"""The admittance deck holds every model node and both inputs at the operating
+point with a voltage source and excites one source at a time, so that the
+currents in the sources give
 
     i_k = sum_j (G_kj + j w C_kj) v_j
 
-so one AC point gives the conductance and capacitance matrices of the stages,
-wiring and devices included.
+with devices and wiring together.
 """
 
 import math

@@ -1,5 +1,3 @@
-"""make model: the model's record of sensor steps at each corner, in doc/model.rst and doc/model.png."""
-
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -8,7 +6,6 @@ from pathlib import Path
 import control
 import numpy as np
 
-from measure import __main__ as measures
 from measure import waves
 from model import cfpfc, noise
 from model.bench import EDGE, HIGH, LOW, from_json, model_step
