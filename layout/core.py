@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -107,8 +108,11 @@ def pcell(name, params):
         "layout = pya.Layout()\n"
         "layout.dbu = 0.001\n"
         "layout.create_cell(name, 'SG13_dev', params).write(path)\n")
-    made = subprocess.run([os.environ["PYTHON_EXE"], "-c", code, json.dumps([name, params, path])],
-                          capture_output=True, text=True)
+    # The kit's library writes and removes a fixed file in the temp folder, so two
+    # layout runs at once (planted faults) collide; each PCell gets its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        made = subprocess.run([os.environ["PYTHON_EXE"], "-c", code, json.dumps([name, params, path])],
+                              capture_output=True, text=True, env=dict(os.environ, TMPDIR=scratch))
     if made.returncode:
         raise RuntimeError(f"PCell {key}: {made.stderr.strip()}")
     library = gdstk.read_gds(path)
