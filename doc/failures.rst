@@ -135,3 +135,10 @@ Self-test blind to a slow amplifier
 Selftest bench blind to the feedback switch
    The selftest bench tied INN to OUT outside the IP, so an open S_fb passed.
    A second case of the bench leaves INN open (row selftest_feedback_switch).
+
+Layout builds of two planted faults collided
+   signoff builds the layout of the faults mirror_half and miller_half_open
+   at the same time, and the kit's PCell library writes and then removes a
+   file of a fixed name in the temp folder, so one build failed with that
+   file missing. layout/core.py now gives every PCell process a temp folder
+   of its own.

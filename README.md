@@ -141,15 +141,20 @@ fast is ff, 1.0 V, 70 C with bcs passives.
 | PSRR at DC | | core extracted | 98.0 dB | 79.8 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
 | Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 104.3 deg or more | | at least 60 deg |
+| Model against transistors, follower 1% settling | settling_model bench | model and core extracted | 0.87% | 0.87% (tt) | at most 15% |
+| Sequencer self-checking bench, failed checks | eight cases, follower from the model at tt | RTL | 0 | | at most 0 |
+| Sequencer reset test, unknown outputs | three clears | RTL | 0 | | at most 0 |
+| Sequencer routed, router violations | kit's OpenROAD flow | routed sequencer | 0 | | at most 0 |
+| Sequencer worst setup slack | slow and fast Liberty, 5% derate | routed sequencer | | 6103 ns | at least 0 ns |
+| Sequencer worst hold slack | slow and fast Liberty, 5% derate | routed sequencer | | 0.112 ns | at least 0 ns |
 
 The offset rows run 30 fixed-seed mismatch samples at typical on the same
 netlists as the other rows, so the core's devices carry their extracted
 wiring, which does not bear on a DC offset. The start-up figure at the 1 ms
 ramp is zero because the reference and the follower have settled before the supply reaches 90% of its final value.
 The follower and start-up figures settle to the input's level, so an offset
-of more than 1% of the step fails them. The two own self-test rows were run by
-`signoff sim signoff/scumble.toml selftest --corner CORNER` at tt, slow and
-fast on the same netlists, not in a whole `signoff run`.
+of more than 1% of the step fails them. The last whole run ended with SIGNOFF
+PASS, and doc/datasheet.rst (`make datasheet`) is built from its tables.
 
 ### Self-test cases
 
@@ -501,7 +506,8 @@ the tt, slow and fast corners, and `signoff run signoff/core.toml` signs off
 the drawn core with DRC, LVS and its own row. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which lists each row not yet met and each part of the
-specification not yet built, with its reason, and which CI prints.
+specification not yet built, with its reason, and which CI prints. It is
+empty now: every row is met and every part of the specification is built.
 
 The project's own rows in signoff/scumble.toml are offset_worst (every one of
 30 mismatch samples within 12 mV), pm_mismatch (every one of 10 mismatch
@@ -520,7 +526,10 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
-above are present and calls `make check`. CI_TIME_TEXT
+above are present and calls `make check`. On a clean clone with an empty
+HOME, `.ci/run` took 522 s of wall time on this machine (8 cores) and ended
+with SIGNOFF PASS for signoff/core.toml and for signoff/scumble.toml. In the
+scumble configuration the rows took 273 s and the three planted faults 116 s.
 
 ## Documents
 
