@@ -164,12 +164,15 @@ def large_signal_follower(core):
     """The follower with a saturating pair, inputs (vp, dvp/dt), deviations from the operating point."""
     G, C = follower_matrices(core)
     G_linear = G + np.outer(core.g_p, _output()[0])
+    # C v' = -G_linear v - g_p v_sat tanh(vd / v_sat) - c_p vp', with C solved once
+    A = -np.linalg.solve(C, G_linear)
+    B_pair = np.linalg.solve(C, np.diag(core.g_p * core.v_sat))
+    B_slope = np.linalg.solve(C, core.c_p)
 
     def derivative(t, v, u, params):
         vp, slope = u
         vd = vp - v[OUT]
-        pair = core.g_p * core.v_sat * np.tanh(vd / core.v_sat)
-        return np.linalg.solve(C, -G_linear @ v - pair - core.c_p * slope)
+        return A @ v - B_pair @ np.tanh(vd / core.v_sat) - B_slope * slope
 
     return control.nlsys(derivative, lambda t, v, u, params: v[OUT:OUT + 1],
                          states=len(NODES), inputs=2, outputs=1, name="follower")

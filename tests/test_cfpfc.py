@@ -134,3 +134,28 @@ def test_non_positive_saturation_raises():
     core = one_stage()
     with pytest.raises(ValueError, match="v_sat"):
         cfpfc.Core(core.G, core.C, core.g_p, core.c_p, core.g_n, core.c_n, -core.v_sat, 0.0, 0.0)
+
+
+def test_large_signal_step_with_a_saturation_voltage_for_each_node():
+    # the cases' extracted core, whose pair reaches n1 and n1d with unequal v_sat
+    import json
+    from pathlib import Path
+
+    from scipy.integrate import solve_ivp
+
+    from model.bench import from_json
+    record = json.loads((Path(__file__).resolve().parent / "cases" / "settling_model_tt.json").read_text())
+    core = from_json(record["high"])
+    assert core.v_sat[cfpfc.N1] != core.v_sat[cfpfc.N1D]
+    G, C = cfpfc.follower_matrices(core)
+    G_linear = G + np.outer(core.g_p, np.eye(SIZE)[OUT])
+
+    def written_out(t, v):
+        vd = -0.15 - v[OUT]
+        return np.linalg.solve(C, -G_linear @ v - core.g_p * core.v_sat * np.tanh(vd / core.v_sat))
+
+    time = np.linspace(0, 40e-6, 2001)
+    expected = solve_ivp(written_out, (0, 40e-6), np.zeros(SIZE), t_eval=time, method="LSODA",
+                         rtol=1e-8, atol=1e-12).y[OUT]
+    out = cfpfc.step(core, time, np.full_like(time, -0.15), start=np.zeros(SIZE))
+    assert out == pytest.approx(expected, abs=2e-4)
