@@ -117,10 +117,7 @@ def model_time_constant(folder):
     except KeyError as error:
         raise BenchError(f"--model needs {error.args[0]}; run it through signoff") from error
     corner = os.environ.get("SIGNOFF_CAP") or "typ"
-    low, low_point = model_bench.extract_core(folder, header, netlist, model_bench.LOW, corner)
-    high, high_point = model_bench.extract_core(folder, header, netlist, model_bench.HIGH, corner)
-    rise, *_ = model_bench.model_step(high, low_point, high_point, rising=True)
-    fall, *_ = model_bench.model_step(low, high_point, low_point, rising=False)
+    *_, rise, fall = model_bench.model_settling(folder, header, netlist, corner)
     return max(rise, fall) / math.log(100)
 
 

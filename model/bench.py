@@ -57,6 +57,15 @@ def model_step(core, start_point, end_point, rising):
     return waves.settling_time(time, out, 0.0, WINDOW, target=0.0), time, out
 
 
+def model_settling(folder, header, netlist, corner="typ"):
+    """The cores and operating points at both levels, and the model's rising and falling 1% settling (s)."""
+    low, low_point = extract_core(folder, header, netlist, LOW, corner)
+    high, high_point = extract_core(folder, header, netlist, HIGH, corner)
+    rise, *_ = model_step(high, low_point, high_point, rising=True)
+    fall, *_ = model_step(low, high_point, low_point, rising=False)
+    return (low, low_point), (high, high_point), rise, fall
+
+
 def transistor_follower(folder, header, netlist):
     """The follower bench itself at this corner; its settling figures."""
     deck = FOLLOWER_DECK.read_text().splitlines()
@@ -77,14 +86,10 @@ def main():
         sys.exit(f"settling_model: {error.args[0]} is not set; run it through signoff")
     corner = os.environ.get("SIGNOFF_CAP") or "typ"
 
-    low, low_point = extract_core(folder, header, netlist, LOW, corner)
-    high, high_point = extract_core(folder, header, netlist, HIGH, corner)
+    (low, low_point), (high, high_point), rise, fall = model_settling(folder, header, netlist, corner)
     Path(folder, "core.json").write_text(json.dumps({
         "generated": f"by python -m model.bench, the settling_model bench, at corner {os.environ.get('SIGNOFF_CORNER')}",
         "low": to_json(low, low_point), "high": to_json(high, high_point)}, indent=1))
-
-    rise, *_ = model_step(high, low_point, high_point, rising=True)
-    fall, *_ = model_step(low, high_point, low_point, rising=False)
     model = max(rise, fall)
     transistors = transistor_follower(folder, header, netlist)["settle_us"] * 1e-6
     ugb, phase_margin = cfpfc.margins(high)

@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-NODES = ("n1", "n1d", "n2", "n3", "out")
+from model.cfpfc import NODES
+
 INPUTS = ("inp", "inn")
 SOURCES = NODES + INPUTS
 
@@ -87,7 +88,7 @@ def operating_point(folder, header, netlist, level, load=20e-12):
         ".control",
         "op",
     ]
-    names = [node for node in NODES]
+    names = list(NODES)
     for node in names:
         lines.append(f"echo {node} = $&v({node_name(node)})")
     lines += [".endc", ".end"]

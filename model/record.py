@@ -9,7 +9,7 @@ import numpy as np
 from measure import waves
 from model import cfpfc, noise
 from model.bench import EDGE, HIGH, LOW, from_json, model_step
-from records.runs import (FIGURE, RecordError, Simulation, failure_section, heading, rst_table, run_all,
+from records.runs import (FIGURE, RecordError, Simulation, failure_section, heading, rst_table, run_all, sampled,
                           write_record)
 
 CONFIG = "signoff/scumble.toml"
@@ -56,14 +56,7 @@ def command_figures(folder):
 
 
 def offsets(simulation):
-    values = []
-    for folder in simulation.folders():
-        if "_sample_" not in folder.name:
-            continue
-        found = dict(FIGURE.findall((folder / "run.log").read_text(errors="replace")))
-        if "vos_mv" not in found:
-            raise RecordError(f"{folder} printed no vos_mv")
-        values.append(float(found["vos_mv"]) * 1e-3)
+    values = [value * 1e-3 for value in sampled(simulation.folders(), "vos_mv")]
     if len(values) != OFFSET_SAMPLES:
         raise RecordError(f"{len(values)} offset samples where {OFFSET_SAMPLES} were asked for")
     return np.array(values)

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.extract import CMIM_AREA
 from records.runs import (RecordError, Simulation, complaints, failure_section, figures, heading, rst_table, run_all,
                           record)
 
@@ -18,8 +19,6 @@ SCALES = [1, 3, 10, 30]
 # two Cm halves and Cp
 MILLER = ("xcm_a", "xcm_b")
 POSITIVE = ("xcp",)
-# the kit's typical cmim density, without fringe
-FF_PER_UM2 = 1.5
 # each signoff runs one ngspice, and two run side by side
 PARALLEL = 2
 # the plain benches, which the rows with their own conditions would otherwise sweep; longest first
@@ -64,9 +63,9 @@ def scaled_core(text, scale):
 
 
 def picofarads(text):
-    """Cm and Cp of the netlist from their area at the typical density."""
+    """Cm and Cp of the netlist from their area at the typical density, without fringe."""
     sizes = capacitors(text)
-    total = [sum(sizes[name][0] * sizes[name][1] for name in group) * FF_PER_UM2 / 1e3 for group in (MILLER, POSITIVE)]
+    total = [sum(sizes[name][0] * sizes[name][1] for name in group) * CMIM_AREA * 1e12 for group in (MILLER, POSITIVE)]
     return tuple(total)
 
 
@@ -159,7 +158,7 @@ def lines_of(scales, simulations):
         "it still passes, the compensation capacitors are made larger in a copy of the project",
         "(build/coverage/scale_N), where the area of both Cm instances and of Cp in the core's",
         "netlist is multiplied by the scale, each capacitor kept square. Cm and Cp below are",
-        f"the areas at the typical density of {FF_PER_UM2} fF/um2. The sequencer is built from the copy's own RTL.",
+        f"the areas at the typical density of {CMIM_AREA * 1e15:g} fF/um2. The sequencer is built from the copy's own RTL.",
         "",
         "Every run is one call of ``signoff sim`` at the typical corner (tt, 0.9 V, 27 C) on the",
         "schematic of every block, with one ngspice thread and two runs at a time, for example:",

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from records.runs import FIGURE, RecordError, Simulation, run_all, spec_rows
+from records.runs import RecordError, Simulation, figures, rst_table, run_all, sampled, spec_rows
 
 CONFIG = "signoff/scumble.toml"
 RUN = Path("build/signoff/scumble")
@@ -126,12 +126,7 @@ def plot_noise(run, path):
 
 
 def offsets(run):
-    values = []
-    for folder in sorted((run / "spec/offset").glob("*_sample_*")):
-        found = dict(FIGURE.findall((folder / "run.log").read_text(errors="replace")))
-        if "vos_mv" not in found:
-            raise RecordError(f"{folder} printed no vos_mv")
-        values.append(float(found["vos_mv"]))
+    values = sampled(sorted((run / "spec/offset").glob("*_sample_*")), "vos_mv")
     if len(values) < 2:
         raise RecordError(f"{run}/spec/offset holds {len(values)} samples")
     return np.array(values)
@@ -154,15 +149,6 @@ def save(figure, path):
     plt.close(figure)
 
 
-def grid(header, rows):
-    """A reStructuredText list-table."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        for index, cell in enumerate(row):
-            lines.append(("   * - " if index == 0 else "     - ") + (str(cell) or " "))
-    return lines + [""]
-
-
 def value_of(values, row, where):
     for entry in values:
         if entry["row"] == row and entry["where"] == where:
@@ -182,7 +168,7 @@ def main():
     power = {"tt": (value_of(values, "power", "tt"), RUN_COMMAND)}
     for simulation in power_runs:
         folders = simulation.folders()
-        found = dict(FIGURE.findall((folders[0] / "post.log").read_text())) if folders else {}
+        found = figures(folders[0]) if folders else {}
         # signoff sim judges the power row at these corners too and exits 1 on it, so only the figure counts
         if "power_uw" not in found:
             raise RecordError(f"{simulation.command} printed no power_uw")
@@ -212,11 +198,11 @@ def main():
         rows.append([f"{entry['Row']} ({name})", entry["Limit"] + unit,
                      entry["Worst"] + unit if entry["Worst"] else "not measured", entry["Where"],
                      SOURCE.get(name, EXTRACTED), entry["Status"]])
-    text += grid(["Row", "Limit", "Worst", "Where", "Simulated", "Status"], rows)
+    text += rst_table(["Row", "Limit", "Worst", "Where", "Simulated", "Status"], rows)
 
     text += ["Power at each corner", "--------------------", "",
              "Power is specified at typical alone. The other corners are given for reference, with the test path off.", ""]
-    text += grid(["Corner", "Power (uW)", "Run"],
+    text += rst_table(["Corner", "Power (uW)", "Run"],
                  [[CORNER_TEXT[corner], f"{power[corner][0]:.2f}", f"``{power[corner][1]}``"] for corner in CORNERS])
 
     model_rows = []
@@ -229,7 +215,7 @@ def main():
              "The settling_model bench extracts the model's conductances and capacitances from the core at each "
              "corner and compares the model's 1% settling of the follower step with the transistor follower's. "
              "doc/model.rst (``make model``) gives both settling times, and the model's sensor record.", ""]
-    text += grid(["Corner", "Settling error of the model (%)"], model_rows)
+    text += rst_table(["Corner", "Settling error of the model (%)"], model_rows)
     text += [".. image:: model.png", ""]
 
     text += ["Curves", "------", "",
@@ -241,7 +227,7 @@ def main():
              "Layout", "------", "", ".. image:: core.png", ""]
     tail = Path("records/datasheet_tail.rst").read_text().rstrip().splitlines()
     text += tail + ["", "Records", "-------", ""]
-    text += grid(["Record", "Made by", "Content"],
+    text += rst_table(["Record", "Made by", "Content"],
                  [[path, f"``{command}``", about] for path, command, about in RECORDS if Path(path).is_file()])
     DOCUMENT.write_text("\n".join(text) + "\n")
     print(f"wrote {DOCUMENT}")
