@@ -1,14 +1,17 @@
 scumble core open-loop gain
 .include spice/bias.spice
-.param vcm=0.25
+.param vcm=0.25 heavy=0
 
 vdd vdd 0 {vdd}
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 * bias generator as in the macro, test bias off
 xbias 0 ib vdd ready vdd 0 scumble_bias
 * source, 10 kOhm
 vsrc src 0 dc {vcm} ac 1
 rsrc src inp 10k
-xdut inp inn out ib vdd 0 scumble_core
+xdut inp inn out ib heavy vdd 0 scumble_core
 cl out 0 20p
 * dc loop through 1 GH, open above 1 mHz
 lfeedback out inn 1g

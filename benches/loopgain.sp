@@ -1,8 +1,11 @@
 scumble follower loop gain
 .include spice/scumble.spice
-.param vcm=0.25 cload=20p
+.param vcm=0.25 cload=20p heavy=0
 
 vdd vdd 0 {vdd}
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 * test controls held low, 1 kOhm as from the sequencer's gates
 vcontrol control 0 0
 rtest control test 1k
@@ -11,7 +14,7 @@ rwindow control window 1k
 * source, 10 kOhm, with a 10 mV step for the transient
 vsrc src 0 dc {vcm} pwl(0 {vcm} 20u {vcm} 20.1u {vcm+0.01} 80u {vcm+0.01})
 rsrc src vin 10k
-xdut vin inn out test level window above below ready vdd 0 scumble
+xdut vin inn out test level window above below ready heavy vdd 0 scumble
 cl out 0 {cload}
 * injection into the gate side of the loop
 vinject inn out dc 0 ac 1

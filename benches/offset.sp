@@ -1,7 +1,11 @@
 scumble follower offset
 .include spice/scumble.spice
+.param heavy=0
 
 vdd vdd 0 {vdd}
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 * test controls held low, 1 kOhm as from the sequencer's gates
 vcontrol control 0 0
 rtest control test 1k
@@ -9,7 +13,7 @@ rlevel control level 1k
 rwindow control window 1k
 vsrc src 0 0.25
 rsrc src vin 10k
-xdut vin out out test level window above below ready vdd 0 scumble
+xdut vin out out test level window above below ready heavy vdd 0 scumble
 cl out 0 20p
 
 .control

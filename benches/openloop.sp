@@ -1,8 +1,11 @@
 scumble open-loop gain
 .include spice/scumble.spice
-.param vcm=0.25
+.param vcm=0.25 cload=20p heavy=0
 
 vdd vdd 0 {vdd}
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 * test controls held low, 1 kOhm as from the sequencer's gates
 vcontrol control 0 0
 rtest control test 1k
@@ -11,8 +14,8 @@ rwindow control window 1k
 * source, 10 kOhm
 vsrc src 0 dc {vcm} ac 1
 rsrc src vin 10k
-xdut vin inn out test level window above below ready vdd 0 scumble
-cl out 0 20p
+xdut vin inn out test level window above below ready heavy vdd 0 scumble
+cl out 0 {cload}
 * dc loop through 1 GH, open above 1 mHz
 lfeedback out inn 1g
 cground inn 0 1

@@ -4,6 +4,7 @@ scumble self-test with the sequencer
 .param period={1/32768}
 .param ramp=1u
 .param enable_delay=20u
+.param heavy=0
 * 0 leaves INN open outside the IP, as a broken or high-ohmic application feedback would
 .param external_feedback=1
 * .if takes no braces, and signoff finds a parameter's use by its braces
@@ -17,6 +18,9 @@ scumble self-test with the sequencer
 * supply, 1 Ohm of source and bond wire
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 
 * tester clock and test enable, 1 kOhm sources with 10 ns edges
 * an enable_delay inside the ramp makes TEST_EN follow the supply, so 0 holds it high from time zero
@@ -30,9 +34,9 @@ vsensor sensor 0 0.25
 rsensor sensor vin 10k
 
 .if (feedback_tied == 1)
-xdut vin out out test level window above below ready vdd 0 scumble
+xdut vin out out test level window above below ready heavy vdd 0 scumble
 .else
-xdut vin inn out test level window above below ready vdd 0 scumble
+xdut vin inn out test level window above below ready heavy vdd 0 scumble
 cw_inn inn 0 5f
 .endif
 cl out 0 20p

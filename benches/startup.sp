@@ -1,9 +1,13 @@
 scumble start-up
 .include spice/scumble.spice
 .param ramp=1u
+.param heavy=0
 .csparam window_end={1.1*ramp+300u}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* mode pin, static, 1 kOhm from the supply or ground as the control lines
+eheavy heavy_level 0 vdd 0 {heavy}
+rheavy heavy_level heavy 1k
 * test controls held low, 1 kOhm as from the sequencer's gates
 vcontrol control 0 0
 rtest control test 1k
@@ -12,7 +16,7 @@ rwindow control window 1k
 * input from a 10 kOhm source at mid range, present before the supply
 vsrc src 0 0.25
 rsrc src vin 10k
-xdut vin out out test level window above below ready vdd 0 scumble
+xdut vin out out test level window above below ready heavy vdd 0 scumble
 cl out 0 20p
 
 .control

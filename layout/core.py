@@ -14,7 +14,7 @@ import tempfile
 import gdstk
 
 SCHEMATIC = ["spice/core.spice", "spice/input_stage.spice", "spice/gain_n.spice",
-             "spice/gain_p.spice", "spice/output_stage.spice"]
+             "spice/gain_p.spice", "spice/output_stage.spice", "spice/heavy.spice"]
 TOP = "scumble_core"
 BUILD = "build/layout"
 PNG = "doc/core.png"

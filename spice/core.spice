@@ -1,4 +1,4 @@
-.subckt scumble_core INP INN OUT IB VDD VSS
+.subckt scumble_core INP INN OUT IB HEAVY VDD VSS
 * master diode, 200 nA drawn at IB
 xmaster IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
@@ -22,4 +22,7 @@ xcm_a N1 OUT cap_cmim w=57.4u l=57.4u
 xcm_b N1 OUT cap_cmim w=57.4u l=57.4u
 * positive feedback around stages 2 and 3, one 36.5 um square
 xcp N3 N1 cap_cmim w=36.5u l=36.5u
+
+* heavy-load mode, its capacitors' free plates MH and PH
+xheavy N1 N3 OUT MH PH IB HEAVY VDD VSS scumble_heavy
 .ends
