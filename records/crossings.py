@@ -14,11 +14,13 @@ PARALLEL = 2
 # longest first, so that the pool ends together
 BENCHES = [
     ("selftest", [{}]),
-    ("loopgain", [{"cload": cload, "vcm": vcm} for cload in ("10p", "30p") for vcm in (0.15, 0.35)]),
+    ("loopgain", [{"cload": cload, "vcm": vcm} for cload in ("10p", "30p") for vcm in (0.15, 0.35)]
+     + [{"heavy": 1, "cload": cload, "vcm": vcm} for cload in ("30p", "100p") for vcm in (0.15, 0.35)]),
     ("startup", [{"ramp": "1u"}]),
-    ("follower", [{}]),
+    ("follower", [{}, {"heavy": 1, "cload": "100p"}]),
+    ("heavy_change", [{}]),
     ("idle", [{}]),
-    ("openloop", [{"vcm": 0.15}, {"vcm": 0.35}]),
+    ("openloop", [{"vcm": 0.15}, {"vcm": 0.35}] + [{"heavy": 1, "cload": "100p", "vcm": vcm} for vcm in (0.15, 0.35)]),
     ("noise", [{"vcm": 0.15}, {"vcm": 0.35}]),
 ]
 PM_TARGET_DEG = 60
@@ -107,7 +109,8 @@ def lines_of(simulations, config=CONFIG):
     lines = [
         *heading("Crossing runs", MODULE, COMMAND),
         "Each block's shortest bench was run once at the crossings of the specification's ranges",
-        "that the three locked corners leave out. The corners are added by crossings/scumble.toml,",
+        "that the three locked corners leave out, in the normal mode and with HEAVY high (heavy=1,",
+        "30 pF and 100 pF). The corners are added by crossings/scumble.toml,",
         "which includes signoff/scumble.toml and stays out of CI. Every run is one call of",
         "``signoff sim`` with one ngspice thread, without mismatch (``--samples 0``), for example:",
         "",

@@ -13,6 +13,7 @@ MODULE = "records.mismatch"
 # one signoff at a time, which runs two ngspice side by side
 PARALLEL = 1
 CORES = 2
+STABILITY = [("pm_deg", "min"), ("gain_margin_db", "min"), ("ringing_pct", "max")]
 TRIP = [("above_offset_mv", "abs"), ("above_margin_mv", "min"), ("below_offset_mv", "abs"), ("below_margin_mv", "min")]
 
 
@@ -27,9 +28,12 @@ class Set:
 
 SETS = [
     Set("offset", "offset", 200, [("vos_mv", "abs")]),
-    Set("phase_margin_low", "loopgain", 30, [("pm_deg", "min")], {"cload": "30p", "vcm": 0.15}),
-    Set("phase_margin_high", "loopgain", 30, [("pm_deg", "min")], {"cload": "30p", "vcm": 0.35}),
+    Set("phase_margin_low", "loopgain", 30, STABILITY, {"cload": "30p", "vcm": 0.15}),
+    Set("phase_margin_high", "loopgain", 30, STABILITY, {"cload": "30p", "vcm": 0.35}),
+    Set("heavy_low", "loopgain", 30, STABILITY, {"heavy": 1, "cload": "100p", "vcm": 0.15}),
+    Set("heavy_high", "loopgain", 30, STABILITY, {"heavy": 1, "cload": "100p", "vcm": 0.35}),
     Set("idle", "idle", 30, [("power_uw", "max")]),
+    Set("idle_heavy", "idle", 30, [("power_uw", "max")], {"heavy": 1}),
     Set("trip_low", "trip", 30, TRIP, {"window": 0}),
     Set("trip_high", "trip", 30, TRIP, {"window": 1}),
 ]

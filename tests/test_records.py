@@ -171,7 +171,7 @@ def test_crossing_verdict_of_failed_run_says_so(tmp_path):
 def test_crossing_plan_covers_every_corner_and_bench():
     simulations = crossings.plan(str(ROOT / "crossings/scumble.toml"), Path("build/crossings"))
     assert len({simulation.corner for simulation in simulations}) == 6
-    assert len(simulations) == 6 * 12
+    assert len(simulations) == 6 * 20
     assert {simulation.samples for simulation in simulations} == {0}
     assert {simulation.cores for simulation in simulations} == {1}
 
@@ -253,7 +253,7 @@ def test_mismatch_without_figure_is_listed(tmp_path):
 def test_mismatch_plan_keeps_two_simulations_at_once():
     simulations = mismatch.plan()
     assert mismatch.PARALLEL * mismatch.CORES == 2
-    assert [simulation.samples for simulation in simulations] == [200, 30, 30, 30, 30, 30]
+    assert [simulation.samples for simulation in simulations] == [200, 30, 30, 30, 30, 30, 30, 30, 30]
 
 
 # runs in a copy of the project
