@@ -142,6 +142,38 @@ def plot_offset(values, path):
     save(figure, path)
 
 
+STABILITY = [("pm_deg", "{:.1f}"), ("gain_margin_db", "{:.1f}"), ("return_min", "{:.2f}"), ("ringing_pct", "{:.2f}")]
+
+
+def loop_conditions(name):
+    """Corner, mode, load and vcm of a loopgain run folder such as tt_cload_30p_heavy_1_vcm_0.15."""
+    corner, *words = name.split("_")
+    settings = dict(zip(words[0::2], words[1::2]))
+    if len(words) % 2 or not {"cload", "vcm"} <= set(settings) or set(settings) - {"cload", "vcm", "heavy"}:
+        raise RecordError(f"loopgain run folder {name} does not name a load and a vcm")
+    mode = "heavy" if settings.get("heavy", "0") == "1" else "normal"
+    return corner, mode, settings["cload"], settings["vcm"]
+
+
+def stability_rows(run):
+    """Phase margin, gain margin, least abs(1 + L) and ringing of every loopgain run without mismatch."""
+    folders = [folder for folder in sorted((run / "spec/loopgain").glob("*"))
+               if folder.is_dir() and "_sample_" not in folder.name]
+    if not folders:
+        raise RecordError(f"{run}/spec/loopgain holds no run")
+    rows = []
+    for folder in folders:
+        corner, mode, load, vcm = loop_conditions(folder.name)
+        found = figures(folder)
+        lacking = [name for name, _ in STABILITY if name not in found]
+        if lacking:
+            raise RecordError(f"{folder} printed no {', '.join(lacking)}")
+        rows.append([mode, load.replace("p", " pF"), f"{vcm} V", corner]
+                    + [form.format(found[name]) for name, form in STABILITY])
+    order = {"normal": 0, "heavy": 1}
+    return sorted(rows, key=lambda row: (order[row[0]], float(row[1].split()[0]), row[2], CORNERS.index(row[3])))
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -217,6 +249,15 @@ def main():
              "doc/model.rst (``make model``) gives both settling times, and the model's sensor record.", ""]
     text += rst_table(["Corner", "Settling error of the model (%)"], model_rows)
     text += [".. image:: model.png", ""]
+
+    text += ["Stability", "---------", "",
+             "The loopgain bench breaks the follower's loop at INN and also steps the follower by 10 mV. "
+             "The gain margin is taken where the loop's phase crosses -180 degrees, and the least abs(1 + L) "
+             "over 1 Hz to 100 MHz is printed and not judged, because a floor of 0.5 still allows a closed-loop "
+             "peak of 2. The ringing is the step's largest fall from a peak to a later valley, as a share of "
+             f"the step. Each line is one run of ``{RUN_COMMAND}``.", ""]
+    text += rst_table(["Mode", "Load", "vcm", "Corner", "PM (deg)", "GM (dB)", "least abs(1 + L)", "Ringing (%)"],
+                      stability_rows(RUN))
 
     text += ["Curves", "------", "",
              f"Plotted from the run folders of ``{RUN_COMMAND}``.", "",

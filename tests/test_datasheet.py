@@ -50,3 +50,39 @@ def test_values_without_header_fail(tmp_path):
     path.write_text("power;tt;6.26\n")
     with pytest.raises(RecordError, match="no values"):
         datasheet.read_values(path)
+
+
+def loop_run(folder, **printed):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+
+
+STABLE = {"pm_deg": 101.5, "gain_margin_db": 13.4, "return_min": 0.67, "ringing_pct": 5.7}
+
+
+def test_loop_conditions_of_both_modes():
+    assert datasheet.loop_conditions("tt_cload_30p_heavy_1_vcm_0.15") == ("tt", "heavy", "30p", "0.15")
+    assert datasheet.loop_conditions("fast_cload_10p_vcm_0.35") == ("fast", "normal", "10p", "0.35")
+    with pytest.raises(RecordError, match="load and a vcm"):
+        datasheet.loop_conditions("tt_vcm_0.15")
+
+
+def test_stability_rows_sorted_by_mode_load_and_corner(tmp_path):
+    loop_run(tmp_path / "spec/loopgain/fast_cload_100p_heavy_1_vcm_0.15", **STABLE)
+    loop_run(tmp_path / "spec/loopgain/tt_cload_30p_vcm_0.15", **dict(STABLE, pm_deg=104.6))
+    loop_run(tmp_path / "spec/loopgain/tt_cload_30p_vcm_0.15_sample_3", pm_deg=1.0)
+    rows = datasheet.stability_rows(tmp_path)
+    assert [row[:4] for row in rows] == [["normal", "30 pF", "0.15 V", "tt"], ["heavy", "100 pF", "0.15 V", "fast"]]
+    assert rows[0][4:] == ["104.6", "13.4", "0.67", "5.70"]
+
+
+def test_stability_row_without_gain_margin_fails(tmp_path):
+    printed = {name: value for name, value in STABLE.items() if name != "gain_margin_db"}
+    loop_run(tmp_path / "spec/loopgain/slow_cload_30p_vcm_0.35", **printed)
+    with pytest.raises(RecordError, match="gain_margin_db"):
+        datasheet.stability_rows(tmp_path)
+
+
+def test_stability_without_runs_fails(tmp_path):
+    with pytest.raises(RecordError, match="no run"):
+        datasheet.stability_rows(tmp_path)
