@@ -8,6 +8,8 @@ from measure.waves import MeasureError, read_table
 
 # half width of the self-test window
 WINDOW_MV = 40.0
+# band that OUT returns to after a change of HEAVY
+BAND_MV = 1.5
 
 
 def openloop(folder):
@@ -30,13 +32,20 @@ def loopgain(folder):
     start, end = step["step_at"][0], step["step_end"][0]
     # the output's own offset is the same on both sides of the step
     target = np.interp(start, time, out) + waves.tail_mean(time, vin, start, end) - np.interp(start, time, vin)
-    return {
-        "pm_deg": margin,
+    figures = {"pm_deg": margin}
+    gain_margin = frequency.gain_margin_db(table["frequency"], loop)
+    if gain_margin is None:
+        print("loopgain: the phase never reaches -180 degrees within the sweep", file=sys.stderr)
+    else:
+        figures["gain_margin_db"] = gain_margin[0]
+    figures.update({
         "loop_ugb_khz": crossing / 1e3,
+        "return_min": frequency.return_min(loop),
         "overshoot_pct": waves.overshoot_pct(time, out, start, end),
         "ringing_pct": waves.ringing_pct(time, out, start, end),
         "settle_small_us": waves.settling_time(time, out, start, end, target=target) * 1e6,
-    }
+    })
+    return figures
 
 
 def noise(folder):
@@ -162,6 +171,36 @@ def psrr(folder):
     return {"psrr_db": -frequency.dc_gain_db(gain)}
 
 
+def heavy_change(folder):
+    table = read_table(
+        os.path.join(folder, "heavy_change.txt"),
+        ["time", "v(out)", "v(heavy)", "edges"],
+        lengths={"edges": 3},
+    )
+    time, out, heavy = table["time"], table["v(out)"], table["v(heavy)"]
+    bounds = [time[0], *table["edges"]]
+    # heavy=1 runs the same edges inverted, so the pin itself tells a rise from a fall
+    pin = [waves.tail_mean(time, heavy, start, end) for start, end in zip(bounds, bounds[1:])]
+    # a change of state moves the pin by more than half its highest value
+    if min(abs(pin[1] - pin[0]), abs(pin[2] - pin[1])) <= 0.5 * np.max(np.abs(heavy)):
+        raise MeasureError("HEAVY does not change state at both edges")
+    if (pin[1] > pin[0]) == (pin[2] > pin[1]):
+        raise MeasureError("HEAVY changes the same way at both edges")
+    figures, peaks = {}, []
+    for index in (1, 2):
+        start, end = bounds[index], bounds[index + 1]
+        level = waves.tail_mean(time, out, bounds[index - 1], start)
+        name = "change_rise_us" if pin[index] > pin[index - 1] else "change_fall_us"
+        figures[name] = waves.recovery_time(time, out, start, end, level, BAND_MV * 1e-3) * 1e6
+        peaks.append(waves.peak_excursion(time, out, start, end, level))
+    return {
+        "change_rise_us": figures["change_rise_us"],
+        "change_fall_us": figures["change_fall_us"],
+        "change_us": max(figures.values()),
+        "change_peak_mv": max(peaks, key=abs) * 1e3,
+    }
+
+
 BENCHES = {
     "openloop": openloop,
     "loopgain": loopgain,
@@ -172,6 +211,7 @@ BENCHES = {
     "selftest": selftest,
     "psrr": psrr,
     "trip": trip,
+    "heavy_change": heavy_change,
 }
 
 

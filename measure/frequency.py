@@ -61,6 +61,51 @@ def phase_margin_deg(frequency, loop_gain):
     return float(min(margins)), float(crossings[-1])
 
 
+def phase_crossings(frequency, response, level=-180.0):
+    """Frequencies where the unwrapped phase crosses level either way, by interpolation on log frequency.
+
+    Returns the crossings and, for each, the index of the sample before it.
+    """
+    if np.any(frequency <= 0):
+        raise MeasureError("a frequency is not positive")
+    x, phase = np.log10(frequency), phase_deg(response)
+    below = phase < level
+    edges = np.nonzero(below[:-1] != below[1:])[0]
+    x0, x1 = x[edges], x[edges + 1]
+    p0, p1 = phase[edges], phase[edges + 1]
+    return 10 ** (x0 + (level - p0) * (x1 - x0) / (p1 - p0)), edges
+
+
+def gain_margin_db(frequency, loop_gain):
+    """Gain margin of a loop gain that is positive at DC, and the -180 degree crossing it is read at.
+
+    The margin is -20 log10 |L| where the phase crosses -180 degrees, with the
+    magnitude in dB interpolated on log frequency. A phase that dips below -180
+    degrees and comes back crosses more than once, and the least margin is
+    returned. None where the phase never reaches -180 degrees within the sweep.
+    """
+    if np.real(loop_gain[0]) <= 0:
+        raise MeasureError("the loop gain is not positive at the lowest frequency")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude <= 0):
+        raise MeasureError("a magnitude is not positive")
+    crossings, edges = phase_crossings(frequency, loop_gain)
+    if crossings.size == 0:
+        return None
+    x, gain_db = np.log10(frequency), 20 * np.log10(magnitude)
+    margins = np.array([
+        -np.interp(np.log10(crossing), x[edge : edge + 2], gain_db[edge : edge + 2])
+        for crossing, edge in zip(crossings, edges)
+    ])
+    worst = int(np.argmin(margins))
+    return float(margins[worst]), float(crossings[worst])
+
+
+def return_min(loop_gain):
+    """Least distance of the loop gain from -1 over the sweep, at its samples."""
+    return float(np.min(np.abs(1 + loop_gain)))
+
+
 def spot_value(frequency, value, at):
     """value at one frequency, by log-log interpolation."""
     if not frequency[0] <= at <= frequency[-1]:

@@ -108,15 +108,49 @@ def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=F
         raise MeasureError("the output has not settled by the end of the window")
     if abs(final - target) > band:
         raise MeasureError(f"the output rests {(final - target) * 1e3:.3g} mV from its target, outside the band")
+    return _last_exit(t, v, target, band, start) - start
+
+
+def _last_exit(t, v, target, band, start):
+    """Time after which v stays within band of target, or start where it never leaves."""
     outside = np.nonzero(np.abs(v - target) > band)[0]
     if outside.size == 0:
-        return 0.0
+        return float(start)
     last = outside[-1]
     if last + 1 >= t.size:
         raise MeasureError("the output leaves the band at the end of the window")
     level = target + band if v[last] > target else target - band
     fraction = (level - v[last]) / (v[last + 1] - v[last])
-    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def recovery_time(time, value, start, end, level, band, tail=0.05):
+    """Time from start until value stays within a fixed band about level; 0 if it never leaves.
+
+    A value that is outside the band anywhere in the last share `tail` of the
+    window has not recovered and raises.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("recovery window lies outside the record")
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    if t.size < 2:
+        raise MeasureError("recovery window holds too few points")
+    rest = v[t >= end - tail * (end - start)]
+    if np.any(np.abs(rest - level) > band):
+        worst = rest[np.argmax(np.abs(rest - level))] - level
+        raise MeasureError(f"the output rests {worst * 1e3:.3g} mV from its level at the end of the window, outside the band")
+    return _last_exit(t, v, level, band, start) - start
+
+
+def peak_excursion(time, value, start, end, level):
+    """Largest departure of value from level within a window, with its sign."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("window lies outside the record")
+    v = value[(time >= start) & (time <= end)] - level
+    if v.size == 0:
+        raise MeasureError("the window holds no point")
+    return float(v[np.argmax(np.abs(v))])
 
 
 def tail_mean(time, value, start, end, tail=0.05):

@@ -72,6 +72,53 @@ def ringing_loop(f):
     return 5e5 / (1 + s / 0.1) * wn**2 / (s**2 + 2 * zeta * wn * s + wn**2)
 
 
+def three_pole(f, gain, pole):
+    """Three equal real poles: the phase crosses -180 degrees at sqrt(3) pole, where |L| is gain / 8."""
+    return gain / (1 + 1j * f / pole) ** 3
+
+
+def dipping_loop(f, slope_db):
+    """A made-up loop whose phase dips 60 degrees under -150 about 10 kHz and comes back.
+
+    The phase crosses -180 degrees at 10^(4 -+ sqrt(ln 2)) Hz, where the magnitude,
+    -30 dB at 10 kHz and falling slope_db a decade, gives margins of 30 -+ slope_db sqrt(ln 2).
+    """
+    x = np.log10(f)
+    degrees = -150 / (1 + np.exp(-(x - 1) / 0.1)) - 60 * np.exp(-((x - 4) ** 2))
+    return 10 ** ((-30 - slope_db * (x - 4)) / 20) * np.exp(1j * np.radians(degrees))
+
+
+def loopgain_record(folder, loop, f):
+    """loopgain.txt of the given loop, and a 10 mV step that settles as second order at zeta 0.5."""
+    write_table(folder / "loopgain.txt", ["frequency", "loop_re", "loop_im"], [f, loop.real, loop.imag])
+    t = np.arange(0, 80e-6 + 1e-12, 20e-9)
+    # 1 mV of offset on both sides of a 10 mV input step
+    v = second_order(t, 20e-6, 0.251, 0.261, 0.5, 2 * math.pi * 200e3)
+    vin = np.where(t <= 20e-6, 0.25, 0.26)
+    columns = [t, v, vin, np.full(t.size, 20e-6), np.full(t.size, 80e-6)]
+    write_table(folder / "smallstep.txt", ["time", "v(out)", "v(vin)", "step_at", "step_end"], columns)
+
+
+def heavy_record(folder, changes, rest=0.35, start_high=False, pin=0.9):
+    """HEAVY changes at 100 and 300 us; OUT rests at `rest` and answers each change.
+
+    changes holds, for each edge, (kick, tau, shift): OUT jumps by kick at the edge
+    and relaxes with tau to a rest moved by shift from the one before. The first
+    sample after an edge, 0.1 us on, holds the kick times exp(-0.1 us / tau).
+    """
+    t = np.round(np.arange(0, 500e-6 + 1e-12, 0.1e-6), 12)
+    out = np.full(t.size, rest)
+    for at, (kick, tau, shift) in zip([100e-6, 300e-6], changes):
+        after = t > at
+        out[after] += shift + kick * np.exp(-(t[after] - at) / tau)
+    high = (t > 100e-6) & (t <= 300e-6)
+    heavy = pin * (high != start_high)
+    edges = np.zeros(t.size)
+    edges[:3] = [100e-6, 300e-6, 500e-6]
+    names = ["time", "v(out)", "v(vin)", "v(heavy)", "edges"]
+    write_table(folder / "heavy_change.txt", names, [t, out, np.full(t.size, 0.35), heavy, edges])
+
+
 def follower_record(folder, rise_tau, fall_tau, offset=0.0):
     """Input steps 0.2 to 0.35 V at 20 us and back at 120 us; the output follows with an offset."""
     t = np.round(np.arange(0, 220e-6 + 1e-12, 0.1e-6), 12)
@@ -272,6 +319,49 @@ def test_settling_to_a_given_target():
         waves.settling_time(t, v, 10e-6, 99e-6, target=0.348)
 
 
+@pytest.mark.parametrize("kick", [5e-3, -5e-3])
+def test_recovery_of_exponential_to_fixed_band(kick):
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    v = 0.3 + kick * np.exp(-t / 10e-6)
+    assert waves.recovery_time(t, v, 0.0, 200e-6, 0.3, 1.5e-3) == pytest.approx(10 * math.log(5 / 1.5) * 1e-6, rel=2e-3)
+    assert waves.peak_excursion(t, v, 0.0, 200e-6, 0.3) == pytest.approx(kick, rel=1e-9)
+
+
+def test_recovery_within_band_takes_no_time():
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    v = 0.3 + 1e-3 * np.exp(-(t - 50e-6) / 10e-6) * (t >= 50e-6)
+    assert waves.recovery_time(t, v, 50e-6, 200e-6, 0.3, 1.5e-3) == 0.0
+
+
+def test_recovery_counts_from_window_start():
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    v = 0.3 + np.where(t > 50e-6, 5e-3 * np.exp(-(t - 50e-6) / 10e-6), 0.0)
+    assert waves.recovery_time(t, v, 50e-6, 200e-6, 0.3, 1.5e-3) == pytest.approx(10 * math.log(5 / 1.5) * 1e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("shift", [2e-3, -2e-3])
+def test_recovery_to_other_rest_raises(shift):
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    v = 0.3 + shift + 5e-3 * np.exp(-t / 10e-6)
+    with pytest.raises(MeasureError, match="outside the band"):
+        waves.recovery_time(t, v, 0.0, 200e-6, 0.3, 1.5e-3)
+
+
+def test_recovery_that_leaves_band_again_in_tail_raises():
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    v = 0.3 + 2e-3 * ((t > 195e-6) & (t < 197e-6))
+    with pytest.raises(MeasureError, match="outside the band"):
+        waves.recovery_time(t, v, 0.0, 200e-6, 0.3, 1.5e-3)
+
+
+def test_recovery_window_outside_record_raises():
+    t = np.round(np.arange(0, 200e-6 + 1e-12, 0.1e-6), 12)
+    with pytest.raises(MeasureError, match="outside the record"):
+        waves.recovery_time(t, np.full(t.size, 0.3), 100e-6, 300e-6, 0.3, 1.5e-3)
+    with pytest.raises(MeasureError, match="outside the record"):
+        waves.peak_excursion(t, np.full(t.size, 0.3), 100e-6, 300e-6, 0.3)
+
+
 def test_overshoot_window_outside_record_raises():
     t = np.arange(0, 80e-6, 20e-9)
     with pytest.raises(MeasureError, match="too few points"):
@@ -346,6 +436,56 @@ def test_phase_margin_of_positive_feedback_raises():
         frequency.phase_margin_deg(f, -two_pole(f, 1e5, 10, 1.5e6))
 
 
+@pytest.mark.parametrize("gain", [2.0, 16.0])
+def test_gain_margin_of_three_pole_loop(gain):
+    f = log_sweep(1, 100e6)
+    margin, crossing = frequency.gain_margin_db(f, three_pole(f, gain, 1e4))
+    assert margin == pytest.approx(20 * math.log10(8 / gain), abs=0.05)
+    assert crossing == pytest.approx(math.sqrt(3) * 1e4, rel=2e-3)
+
+
+def test_gain_margin_of_two_pole_loop_is_none():
+    f = log_sweep(1, 100e6)
+    assert frequency.phase_deg(two_pole(f, 1e5, 10, 1.5e6))[-1] < -179
+    assert frequency.gain_margin_db(f, two_pole(f, 1e5, 10, 1.5e6)) is None
+
+
+@pytest.mark.parametrize("slope_db, worst_at", [(10.0, 4 - math.sqrt(math.log(2))), (-10.0, 4 + math.sqrt(math.log(2)))])
+def test_gain_margin_takes_least_over_crossings(slope_db, worst_at):
+    f = log_sweep(1, 100e6)
+    loop = dipping_loop(f, slope_db)
+    crossings, _ = frequency.phase_crossings(f, loop)
+    assert crossings == pytest.approx(10 ** (4 + np.array([-1, 1]) * math.sqrt(math.log(2))), rel=2e-3)
+    margin, crossing = frequency.gain_margin_db(f, loop)
+    assert margin == pytest.approx(30 - 10 * math.sqrt(math.log(2)), abs=0.05)
+    assert crossing == pytest.approx(10**worst_at, rel=2e-3)
+
+
+def test_gain_margin_of_positive_feedback_raises():
+    f = log_sweep(1, 100e6)
+    with pytest.raises(MeasureError, match="not positive"):
+        frequency.gain_margin_db(f, -three_pole(f, 2.0, 1e4))
+
+
+def test_gain_margin_of_zero_magnitude_raises():
+    f = log_sweep(1, 100e6)
+    loop = three_pole(f, 2.0, 1e4)
+    loop[40] = 0
+    with pytest.raises(MeasureError, match="not positive"):
+        frequency.gain_margin_db(f, loop)
+
+
+@pytest.mark.parametrize("gain", [2.0, 6.0])
+def test_return_min_of_three_pole_loop(gain):
+    fine = np.logspace(0, 8, 800001)
+    exact = np.min(np.abs(1 + three_pole(fine, gain, 1e4)))
+    f = log_sweep(1, 100e6, per_decade=50)
+    least = frequency.return_min(three_pole(f, gain, 1e4))
+    assert least == pytest.approx(exact, rel=2e-3)
+    # no more than at the -180 degree crossing, nor than 1 at the top of the sweep
+    assert least <= 1 - gain / 8 + 1e-3
+
+
 def test_spot_value_between_points():
     f = log_sweep(10.5, 100e3, per_decade=7)
     assert 1e3 not in f
@@ -378,22 +518,48 @@ def test_openloop_figures(tmp_path):
     assert figures["ugb_khz"] == pytest.approx(500.0, rel=1e-3)
 
 
-def test_loopgain_figures(tmp_path):
+def test_loopgain_figures(tmp_path, capsys):
     f = log_sweep(1, 100e6)
-    loop = two_pole(f, 1e5, 10, 1.5e6)
-    write_table(tmp_path / "loopgain.txt", ["frequency", "loop_re", "loop_im"], [f, loop.real, loop.imag])
-    t = np.arange(0, 80e-6 + 1e-12, 20e-9)
-    # 1 mV of offset on both sides of a 10 mV input step
-    v = second_order(t, 20e-6, 0.251, 0.261, 0.5, 2 * math.pi * 200e3)
-    vin = np.where(t <= 20e-6, 0.25, 0.26)
-    columns = [t, v, vin, np.full(t.size, 20e-6), np.full(t.size, 80e-6)]
-    write_table(tmp_path / "smallstep.txt", ["time", "v(out)", "v(vin)", "step_at", "step_end"], columns)
+    loop_gain = two_pole(f, 1e5, 10, 1.5e6)
+    loopgain_record(tmp_path, loop_gain, f)
     figures = benches.loopgain(tmp_path)
+    assert "gain_margin_db" not in figures
+    assert "never reaches -180" in capsys.readouterr().err
+    assert figures["return_min"] == pytest.approx(np.min(np.abs(1 + loop_gain)))
     assert figures["pm_deg"] == pytest.approx(60.0, abs=0.2)
     assert figures["loop_ugb_khz"] == pytest.approx(866.0, rel=2e-3)
     assert figures["overshoot_pct"] == pytest.approx(16.30, abs=0.05)
     assert figures["ringing_pct"] == pytest.approx(100 * (RING_PEAK - RING_VALLEY), abs=0.05)
     assert figures["settle_small_us"] == pytest.approx(second_order_settling(0.5, 2 * math.pi * 200e3) * 1e6, rel=0.01)
+
+
+def test_loopgain_gain_margin_and_return_min(tmp_path, capsys):
+    f = log_sweep(1, 100e6)
+    loopgain_record(tmp_path, three_pole(f, 2.0, 1e4), f)
+    figures = benches.loopgain(tmp_path)
+    assert figures["gain_margin_db"] == pytest.approx(20 * math.log10(4), abs=0.05)
+    fine = np.logspace(0, 8, 800001)
+    assert figures["return_min"] == pytest.approx(np.min(np.abs(1 + three_pole(fine, 2.0, 1e4))), rel=0.01)
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("measure_loopgain_text.txt", "not numbers"),
+        ("measure_loopgain_ragged.txt", "do not match"),
+        ("measure_loopgain_nocolumn.txt", "no column loop_im"),
+        (None, "cannot read"),
+    ],
+)
+def test_loopgain_with_broken_record_raises(tmp_path, name, message):
+    f = log_sweep(1, 100e6)
+    loopgain_record(tmp_path, three_pole(f, 2.0, 1e4), f)
+    (tmp_path / "loopgain.txt").unlink()
+    if name:
+        shutil.copy(CASES / name, tmp_path / "loopgain.txt")
+    with pytest.raises(MeasureError, match=message):
+        benches.loopgain(tmp_path)
 
 
 def test_noise_figure_in_nanovolts(tmp_path):
@@ -476,6 +642,102 @@ def test_follower_that_has_not_settled_raises(tmp_path):
     follower_record(tmp_path, 2e-6, 100e-6)
     with pytest.raises(MeasureError, match="not settled"):
         benches.follower(tmp_path)
+
+
+def test_heavy_change_of_exponential_recoveries(tmp_path):
+    heavy_record(tmp_path, [(5e-3, 10e-6, 0.0), (-3e-3, 4e-6, 0.0)])
+    figures = benches.heavy_change(tmp_path)
+    assert figures["change_rise_us"] == pytest.approx(10 * math.log(5 / 1.5), rel=2e-3)
+    assert figures["change_fall_us"] == pytest.approx(4 * math.log(2), rel=2e-3)
+    assert figures["change_us"] == pytest.approx(10 * math.log(5 / 1.5), rel=2e-3)
+    assert figures["change_peak_mv"] == pytest.approx(5.0 * math.exp(-0.01), rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "rise, fall, peak_mv",
+    [
+        ((-6e-3, 10e-6, 0.0), (4e-3, 20e-6, 0.0), -6.0 * math.exp(-0.01)),
+        ((4e-3, 20e-6, 0.0), (-6e-3, 10e-6, 0.0), -6.0 * math.exp(-0.01)),
+        ((6e-3, 10e-6, 0.0), (-4e-3, 20e-6, 0.0), 6.0 * math.exp(-0.01)),
+    ],
+)
+def test_heavy_change_takes_slower_edge_and_larger_peak(tmp_path, rise, fall, peak_mv):
+    heavy_record(tmp_path, [rise, fall])
+    figures = benches.heavy_change(tmp_path)
+    rise_us = rise[1] * 1e6 * math.log(abs(rise[0]) / 1.5e-3)
+    fall_us = fall[1] * 1e6 * math.log(abs(fall[0]) / 1.5e-3)
+    assert figures["change_rise_us"] == pytest.approx(rise_us, rel=2e-3)
+    assert figures["change_fall_us"] == pytest.approx(fall_us, rel=2e-3)
+    assert figures["change_us"] == pytest.approx(max(rise_us, fall_us), rel=2e-3)
+    assert rise_us != pytest.approx(fall_us, rel=0.1)
+    assert figures["change_peak_mv"] == pytest.approx(peak_mv, rel=1e-4)
+
+
+def test_heavy_change_level_is_own_rest_before_each_edge(tmp_path):
+    # OUT rests 8.8 mV under its input, 1 mV higher while HEAVY is high
+    heavy_record(tmp_path, [(4e-3, 10e-6, 1e-3), (-3e-3, 5e-6, -1e-3)], rest=0.3412)
+    figures = benches.heavy_change(tmp_path)
+    # rise: 1 + 4 e^(-t/tau) mV falls to 1.5 mV; fall: -1 - 3 e^(-t/tau) mV about the raised rest rises to -1.5 mV
+    assert figures["change_rise_us"] == pytest.approx(10 * math.log(8), rel=2e-3)
+    assert figures["change_fall_us"] == pytest.approx(5 * math.log(6), rel=2e-3)
+    assert figures["change_peak_mv"] == pytest.approx(1.0 + 4.0 * math.exp(-0.01), rel=1e-6)
+
+
+def test_heavy_change_within_band_takes_no_time(tmp_path):
+    heavy_record(tmp_path, [(1e-3, 10e-6, 0.0), (-1.2e-3, 10e-6, 0.0)])
+    figures = benches.heavy_change(tmp_path)
+    assert figures["change_rise_us"] == figures["change_fall_us"] == figures["change_us"] == 0.0
+    assert figures["change_peak_mv"] == pytest.approx(-1.2 * math.exp(-0.01), rel=1e-6)
+
+
+def test_heavy_change_inverted_record_names_edges_by_pin(tmp_path):
+    # HEAVY starts high, so it falls at 100 us and rises at 300 us
+    heavy_record(tmp_path, [(5e-3, 10e-6, 0.0), (-3e-3, 4e-6, 0.0)], start_high=True)
+    figures = benches.heavy_change(tmp_path)
+    assert figures["change_fall_us"] == pytest.approx(10 * math.log(5 / 1.5), rel=2e-3)
+    assert figures["change_rise_us"] == pytest.approx(4 * math.log(2), rel=2e-3)
+
+
+@pytest.mark.parametrize("changes", [[(5e-3, 10e-6, 2e-3), (0.0, 10e-6, -2e-3)], [(5e-3, 10e-6, 0.0), (-5e-3, 10e-6, -1.6e-3)]])
+def test_heavy_change_that_does_not_recover_raises(tmp_path, changes):
+    heavy_record(tmp_path, changes)
+    with pytest.raises(MeasureError, match="outside the band"):
+        benches.heavy_change(tmp_path)
+
+
+def test_heavy_change_slower_than_its_window_raises(tmp_path):
+    # still 1.9 mV out at the fall, 200 us on
+    heavy_record(tmp_path, [(5e-3, 200e-6, 0.0), (0.0, 10e-6, 0.0)])
+    with pytest.raises(MeasureError, match="outside the band"):
+        benches.heavy_change(tmp_path)
+
+
+@pytest.mark.parametrize("pin", [0.0, 0.9])
+def test_heavy_change_with_stuck_pin_raises(tmp_path, pin):
+    heavy_record(tmp_path, [(5e-3, 10e-6, 0.0), (-3e-3, 4e-6, 0.0)])
+    lines = (tmp_path / "heavy_change.txt").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[3] = f"{pin:.10e}"
+    (tmp_path / "heavy_change.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError, match="does not change state"):
+        benches.heavy_change(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("measure_heavy_change_text.txt", "not numbers"),
+        ("measure_heavy_change_ragged.txt", "do not match"),
+        ("measure_heavy_change_nocolumn.txt", "no column edges"),
+        (None, "cannot read"),
+    ],
+)
+def test_heavy_change_with_broken_record_raises(tmp_path, name, message):
+    if name:
+        shutil.copy(CASES / name, tmp_path / "heavy_change.txt")
+    with pytest.raises(MeasureError, match=message):
+        benches.heavy_change(tmp_path)
 
 
 @pytest.mark.parametrize(
@@ -712,6 +974,27 @@ def test_command_fails_on_broken_input(tmp_path, name):
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr.startswith("follower: ")
+
+
+def test_command_prints_no_gain_margin_without_crossing(tmp_path):
+    f = log_sweep(1, 100e6)
+    loopgain_record(tmp_path, two_pole(f, 1e5, 10, 1.5e6), f)
+    run = run_measure(["loopgain"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run.stdout)
+    assert "gain_margin_db" not in figures
+    assert figures["pm_deg"] == pytest.approx(60.0, abs=0.2)
+    assert "return_min" in figures and "settle_small_us" in figures
+    assert run.stderr == "loopgain: the phase never reaches -180 degrees within the sweep\n"
+
+
+def test_command_prints_heavy_change(tmp_path):
+    heavy_record(tmp_path, [(5e-3, 10e-6, 0.0), (-3e-3, 4e-6, 0.0)])
+    run = run_measure(["heavy_change"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run.stdout)
+    assert list(figures) == ["change_rise_us", "change_fall_us", "change_us", "change_peak_mv"]
+    assert figures["change_us"] == pytest.approx(10 * math.log(5 / 1.5), rel=2e-3)
 
 
 def test_command_rejects_unknown_bench(tmp_path):
