@@ -1,7 +1,11 @@
 """Nodal model of the CFPFC core.
 
-The model nodes are n1, n1d, n2, n3 and OUT. With v the node voltages, vp and
-vn the inputs and every current leaving a node into the core,
+The model nodes are n1, n1d, n2, n3, OUT, and MH and PH, the free plates of
+the heavy mode's Cmh (to OUT) and Cph (to n3). In the normal mode a switch
+holds each free plate at a replica of the n1 level, so Cmh and Cph are series
+RC branches on OUT and n3; in the heavy mode a switch joins each to n1. With
+v the node voltages, vp and vn the inputs and every current leaving a node
+into the core,
 
     (G + sC) v + (g_p + s c_p) vp + (g_n + s c_n) vn + s CL vo e_o = 0
 
@@ -18,8 +22,10 @@ from dataclasses import dataclass, replace
 import control
 import numpy as np
 
-NODES = ("n1", "n1d", "n2", "n3", "out")
-N1, N1D, N2, N3, OUT = range(len(NODES))
+NODES = ("n1", "n1d", "n2", "n3", "out", "mh", "ph")
+N1, N1D, N2, N3, OUT, MH, PH = range(len(NODES))
+# the compensation capacitors and the nodes that they join
+BRANCHES = {"Cm": (N1, OUT), "Cp": (N1, N3), "Cmh": (MH, OUT), "Cph": (PH, N3)}
 
 
 @dataclass(frozen=True)
@@ -33,7 +39,10 @@ class Core:
     v_sat: np.ndarray
     Cm: float
     Cp: float
+    Cmh: float
+    Cph: float
     load: float = 20e-12
+    heavy: bool = False
 
     def __post_init__(self):
         size = len(NODES)
@@ -47,7 +56,7 @@ class Core:
                 raise ValueError(f"{name} is not a finite vector of {size}")
         if np.any(np.asarray(self.v_sat) <= 0):
             raise ValueError("v_sat must be positive")
-        if self.load < 0 or self.Cm < 0 or self.Cp < 0:
+        if min(self.load, self.Cm, self.Cp, self.Cmh, self.Cph) < 0:
             raise ValueError("capacitances must not be negative")
 
     # stage parameters, by name
@@ -59,7 +68,10 @@ class Core:
             "gm2": G[N2, N1], "g2": G[N2, N2],
             "gm3": G[N3, N2], "gmf3": G[N3, N1D], "g3": G[N3, N3],
             "gm4": G[OUT, N3], "gmf4": G[OUT, N1], "go": G[OUT, OUT],
-            "C1": self.C[N1, N1] - self.Cm - self.Cp, "Cm": self.Cm, "Cp": self.Cp, "CL": self.load,
+            # hold switch and replica in the normal mode, switch to n1 in the heavy mode
+            "gmh": G[MH, MH], "gph": G[PH, PH],
+            "C1": self.C[N1, N1] - self.Cm - self.Cp, "Cm": self.Cm, "Cp": self.Cp,
+            "Cmh": self.Cmh, "Cph": self.Cph, "CL": self.load,
         }
 
 
@@ -71,10 +83,13 @@ def branch(a, b):
     return np.outer(e, e)
 
 
-def with_compensation(core, Cm, Cp):
-    """The core with Cm (n1 to OUT) and Cp (n3 to n1) replaced."""
-    C = core.C + (Cm - core.Cm) * branch(N1, OUT) + (Cp - core.Cp) * branch(N1, N3)
-    return replace(core, C=C, Cm=Cm, Cp=Cp)
+def with_compensation(core, **caps):
+    """The core with the named capacitors of BRANCHES (Cm, Cp, Cmh, Cph) replaced."""
+    unknown = set(caps) - set(BRANCHES)
+    if unknown:
+        raise ValueError(f"no compensation capacitor {', '.join(sorted(unknown))}")
+    C = core.C + sum((value - getattr(core, name)) * branch(*BRANCHES[name]) for name, value in caps.items())
+    return replace(core, C=C, **caps)
 
 
 def with_load(core, load):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.cfpfc import NODES
+from model.cfpfc import BRANCHES, NODES
 
 INPUTS = ("inp", "inn")
 SOURCES = NODES + INPUTS
@@ -28,6 +28,8 @@ SWING = 0.3
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 CMIM_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+# the compensation capacitors and the core nets that they join
+CAPACITORS = {name: (NODES[a], NODES[b]) for name, (a, b) in BRANCHES.items()}
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)\s*$")
 
@@ -74,15 +76,21 @@ def printed_values(output, names):
     return values
 
 
-def deck_head(title, header, netlist):
+def deck_head(title, header, netlist, heavy):
+    """Title, models, cells, supply, bias and the mode pin, driven as in the benches."""
     return [title, f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
+            f"eheavy heavy_level 0 vdd 0 {int(bool(heavy))}", "rheavy heavy_level heavy 1k",
             "xbias 0 ib ibtest ready vdd 0 scumble_bias"]
 
 
-def operating_point(folder, header, netlist, level, load=20e-12):
+def deck_path(folder, kind, level, heavy):
+    return Path(folder) / f"{kind}{'_heavy' if heavy else ''}_{level}.sp"
+
+
+def operating_point(folder, header, netlist, level, heavy=False, load=20e-12):
     """Node voltages of the core as a follower with INP at level."""
-    lines = deck_head("core operating point", header, netlist) + [
-        "xcore inp out out ib vdd 0 scumble_core",
+    lines = deck_head("core operating point", header, netlist, heavy) + [
+        "xcore inp out out ib heavy vdd 0 scumble_core",
         f"vinp inp 0 {level}",
         f"cl out 0 {load}",
         ".control",
@@ -92,7 +100,7 @@ def operating_point(folder, header, netlist, level, load=20e-12):
     for node in names:
         lines.append(f"echo {node} = $&v({node_name(node)})")
     lines += [".endc", ".end"]
-    deck = Path(folder) / f"op_{level}.sp"
+    deck = deck_path(folder, "op", level, heavy)
     deck.write_text("\n".join(lines) + "\n")
     point = printed_values(run(deck, folder), names)
     point["inp"] = level
@@ -100,16 +108,16 @@ def operating_point(folder, header, netlist, level, load=20e-12):
     return point
 
 
-def forced_deck(title, header, netlist, point):
-    lines = deck_head(title, header, netlist) + ["xcore inp inn out ib vdd 0 scumble_core"]
+def forced_deck(title, header, netlist, point, heavy):
+    lines = deck_head(title, header, netlist, heavy) + ["xcore inp inn out ib heavy vdd 0 scumble_core"]
     for node in SOURCES:
         lines.append(f"vf_{node} {node_name(node)} 0 dc {point[node]:.9e} ac 0")
     return lines
 
 
-def admittances(folder, header, netlist, point, frequency=FREQUENCY):
+def admittances(folder, header, netlist, point, heavy=False, frequency=FREQUENCY):
     """G and C over NODES (rows) and SOURCES (columns) at the operating point."""
-    lines = forced_deck("core admittances", header, netlist, point) + [".control"]
+    lines = forced_deck("core admittances", header, netlist, point, heavy) + [".control"]
     names = []
     for column in SOURCES:
         lines += [f"alter @vf_{column}[acmag] = 1", f"ac lin 1 {frequency} {frequency}"]
@@ -122,7 +130,7 @@ def admittances(folder, header, netlist, point, frequency=FREQUENCY):
             names += [f"g_{row}_{column}", f"b_{row}_{column}"]
         lines.append(f"alter @vf_{column}[acmag] = 0")
     lines += [".endc", ".end"]
-    deck = Path(folder) / f"y_{point['inp']}.sp"
+    deck = deck_path(folder, "y", point["inp"], heavy)
     deck.write_text("\n".join(lines) + "\n")
     values = printed_values(run(deck, folder), names)
     G = np.array([[values[f"g_{row}_{column}"] for column in SOURCES] for row in NODES])
@@ -130,9 +138,9 @@ def admittances(folder, header, netlist, point, frequency=FREQUENCY):
     return G, B / (2 * math.pi * frequency)
 
 
-def pair_saturation(folder, header, netlist, point, swing=SWING):
+def pair_saturation(folder, header, netlist, point, heavy=False, swing=SWING):
     """Half the change of each node's current as INP swings by +-swing, nodes held."""
-    lines = forced_deck("pair saturation", header, netlist, point) + [".control"]
+    lines = forced_deck("pair saturation", header, netlist, point, heavy) + [".control"]
     names = []
     for sign, label in ((1, "high"), (-1, "low")):
         lines += [f"alter vf_inp dc = {point['inp'] + sign * swing:.9e}", "op"]
@@ -140,31 +148,64 @@ def pair_saturation(folder, header, netlist, point, swing=SWING):
             lines.append(f"echo {label}_{row} = $&i(vf_{row})")
             names.append(f"{label}_{row}")
     lines += [".endc", ".end"]
-    deck = Path(folder) / f"sat_{point['inp']}.sp"
+    deck = deck_path(folder, "sat", point["inp"], heavy)
     deck.write_text("\n".join(lines) + "\n")
     values = printed_values(run(deck, folder), names)
     return np.array([0.5 * abs(values[f"low_{row}"] - values[f"high_{row}"]) for row in NODES])
 
 
+def subcircuits(text):
+    """{name: (ports, instance lines)} of a netlist, continuation lines joined.
+
+    ngspice keeps the first definition of a subcircuit, and signoff puts an
+    extracted cell before the schematics, so the first one is kept here too.
+    """
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I):
+        ports = [word.lower() for word in match.group(2).split() if "=" not in word]
+        found.setdefault(match.group(1).lower(), (ports, match.group(3).splitlines()))
+    return found
+
+
+def cmim_instances(cells, name, nets=None, path=""):
+    """(plus net, minus net, line) of every cap_cmim in cell name and the cells it instantiates.
+
+    nets maps the cell's ports to the nets of the core. A net inside an
+    instance is named by its instance path, so it never matches a core net.
+    """
+    nets = nets or {}
+    for line in cells[name][1]:
+        words = [field.lower() for field in line.split() if "=" not in field]
+        if not words or not words[0].startswith("x"):
+            continue
+        model, pins = words[-1], [nets.get(pin, path + pin) for pin in words[1:-1]]
+        if model == "cap_cmim" and len(pins) == 2:
+            yield pins[0], pins[1], line
+        elif model in cells and len(pins) == len(cells[model][0]):
+            yield from cmim_instances(cells, model, dict(zip(cells[model][0], pins)), f"{path}{words[0]}.")
+
+
 def compensation_caps(netlist, corner="typ"):
-    """Cm (n1 to OUT) and Cp (n3 to n1) summed over the core's cap_cmim instances."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+scumble_core\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not match:
+    """Cm (n1 to OUT), Cp (n3 to n1), Cmh (mh to OUT) and Cph (ph to n3) summed over the
+    core's cap_cmim instances, those of its subcircuits included."""
+    cells = subcircuits(Path(netlist).read_text())
+    if "scumble_core" not in cells:
         raise BenchError(f"{netlist} holds no scumble_core")
     scale = CMIM_CORNER[corner]
-    caps = {"Cm": 0.0, "Cp": 0.0}
-    pairs = {frozenset(("n1", "out")): "Cm", frozenset(("n1", "n3")): "Cp"}
-    for line in match.group(1).splitlines():
-        fields = line.split()
-        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
-            continue
-        size = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+    caps = dict.fromkeys(CAPACITORS, 0.0)
+    pairs = {frozenset(nodes): name for name, nodes in CAPACITORS.items()}
+    for plus, minus, line in cmim_instances(cells, "scumble_core"):
+        size = dict(field.lower().split("=", 1) for field in line.split()[1:] if "=" in field)
         try:
             w, l = (float(size[key].rstrip("u")) for key in ("w", "l"))
         except (KeyError, ValueError) as error:
             raise BenchError(f"cap_cmim without a readable w and l: {line.strip()}") from error
-        name = pairs.get(frozenset((fields[1].lower(), fields[2].lower())))
+        name = pairs.get(frozenset((plus, minus)))
         if name:
             caps[name] += scale * (CMIM_AREA * w * l + CMIM_EDGE * 2 * (w + l))
+    # a cell left out of the netlist would otherwise read as a capacitor of zero
+    for name, (a, b) in CAPACITORS.items():
+        if caps[name] == 0:
+            raise BenchError(f"{netlist} holds no cap_cmim for {name} ({a} to {b})")
     return caps

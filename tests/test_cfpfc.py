@@ -1,5 +1,7 @@
 import math
 
+from dataclasses import replace
+
 import control
 import numpy as np
 import pytest
@@ -7,7 +9,7 @@ import pytest
 from model import cfpfc
 
 SIZE = len(cfpfc.NODES)
-OUT = cfpfc.OUT
+OUT, N1, MH = cfpfc.OUT, cfpfc.N1, cfpfc.MH
 
 
 def one_stage(gm=10e-6, go=0.1e-6, load=20e-12, v_sat=0.07, sign=1):
@@ -23,7 +25,7 @@ def one_stage(gm=10e-6, go=0.1e-6, load=20e-12, v_sat=0.07, sign=1):
     g_p[OUT], g_n[OUT] = -sign * gm, sign * gm
     v = np.full(SIZE, v_sat)
     zero = np.zeros(SIZE)
-    return cfpfc.Core(G, C, g_p, zero, g_n, zero, v, Cm=0.0, Cp=0.0, load=load)
+    return cfpfc.Core(G, C, g_p, zero, g_n, zero, v, Cm=0.0, Cp=0.0, Cmh=0.0, Cph=0.0, load=load)
 
 
 def two_stage(w1, w2, gain1=1e3):
@@ -42,7 +44,30 @@ def two_stage(w1, w2, gain1=1e3):
     g_p[cfpfc.N1], g_n[cfpfc.N1] = gain1 * g1, -gain1 * g1
     zero = np.zeros(SIZE)
     C[OUT, OUT] = 0.0
-    return cfpfc.Core(G, C, g_p, zero, g_n, zero, np.ones(SIZE), Cm=0.0, Cp=0.0, load=load)
+    return cfpfc.Core(G, C, g_p, zero, g_n, zero, np.ones(SIZE), Cm=0.0, Cp=0.0, Cmh=0.0, Cph=0.0, load=load)
+
+
+def with_plate(core, cmh, g_hold=0.0, g_switch=0.0):
+    """Cmh from MH to OUT, MH held by g_hold to a quiet node or joined to n1 by g_switch."""
+    G = core.G.copy()
+    G[MH, MH] = g_hold + g_switch
+    G[MH, N1] -= g_switch
+    G[N1, MH] -= g_switch
+    G[N1, N1] += g_switch
+    return cfpfc.with_compensation(replace(core, G=G, heavy=g_switch > 0), Cmh=cmh)
+
+
+def miller(gm1=4e-6, g1=0.1e-6, gm2=1e-3, go=40e-6, load=20e-12, cm=10e-12):
+    """A two-stage Miller amplifier: the pair into n1, n1 drives OUT, Cm from n1 to OUT."""
+    G = np.diag([1e-6] * SIZE)
+    C = np.diag([1e-15] * SIZE)
+    G[N1, N1], G[OUT, OUT], G[OUT, N1] = g1, go, gm2
+    g_p, g_n = np.zeros(SIZE), np.zeros(SIZE)
+    # vo = -gm2/go vn1 and vn1 = gm1/g1 vd, so the pair's current leaves n1 with vd
+    g_p[N1], g_n[N1] = gm1, -gm1
+    zero = np.zeros(SIZE)
+    core = cfpfc.Core(G, C, g_p, zero, g_n, zero, np.ones(SIZE), Cm=0.0, Cp=0.0, Cmh=0.0, Cph=0.0, load=load)
+    return cfpfc.with_compensation(core, Cm=cm)
 
 
 # known answers
@@ -106,12 +131,62 @@ def test_small_large_signal_step_matches_linear_step():
 
 def test_compensation_replaces_drawn_capacitors():
     core = one_stage()
-    core = cfpfc.with_compensation(core, 3e-12, 1e-12)
+    core = cfpfc.with_compensation(core, Cm=3e-12, Cp=1e-12, Cmh=4e-12, Cph=2e-12)
     assert core.C[cfpfc.N1, OUT] == pytest.approx(-3e-12)
     assert core.C[cfpfc.N1, cfpfc.N3] == pytest.approx(-1e-12)
-    again = cfpfc.with_compensation(core, 5e-12, 1e-12)
+    assert core.C[MH, OUT] == pytest.approx(-4e-12)
+    assert core.C[cfpfc.PH, cfpfc.N3] == pytest.approx(-2e-12)
+    again = cfpfc.with_compensation(core, Cm=5e-12)
     assert again.C[cfpfc.N1, OUT] == pytest.approx(-5e-12)
-    assert again.C[OUT, OUT] == pytest.approx(1e-15 + 5e-12)
+    assert again.C[OUT, OUT] == pytest.approx(1e-15 + 5e-12 + 4e-12)
+    assert (again.Cm, again.Cp, again.Cmh, again.Cph) == (5e-12, 1e-12, 4e-12, 2e-12)
+
+
+def test_unknown_capacitor_name_fails():
+    with pytest.raises(ValueError, match="Cx"):
+        cfpfc.with_compensation(one_stage(), Cx=1e-12)
+
+
+@pytest.mark.parametrize("frequency", [1e3, 24e3, 1e6])
+def test_held_plate_is_a_series_rc_on_out(frequency):
+    # open loop gm / (go + s CL + s Cmh g / (g + s Cmh)), the corner g / (2 pi Cmh) near 24 kHz
+    gm, go, load, cmh, g_hold = 10e-6, 0.1e-6, 20e-12, 15e-12, 2.26e-6
+    core = with_plate(one_stage(gm=gm, go=go, load=load), cmh, g_hold=g_hold)
+    s = 2j * math.pi * frequency
+    # the idle plate's own 1 fF is in parallel with g_hold, and OUT has 1 fF of its own
+    plate = s * cmh * (g_hold + s * 1e-15) / (g_hold + s * (cmh + 1e-15))
+    expected = gm / (go + s * (load + 1e-15) + plate)
+    assert complex(cfpfc.open_loop(core)(s)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_held_plate_differs_from_its_1khz_capacitance():
+    # above the corner the branch is no longer the 15 pF that it is at 1 kHz
+    held = with_plate(one_stage(), 15e-12, g_hold=2.26e-6)
+    plain = cfpfc.with_load(one_stage(), 20e-12 + 15e-12)
+    s = 2j * math.pi * 100e3
+    assert abs(cfpfc.open_loop(held)(s)) > 1.5 * abs(cfpfc.open_loop(plain)(s))
+
+
+def test_switched_plate_is_a_miller_capacitor():
+    # with MH joined to n1 Cmh adds to Cm; the UGB is gm1 / (2 pi Cm (1 + go / gm2)) with Cm + Cmh
+    gm1, gm2, go = 4e-6, 1e-3, 40e-6
+    normal = with_plate(miller(gm1=gm1, gm2=gm2, go=go, cm=10e-12), 15e-12, g_hold=2.26e-6)
+    heavy = with_plate(miller(gm1=gm1, gm2=gm2, go=go, cm=10e-12), 15e-12, g_switch=1e-3)
+    direct = miller(gm1=gm1, gm2=gm2, go=go, cm=25e-12)
+    ugb_heavy, _ = cfpfc.margins(heavy)
+    assert ugb_heavy == pytest.approx(gm1 / (2 * math.pi * 25e-12 * (1 + go / gm2)), rel=0.01)
+    assert ugb_heavy == pytest.approx(cfpfc.margins(direct)[0], rel=0.01)
+    # held, the plate is no Miller capacitor: the UGB stays near gm1 / (2 pi Cm)
+    assert cfpfc.margins(normal)[0] > 2 * ugb_heavy
+    assert heavy.heavy and not normal.heavy
+
+
+def test_least_damping_picks_the_worse_pair_in_either_order():
+    w = 2 * math.pi * 1e5
+    pairs = [[1, 2 * 0.3 * w, w**2], [1, 2 * 0.8 * 3 * w, 9 * w**2]]
+    for first, second in (pairs, pairs[::-1]):
+        system = control.ss(control.tf([9 * w**4], np.polymul(first, second)))
+        assert cfpfc.least_damping(system) == pytest.approx(0.3, rel=1e-6)
 
 
 # garbled parameters
@@ -121,23 +196,30 @@ def test_nan_in_conductance_raises():
     G = core.G.copy()
     G[0, 0] = math.nan
     with pytest.raises(ValueError, match="finite"):
-        cfpfc.Core(G, core.C, core.g_p, core.c_p, core.g_n, core.c_n, core.v_sat, 0.0, 0.0)
+        cfpfc.Core(G, core.C, core.g_p, core.c_p, core.g_n, core.c_n, core.v_sat, 0.0, 0.0, 0.0, 0.0)
 
 
 def test_wrong_shape_raises():
     core = one_stage()
     with pytest.raises(ValueError, match="matrix"):
-        cfpfc.Core(core.G[:4, :4], core.C, core.g_p, core.c_p, core.g_n, core.c_n, core.v_sat, 0.0, 0.0)
+        cfpfc.Core(core.G[:5, :5], core.C, core.g_p, core.c_p, core.g_n, core.c_n, core.v_sat, 0.0, 0.0, 0.0, 0.0)
 
 
 def test_non_positive_saturation_raises():
     core = one_stage()
     with pytest.raises(ValueError, match="v_sat"):
-        cfpfc.Core(core.G, core.C, core.g_p, core.c_p, core.g_n, core.c_n, -core.v_sat, 0.0, 0.0)
+        cfpfc.Core(core.G, core.C, core.g_p, core.c_p, core.g_n, core.c_n, -core.v_sat, 0.0, 0.0, 0.0, 0.0)
 
 
-def test_large_signal_step_with_a_saturation_voltage_for_each_node():
-    # the cases' extracted core, whose pair reaches n1 and n1d with unequal v_sat
+def test_negative_heavy_capacitor_raises():
+    core = one_stage()
+    with pytest.raises(ValueError, match="negative"):
+        replace(core, Cph=-1e-12)
+
+
+@pytest.mark.parametrize("side", ["high", "heavy_high"])
+def test_large_signal_step_with_a_saturation_voltage_for_each_node(side):
+    # the cases' core in each mode, whose pair reaches n1 and n1d with unequal v_sat
     import json
     from pathlib import Path
 
@@ -145,8 +227,10 @@ def test_large_signal_step_with_a_saturation_voltage_for_each_node():
 
     from model.bench import from_json
     record = json.loads((Path(__file__).resolve().parent / "cases" / "settling_model_tt.json").read_text())
-    core = from_json(record["high"])
+    core = from_json(record[side])
     assert core.v_sat[cfpfc.N1] != core.v_sat[cfpfc.N1D]
+    # the pair does not reach the free plates, which keep a linear column
+    assert core.v_sat[MH] == core.v_sat[cfpfc.PH] == 1.0
     G, C = cfpfc.follower_matrices(core)
     G_linear = G + np.outer(core.g_p, np.eye(SIZE)[OUT])
 

@@ -57,38 +57,65 @@ regenerates.
 ## Model
 
 The model (model/) is the nodal model of the core, (G + sC) v + (g_p + s c_p)
-vp + (g_n + s c_n) vn = 0, at the nodes n1, n1d, n2, n3 and OUT, with the
-load on OUT and INN tied to OUT as a follower. python-control gives its
-open-loop gain, loop gain margins, poles and step response. The large-signal
-follower keeps every term linear except the pair, whose current into n1 and
-n1d saturates as g_p v_sat tanh((vp - vo) / v_sat).
+vp + (g_n + s c_n) vn = 0, at the nodes n1, n1d, n2, n3, OUT, MH and PH, with
+the load on OUT and INN tied to OUT as a follower. MH and PH are the free
+plates of the heavy mode's Cmh (to OUT) and Cph (to n3). In the normal mode
+each is held through its switch at a replica diode (near 380 kOhm at tt), so
+Cmh and Cph hang as series RC branches on OUT and n3, with corners near 28
+and 70 kHz. Folded into a plain load at the admittance deck's 1 kHz, they
+would take the model's least damping at tt and 20 pF from 0.759 to 0.586. In
+the heavy mode a switch of near 1 kOhm (Cmh) and 2 kOhm (Cph) at tt joins
+each plate to n1. python-control gives the model's open-loop gain, loop gain
+margins, poles and step response. The large-signal follower keeps every term
+linear except the pair, whose current into n1 and n1d saturates as g_p v_sat
+tanh((vp - vo) / v_sat).
 
 Its parameters come from the command bench settling_model (`python -m
 model.bench`), which lists scumble_core, scumble_bias and scumble_testpath and
 simulates at the corner that signoff gives it, from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, so the core is the extracted one:
+$SIGNOFF_NETLIST. Every extraction deck drives the HEAVY pin through 1 kOhm
+from VDD (heavy mode) or ground (normal mode), as the benches do.
 
 | Deck | What it gives |
 |---|---|
-| operating point, core and bias as a follower at 0.2 V and at 0.35 V | the node voltages |
-| admittances, every model node and both inputs held at the operating point, one source excited at a time, AC at 1 kHz | G and C of the stages, devices and wiring together, and the input columns |
+| operating point, core and bias as a follower at 0.2 V and at 0.35 V, in each mode | the node voltages |
+| admittances, every model node and both inputs held at the operating point, one source excited at a time, AC at 1 kHz, in each mode | G and C of the stages, switches, devices and wiring together, and the input columns |
 | pair saturation, INP moved by 0.3 V either way with the nodes held | the pair's current into n1 and n1d, hence v_sat |
-| the netlist's cap_cmim instances | the drawn Cm (n1 to OUT) and Cp (n3 to n1) |
-| benches/follower.sp itself, on the same header and netlist | the transistors' 1% settling |
+| the netlist's cap_cmim instances, those of the core's subcircuits included | the drawn Cm (n1 to OUT), Cp (n3 to n1), Cmh (MH to OUT) and Cph (PH to n3) |
+| benches/follower.sp itself, on the same header and netlist, with cload=20p heavy=0 and with cload=100p heavy=1 (in the run folder's heavy/) | the transistors' 1% settling in each mode |
 
 The bench then steps the large-signal model from 0.2 to 0.35 V (linearised at
-0.35 V, from the operating point at 0.2 V) and back, and prints the model's
-and the transistors' 1% settling and error_pct, their difference as a share
-of the transistors' figure: the model_agreement row. It also prints the
-model's DC gain, UGB and phase margin, and writes the parameters to
-core.json in its run folder.
+0.35 V, from the operating point at 0.2 V) and back in each mode, and prints
+these figures:
+
+| Figure | Meaning |
+|---|---|
+| model_settle_us, transistor_settle_us, error_pct | normal mode, 20 pF: the model's and the transistors' 1% settling, and their difference as a share of the transistors' figure (row model_agreement) |
+| model_heavy_settle_us, transistor_heavy_settle_us, error_heavy_pct | the same in the heavy mode at 100 pF (row model_agreement_heavy) |
+| model_gain_db, model_ugb_khz, model_pm_deg | the normal mode's model at 0.35 V |
+| model_gain_db_heavy, model_ugb_khz_heavy, model_pm_deg_heavy | the heavy mode's model at 0.35 V |
+| gm1_us to go_us, gmh_us, gph_us, c1_pf to cl_pf | the normal mode's stage parameters; gmh and gph are the plates' conductances |
+| gmh_us_heavy, gph_us_heavy | the switches from MH and PH to n1 in the heavy mode |
+
+It writes the parameters to core.json in its run folder: the normal mode's
+cores at both levels (low, high) and the heavy mode's (heavy_low,
+heavy_high). The layout does not yet hold the heavy mode's devices, so the
+figures below are from the schematic
+(`signoff sim signoff/scumble.toml settling_model --corner C --schematic -j 2`):
+
+| Corner | Model 1% settling, normal | Transistors | Error | Model 1% settling, heavy | Transistors | Error | Model UGB, normal and heavy |
+|---|---|---|---|---|---|---|---|
+| tt | 10.61 us | 10.80 us | 1.75% | 28.23 us | 28.83 us | 2.08% | 117.1 kHz, 65.4 kHz |
+| slow | 17.71 us | 17.93 us | 1.23% | 46.90 us | 47.68 us | 1.64% | 68.5 kHz, 35.1 kHz |
+| fast | 5.94 us | 6.04 us | 1.73% | 15.74 us | 15.90 us | 0.99% | 223.8 kHz, 142.2 kHz |
 
 `make model` (`python -m model.record`) runs settling_model and the noise
 bench at tt, slow and fast and 200 offset samples at tt, fits S(f) = S_white +
-K / f to the noise, and runs the model over a record of 500 sensor steps at
-each corner (a new level from 0.15 to 0.35 V every 30 us, fixed seed, the
-fitted noise added), reading the error at the end of each hold. It writes
-doc/model.rst and doc/model.png:
+K / f to the noise, and runs the normal mode's model over a record of 500
+sensor steps at each corner (a new level from 0.15 to 0.35 V every 30 us,
+fixed seed, the fitted noise added), reading the error at the end of each
+hold. It writes doc/model.rst and doc/model.png. Its last run was on the
+extracted core before the heavy mode:
 
 | Corner | Model 1% settling | Transistors | Error | Model UGB | RMS error at 30 us | 99% of error with offset |
 |---|---|---|---|---|---|---|
@@ -97,17 +124,35 @@ doc/model.rst and doc/model.png:
 | fast | 5.99 us | 6.04 us | 0.73% | 259.4 kHz | 58.0 uV | 2.03 mV |
 
 `python -m model.compensation CORE_TT CORE_SLOW CORE_FAST` applies the sizing
-rule of Cm and Cp to the extracted model of each corner (the core.json files
-of settling_model): the region where every coefficient of the open-loop
-denominator is positive, then Cp for a least damping of 1/sqrt(2) at typical
-and the Cm of the shortest settling that keeps 100 kHz of UGB at typical, 60
-degrees of phase margin and a least damping of 0.5 at every corner and load
-(10, 20 and 30 pF). On the extracted model it chooses Cm 10.9 pF and Cp 2.4
-pF, against the drawn 9.9 pF and 2.0 pF, whose least damping is 0.632 at
-typical and 0.436 at fast with 30 pF (design failures, entry "Drawn
-compensation under the damping target of the extracted model"). The test
-cases tests/cases/settling_model_*.json are the core.json files of the three
-corners.
+rule to the model of each corner (the core.json files of settling_model) in
+both modes. In each it prints the region where every coefficient of the
+open-loop denominator is positive, then sets the positive-feedback capacitor
+for a least damping of 1/sqrt(2) at typical and takes the Miller capacitor of
+the shortest settling that keeps the mode's UGB target at typical, 60 degrees
+of phase margin and a least damping of 0.5 at every corner and load. It also
+prints the choice of least total capacitance that meets the corner damping,
+phase margin and UGB targets, and the corner table of each choice and of the
+drawn values. At each corner the capacitors carry that corner's cmim spread
+(1.1 at slow, 0.9 at fast).
+
+| Mode | Sized | Loads | Damping target at | UGB target at typical | Drawn |
+|---|---|---|---|---|---|
+| normal | Cm, Cp | 10, 20, 30 pF | 20 pF | 100 kHz (60 kHz left at slow) | 9.9 pF, 2.0 pF |
+| heavy | Cmh, Cph, beside the drawn Cm and Cp | 30, 100 pF | 100 pF | 55 kHz (30 kHz left at slow) | 15.1 pF, 6.0 pF |
+
+On the schematic's model the rule gives:
+
+| Mode | Butterworth choice | Least total | Drawn: least damping, least PM, UGB at typical and slow |
+|---|---|---|---|
+| normal | Cm 7.2 pF, Cp 2.2 pF | Cm 7.1 pF, Cp 2.3 pF | 0.569 (fast, 30 pF), 94.2 deg, 117.1 kHz, 68.4 kHz (20 pF) |
+| heavy | Cmh 13.8 pF, Cph 15.0 pF | Cmh 12.0 pF, Cph 9.5 pF | 0.480 (fast, 100 pF), 92.3 deg, 65.4 kHz, 35.1 kHz (100 pF) |
+
+The heavy mode's Butterworth choice needs 9.0 pF more of Cph than is drawn,
+more MIM than the core's area allows. The drawn heavy values miss the corner
+damping of 0.5 at fast with 100 pF, and the least total meets it with 0.4 pF
+more capacitance than is drawn. The test cases
+tests/cases/settling_model_*.json are the core.json files of the three
+corners, written by tests/cases/make_settling_model.py.
 
 ## Results
 
