@@ -1,12 +1,13 @@
 .subckt scumble_heavy N1 N3 OUT MH PH IB HEAVY VDD VSS
 * heavy-load compensation, switched at the n1 end
-* Cm rises from 9.9 to 25.0 pF and Cp from 2.0 to 8.0 pF with HEAVY high
+* Cm rises from 9.9 to 25.0 pF and Cp from 2.0 to 9.5 pF with HEAVY high
+* Cph is set for the sizing rule's corner damping of 0.5 at 100 pF with the Miller part fixed
 xcmh_a MH OUT cap_cmim w=70.9u l=70.9u
 xcmh_b MH OUT cap_cmim w=70.9u l=70.9u
-xcph PH N3 cap_cmim w=63.2u l=63.2u
+xcph PH N3 cap_cmim w=70.7u l=70.7u
 
 * n1 sits near 0.23 V, so an nmos switch has 0.6 V of gate drive even at slow
-* 4u/0.5u is near 3 kOhm at slow, a series zero near 3.5 MHz with the 15.1 pF
+* 4u/0.5u is near 2 kOhm at slow, a series zero near 5 MHz with the 15.1 pF
 xswitch_m MH HEAVY N1 VSS sg13_lv_nmos w=4u l=0.5u ng=2
 xswitch_p PH HEAVY N1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
