@@ -22,7 +22,7 @@ def test_values():
 
 
 def test_flattened_core(devices):
-    assert len(devices) == 28
+    assert len(devices) == 43
     model, nets, size = devices["xinput.xpair_p"]
     assert model == "sg13_lv_pmos"
     assert nets == ["N1", "INP", "xinput.TAIL", "xinput.TAIL"]
@@ -33,6 +33,11 @@ def test_flattened_core(devices):
     assert devices["xoutput.xpull_down"][2]["w"] == pytest.approx(44e-6)
     assert devices["xcp"][1] == ["N3", "N1"]
     assert devices["xgain_p.xload"][1] == ["N3", "VBN", "VSS", "VSS"]
+    # the heavy-load mode: its free plates at the parent's level, its inner nets by path
+    assert devices["xheavy.xcmh_a"][1] == ["MH", "OUT"]
+    assert devices["xheavy.xcph"][1] == ["PH", "N3"]
+    assert devices["xheavy.xhold_m"][1] == ["MH", "xheavy.HEAVYB", "xheavy.VHM", "VSS"]
+    assert devices["xheavy.xswitch_m"][2] == {"w": pytest.approx(4e-6), "l": pytest.approx(0.5e-6), "ng": 2}
 
 
 def test_unparsed_line_fails():
@@ -44,3 +49,69 @@ def test_unplaced_device_fails(devices):
     devices["xspare"] = devices.pop("xmaster")
     with pytest.raises(AssertionError, match="placed once"):
         core.draw(devices)
+
+
+def test_pull_down_folds_in_equal_parts(devices):
+    parts = [core.part(devices, f"{core.PULL_DOWN}/{k}") for k in range(1, 5)]
+    assert {(model, tuple(nets)) for model, nets, *_ in parts} == {("sg13_lv_nmos", ("OUT", "N1", "VSS", "VSS"))}
+    assert [ng for *_, ng in parts] == [11] * 4
+    assert sum(w for _, _, w, _, _ in parts) == pytest.approx(44e-6)
+    assert [w / ng for _, _, w, _, ng in parts] == [pytest.approx(1e-6)] * 4
+
+
+def test_fold_that_does_not_divide_fails(devices, monkeypatch):
+    monkeypatch.setitem(core.FOLD, core.PULL_DOWN, 5)
+    with pytest.raises(AssertionError, match="do not fold"):
+        core.part(devices, core.PULL_DOWN + "/1")
+
+
+def test_squares_tile_in_rows(devices):
+    square = core.squares(devices)
+    gap = core.SQUARE_GAP
+    # bottom row from the origin, the top row above the tallest square of the bottom one
+    assert square["xcm_a"][:4] == pytest.approx((0, 0, 57.4, 57.4))
+    assert square["xcm_b"][:2] == pytest.approx((57.4 + gap, 0))
+    assert square["xheavy.xcph"][:4] == pytest.approx((2 * 57.4 + 2 * gap, 0, 2 * 57.4 + 2 * gap + 63.2, 63.2))
+    assert square["xheavy.xcmh_a"][:2] == pytest.approx((0, 63.2 + gap))
+    assert square["xcp"][:4] == pytest.approx((2 * 70.9 + 2 * gap, 63.2 + gap, 2 * 70.9 + 2 * gap + 36.5,
+                                               63.2 + gap + 36.5))
+    assert square["xcp"][4:] == ("N3", "N1")
+
+
+def test_cp_top_plate_links_down_to_the_cph_bottom_plate(devices):
+    links = core.links(core.squares(devices))
+    assert list(links) == ["xheavy.xcph"]
+    upper, x = links["xheavy.xcph"]
+    assert upper == "xcp"
+    # the middle of the overlap of the two squares
+    assert x == pytest.approx((2 * 70.9 + 2 * core.SQUARE_GAP + 2 * 57.4 + 2 * core.SQUARE_GAP + 63.2) / 2)
+
+
+def test_no_link_where_the_nets_differ(devices):
+    devices["xheavy.xcph"] = ("cap_cmim", ["PH", "N2"], devices["xheavy.xcph"][2])
+    assert core.links(core.squares(devices)) == {}
+
+
+def plan_of(*channels):
+    """A plan of bands whose channels hold {net: track y} with pins {net: [x]}."""
+    return [core.Placed(0.0, 20.0, min(t.values()) - 0.5, max(t.values()) + 0.5, t, p) for t, p in channels]
+
+
+def test_trunk_runs_down_its_own_drop():
+    plan = plan_of(({"A": 10.0, "B": 9.0}, {"A": [5.0], "B": [6.0]}), ({"A": 0.0}, {"A": [5.0]}))
+    drops = [[("A", 5.0, 12.0), ("B", 6.0, 12.0)], [("A", 5.0, 2.0)]]
+    assert core.trunks(plan, drops) == {"A": pytest.approx(5.0)}
+
+
+@pytest.mark.parametrize("other, expected", [(5.3, 4.3), (4.7, 5.7)])
+def test_trunk_keeps_clear_of_other_drops(other, expected):
+    # another net's drop beside the own one; the nearest free column on the far side of the own drop
+    plan = plan_of(({"A": 10.0, "B": 9.0}, {"A": [5.0], "B": [other]}), ({"A": 0.0}, {"A": [5.0]}))
+    drops = [[("A", 5.0, 12.0), ("B", other, 12.0)], [("A", 5.0, 2.0)]]
+    assert core.trunks(plan, drops) == {"A": pytest.approx(expected, abs=0.051)}
+
+
+def test_drops_side_by_side_fail():
+    core.check_drops([[("A", 5.0, 1.0), ("B", 5.8, 1.0)]])
+    with pytest.raises(AssertionError, match="meet"):
+        core.check_drops([[("A", 5.0, 1.0), ("B", 5.5, 1.0)]])

@@ -255,31 +255,54 @@ on the same netlists as the rows, the core extracted.
 places the kit's PCells and wires them, and writes the drawing doc/core.png.
 The script reads every device's size from the core's subcircuits, so a resize
 is redrawn by running it again; the position of each device is set in the
-script.
+script (FLOORPLAN for the MIM squares, BANDS for the transistors).
+
+The six MIM squares take 21,970 um2 of the cell, so the transistors sit under
+them, wired in Metal1 to Metal4 alone. They sit only under the squares whose
+bottom plate is OUT, the net of lowest impedance, and none lies under Cp or
+Cph.
 
 | Part | Placement |
 |---|---|
-| mirror, vbn diode, stage-2 driver, stage-3 load, stage-4 pull-down | one row of equal 1 um x 4 um fingers with a dummy at each end, a ptap strip along it |
-| input pair | two rows of 10 um x 4 um fingers, ABBA over BAAB, a dummy at each row end; its own n-well, tied to the tail node |
-| PMOS on VDD (master diode, vbn source, tails, stage-2 load, stage-3 driver, pull-up) | one row in one n-well with an ntap strip |
-| Cp, Cm in two squares | MIM beside the pull-up |
-| wiring | a channel of Metal4 tracks, one a net, between the rows; Metal3 from the NMOS row, Metal5 from above; ports labelled on Metal4 |
+| MIM squares | two rows, 4.4 um apart: Cmh (two 70.9 um squares) and Cp (36.5 um) above, Cm (two 57.4 um squares) and Cph (63.2 um) below, Cp over Cph |
+| stage-4 pull-down | 44 fingers of 1 um x 4 um folded in four parts of 11, two parts a band, a dummy at each band end |
+| mirror | one band, D1 O1 D2 O2 O3 D3 O4 D4 in units of two fingers, a dummy at each end |
+| vbn diode, stage-2 driver, stage-3 load and feedforward | one band of the same fingers, a dummy at each end |
+| heavy mode's replicas; its switches, holds and inverter | one band, the replicas with a dummy at each end |
+| input pair | two rows of 10 um x 4 um fingers, ABBA over BAAB, a dummy at each row end; its own n-well, tied to the tail node by an ntap strip below and above |
+| PMOS on VDD (tails, master diode, vbn and replica sources, inverter, stage-2 load, stage-3 driver, pull-up) | one row in one n-well with an ntap strip, beside the pair |
+| NMOS | each band with a ptap strip above it |
+
+| Wiring | Layers |
+|---|---|
+| device nets | drain and source bars on Metal2 across each device, gates on a poly and Metal1 bar below it, all dropped on Metal3 to the band's channel |
+| channels | one Metal4 track a net below each band; N1 nearest the devices, then OUT |
+| between channels | a Metal3 trunk for each net in several channels, in the free column that adds the least track |
+| bottom plates | Via4 up from the tracks of the plate's net that run under it; Cph's (n3) through a TopMetal1 link from Cp's top plate across the gap |
+| top plates | TopMetal1 out to a TopVia1 on a Metal5 island in the gap beside the square, Via4 down to the net's track |
+| ports | labelled on their Metal4 tracks |
 
 `signoff run signoff/core.toml` signs off the drawn core alone at the tt,
 slow and fast corners, with its own open-loop bench (the core biased by
-scumble_bias, 20 pF); its last line is SIGNOFF PASS.
+scumble_bias, 20 pF) and the size of the drawing (`python -m layout.measure`
+prints the width, height and aspect of the top cell's bounding box); its last
+line is SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation (density and antenna rules not run) |
-| LVS | 28 devices and 6 ports match |
-| Size | 374.6 um x 87.9 um, 32,936 um2 |
-| Wiring capacitance, extracted | 532 fF |
-| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.4 and 99.0 dB at tt, 99.2 and 100.3 dB at slow, 91.5 and 96.9 dB at fast (at least 85 dB) |
+| LVS | 43 devices and 7 ports match |
+| Size | 188.3 um x 139.7 um, 26,306 um2 (at most 30,000 um2) |
+| Aspect, longer side over shorter | 1.35 (at most 2) |
+| Wiring capacitance, extracted | 991 fF |
+| DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.4 and 99.0 dB at tt, 99.2 and 100.3 dB at slow, 91.4 and 96.9 dB at fast (at least 85 dB) |
 | Planted fault, pair well tied to VDD | caught by LVS |
 
-The core is 10% larger than the 0.03 mm2 that the plan set as its target,
-because the n-channel row of 76 fingers sets its width.
+Of the wiring capacitance, about 230 fF is the bottom plates of Cm and Cmh
+(OUT) to the substrate and about 45 fF that of Cph, which hangs on n3 because
+n3 is Cph's bottom plate in the schematic. N1 carries 214 fF, 64 fF of it to
+OUT (mostly its tracks under the OUT plates, in parallel with Cm); n3 79 fF,
+n2 22 fF and n1d 86 fF.
 
 `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules
 of the specification on the drawn core with the project's own script
@@ -288,12 +311,13 @@ each and fails on a violation. On this layout it gives:
 
 | Rule | Worst | Limit |
 |---|---|---|
-| LU.b, N+ to the nearest substrate tie | 2.40 um | at most 20 um |
-| Metal1 beside a line wider than 0.3 um | 0.87 um | at least 0.22 um |
+| LU.b, N+ to the nearest substrate tie | 3.50 um | at most 20 um |
+| Metal1 beside a line wider than 0.3 um | 0.97 um | at least 0.22 um |
 | Metal2 beside a line wider than 0.39 um | no such pair over a run above 1 um | at least 0.24 um |
-| Metal3 beside a line wider than 0.39 um | 1.00 um | at least 0.24 um |
-| Metal4 beside a line wider than 0.39 um | 0.50 um | at least 0.24 um |
-| Metal5 beside a line wider than 0.39 um | 4.00 um | at least 0.24 um (0.6 um past 10 um) |
+| Metal3 beside a line wider than 0.39 um | no line that wide | at least 0.24 um |
+| Metal4 beside a line wider than 0.39 um | no line that wide | at least 0.24 um |
+| Metal5 beside a line wider than 0.39 um | 0.65 um | at least 0.24 um |
+| Metal5 beside a line wider than 10 um | 3.20 um | at least 0.6 um |
 | TopMetal2 | not used by the core | |
 
 ## Logic
@@ -480,7 +504,7 @@ signoff/scumble.limits.toml.
 | make logic | the sequencer's self-checking bench and reset test in Icarus, into build/logic/ |
 | make flow | the sequencer through the stock OpenROAD flow into build/flow/, timed at slow and fast (`python -m flow.bench`) |
 | make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
-| make test | pytest on the model, the gm/ID tables, the measurements, the layout rule script, the logic benches' parser and the flow's report parsing |
+| make test | pytest on the model, the gm/ID tables, the measurements, the layout script, its rule and size scripts, the logic benches' parser and the flow's report parsing |
 | make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
 | make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
 | make model | settling_model and noise at tt, slow and fast and 200 offset samples, then the model's sensor record, into doc/model.rst and doc/model.png (`python -m model.record`) |
@@ -503,7 +527,7 @@ The tools that the project needs are not installed by it:
 
 `signoff run signoff/scumble.toml` judges every row of the specification at
 the tt, slow and fast corners, and `signoff run signoff/core.toml` signs off
-the drawn core with DRC, LVS and its own row. Only a last line of SIGNOFF PASS
+the drawn core with DRC, LVS and its own rows. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which lists each row not yet met and each part of the
 specification not yet built, with its reason, and which CI prints. It is
