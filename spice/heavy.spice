@@ -4,7 +4,7 @@
 * Cph is set for the sizing rule's corner damping of 0.5 at 100 pF with the Miller part fixed
 xcmh_a MH OUT cap_cmim w=70.9u l=70.9u
 xcmh_b MH OUT cap_cmim w=70.9u l=70.9u
-xcph PH N3 cap_cmim w=70.7u l=70.7u
+xcph N3 PH cap_cmim w=70.7u l=70.7u
 
 * n1 sits near 0.23 V, so an nmos switch has 0.6 V of gate drive even at slow
 * 4u/0.5u is near 2 kOhm at slow, a series zero near 5 MHz with the 15.1 pF

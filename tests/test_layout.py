@@ -35,7 +35,7 @@ def test_flattened_core(devices):
     assert devices["xgain_p.xload"][1] == ["N3", "VBN", "VSS", "VSS"]
     # the heavy-load mode: its free plates at the parent's level, its inner nets by path
     assert devices["xheavy.xcmh_a"][1] == ["MH", "OUT"]
-    assert devices["xheavy.xcph"][1] == ["PH", "N3"]
+    assert devices["xheavy.xcph"][1] == ["N3", "PH"]
     assert devices["xheavy.xhold_m"][1] == ["MH", "xheavy.HEAVYB", "xheavy.VHM", "VSS"]
     assert devices["xheavy.xswitch_m"][2] == {"w": pytest.approx(4e-6), "l": pytest.approx(0.5e-6), "ng": 2}
 
@@ -71,23 +71,26 @@ def test_squares_tile_in_rows(devices):
     # bottom row from the origin, the top row above the tallest square of the bottom one
     assert square["xcm_a"][:4] == pytest.approx((0, 0, 57.4, 57.4))
     assert square["xcm_b"][:2] == pytest.approx((57.4 + gap, 0))
-    assert square["xheavy.xcph"][:4] == pytest.approx((2 * 57.4 + 2 * gap, 0, 2 * 57.4 + 2 * gap + 63.2, 63.2))
-    assert square["xheavy.xcmh_a"][:2] == pytest.approx((0, 63.2 + gap))
-    assert square["xcp"][:4] == pytest.approx((2 * 70.9 + 2 * gap, 63.2 + gap, 2 * 70.9 + 2 * gap + 36.5,
-                                               63.2 + gap + 36.5))
+    assert square["xheavy.xcph"][:4] == pytest.approx((2 * 57.4 + 2 * gap, 0, 2 * 57.4 + 2 * gap + 70.7, 70.7))
+    assert square["xheavy.xcmh_a"][:2] == pytest.approx((0, 70.7 + gap))
+    assert square["xcp"][:4] == pytest.approx((2 * 70.9 + 2 * gap, 70.7 + gap, 2 * 70.9 + 2 * gap + 36.5,
+                                               70.7 + gap + 36.5))
     assert square["xcp"][4:] == ("N3", "N1")
 
 
-def test_cp_top_plate_links_down_to_the_cph_bottom_plate(devices):
+def test_cp_top_plate_links_down_to_a_bottom_plate_of_its_net(devices):
+    # the drawn Cph has n3 on its top plate; with n3 on its bottom plate the two squares link
+    devices["xheavy.xcph"] = ("cap_cmim", ["PH", "N3"], devices["xheavy.xcph"][2])
     links = core.links(core.squares(devices))
     assert list(links) == ["xheavy.xcph"]
     upper, x = links["xheavy.xcph"]
     assert upper == "xcp"
-    # the middle of the overlap of the two squares
-    assert x == pytest.approx((2 * 70.9 + 2 * core.SQUARE_GAP + 2 * 57.4 + 2 * core.SQUARE_GAP + 63.2) / 2)
+    # the middle of the overlap of the two squares, here the whole width of Cp
+    assert x == pytest.approx(2 * 70.9 + 2 * core.SQUARE_GAP + 36.5 / 2)
 
 
 def test_no_link_where_the_nets_differ(devices):
+    assert core.links(core.squares(devices)) == {}
     devices["xheavy.xcph"] = ("cap_cmim", ["PH", "N2"], devices["xheavy.xcph"][2])
     assert core.links(core.squares(devices)) == {}
 

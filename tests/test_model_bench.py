@@ -54,9 +54,9 @@ def test_compensation_caps_of_the_schematic(tmp_path):
     # two 57.4 um squares and one 36.5 um square at 1.5 fF/um2 and 40 aF/um of edge
     assert caps["Cm"] == pytest.approx(2 * cmim(57.4))
     assert caps["Cp"] == pytest.approx(cmim(36.5))
-    # inside scumble_heavy, two 70.9 um squares from MH to OUT and one 63.2 um square from PH to N3
+    # inside scumble_heavy, two 70.9 um squares from MH to OUT and one 70.7 um square from N3 to PH
     assert caps["Cmh"] == pytest.approx(2 * cmim(70.9))
-    assert caps["Cph"] == pytest.approx(cmim(63.2))
+    assert caps["Cph"] == pytest.approx(cmim(70.7))
     wcs = extract.compensation_caps(schematic(tmp_path), "wcs")
     assert wcs["Cm"] == pytest.approx(1.1 * caps["Cm"])
     assert wcs["Cph"] == pytest.approx(1.1 * caps["Cph"])
