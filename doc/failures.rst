@@ -111,16 +111,23 @@ Good follower runs rejected by the measurement
 Drawn compensation under the damping target of the extracted model
    Cm 9.9 pF and Cp 2.0 pF were chosen on the four-node model, with the
    schematic's operating point and the corners as scaled gm. On the nodal
-   model of the extracted core (``python -m model.compensation`` on the core.json
-   of the three settling_model runs) the least damping of the follower's
-   poles is 0.632 at typical with 20 pF, under the 1/sqrt(2) of the sizing
-   rule, and 0.436 at fast with 30 pF, under its floor of 0.5. The same rule
-   chooses Cm 10.9 pF and Cp 2.4 pF there. The cause is the n1d node and the
-   device and wiring capacitances that the four-node model left out. The
-   core was not redrawn, because the transistors keep 101.5 degrees of phase
-   margin or more and at most 5.7% of ringing of a 10 mV step, and the
-   damping floor is the project's own target, not a limit of the
-   specification.
+   model of the first extracted core (``python -m model.compensation`` on the
+   core.json of the three settling_model runs) the least damping of the
+   follower's poles was 0.632 at typical with 20 pF, under the 1/sqrt(2) of
+   the sizing rule, and 0.436 at fast with 30 pF, under its floor of 0.5. The
+   same rule chose Cm 10.9 pF and Cp 2.4 pF there. The cause is the n1d node
+   and the device and wiring capacitances that the four-node model left out.
+   With Cm 10.9 pF and Cp 2.4 pF in the schematic, the slow corner's UGB fell
+   to 63.1 kHz (``signoff sim signoff/scumble.toml openloop --corner slow
+   --schematic --at vcm=0.35``), within 5% of the specification's 60 kHz
+   before any wiring, so that choice was not drawn. The heavy mode's held
+   plates then added damping in the normal mode: on the redrawn core's
+   extracted model (tests/cases/settling_model_*.json) the drawn values keep
+   a least damping of 0.545 at fast with 30 pF, above the floor, and the rule
+   now chooses Cm 7.7 pF and Cp 2.4 pF for the shortest settling. That choice
+   was not drawn either, because it raises the UGB 1.4 times at every corner
+   and moves every row of the first version, each of which holds with the
+   drawn values.
 
 Self-test blind to a slow amplifier
    The first sequencer took each reading when a phase's count ran out,
@@ -142,3 +149,50 @@ Layout builds of two planted faults collided
    file of a fixed name in the temp folder, so one build failed with that
    file missing. layout/core.py now gives every PCell process a temp folder
    of its own.
+
+Held plates folded into a load by the one-point admittance
+   The model's admittance deck measures the core at 1 kHz, where a held
+   plate's capacitor (about 380 kOhm to its replica, corners near 28 and
+   70 kHz) looks like a plain capacitor to ground. Folded into the nodes
+   n1 to OUT, the two held branches became 15 and 6 pF of load on OUT and
+   n3 at every frequency, and the model's typical damping at 20 pF fell from
+   0.759 to 0.586, its phase margin from 97 to 81 degrees. The free plates
+   MH and PH are now nodes of the model, so each branch keeps its corner.
+
+Butterworth alignment of the heavy mode beyond the core's area
+   The sizing rule in the heavy mode (typical least damping 1/sqrt(2) at
+   100 pF by Cph, then the shortest settling that keeps 55 kHz of typical
+   UGB, a corner damping of 0.5 and 60 degrees at 30 and 100 pF) chooses
+   Cmh 14.5 pF and Cph 14.9 pF on the extracted model, 29.4 pF of added MIM
+   or about 19,600 um2. With the normal mode's 8,900 um2 of MIM and the
+   devices, that core could not be held to the 30,000 um2 of the plan. The
+   drawn Cmh of 15.1 pF brings the crossing to 65 to 70 kHz at typical, and
+   Cph was then set for the rule's corner floor alone (next entry). The
+   rule's least total capacitance, Cmh 12.6 pF and Cph 9.5 pF, is 0.5 pF
+   smaller than the drawn 22.6 pF and was not drawn.
+
+Heavy positive-feedback capacitor under the damping floor
+   The first drawn Cph of 6.0 pF gave a least damping of 0.480 at fast with
+   100 pF on the nodal model of the schematic, under the rule's floor of 0.5,
+   although the transistors rang only 3.8% there (``signoff sim
+   signoff/scumble.toml loopgain --corner fast --schematic --at cload=100p
+   --at heavy=1 --at vcm=0.15``). Cph is now 7.5 pF (one 70.7 um square),
+   which gives 0.502 on the extracted model.
+
+Planted Miller fault no longer caught by the phase margin
+   With one Cm square on n1 alone, the phase-margin row had caught the fault
+   at 34.8 degrees at fast with 30 pF. On the redrawn core with the held
+   plates the same fault leaves 66.6 degrees there, above the row's 55, and
+   the 10 mV step rings 15.2% (fault run of ``signoff run
+   signoff/scumble.toml``). The fault is now aimed at the ringing row, whose
+   limit is 10%.
+
+Heavy fault voided by a floating plate
+   The first planted fault of the heavy mode drove the Miller switch alone
+   from the inverted line, so with HEAVY high the plate MH floated between
+   two off switches. At slow with 30 pF the loop gain then came out negative
+   at 1 Hz, the loopgain measurement refused the run, and signoff counted the
+   row as not measured rather than failed. The fault now swaps both gate
+   lines of the Miller switch and its hold, a slip that leaves no node
+   floating.
+
