@@ -313,3 +313,90 @@ circuit made slower or broken on purpose.
        phase_margin row. The model, linearised at 20 pF, does not stand in for
        the phase-margin row.
      - fault miller_half_open in the scumble configuration
+
+Review of the signed-off first version
+--------------------------------------
+
+The first version was reviewed after it was built and signed off, from the
+loop-gain data of a clean-clone CI run and from runs of the loopgain bench at
+other loads on the extracted core. The fixes belong to the second version
+(heavy-load mode and redrawn core). Figures of the fixes are from ``signoff
+run signoff/scumble.toml`` and ``signoff run signoff/core.toml`` on the
+redrawn core, and from ``python -m model.compensation`` on
+tests/cases/settling_model_*.json.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The phase margin at the unity crossing read 101.5 degrees at fast with
+       30 pF while the 10 mV step rang 5.7%. The loop gain stayed within 3 dB
+       of unity for an octave above the crossing (gain margin 13.4 dB, least
+       abs(1 + L) 0.67 near 1 MHz), so the crossing's phase missed the
+       closed-loop pair.
+     - moderate
+     - The loopgain bench also prints the gain margin and the least
+       abs(1 + L). Gain margin (at least 10 dB) and ringing (at most 10%) are
+       rows at 10 and 30 pF, both vcm and every corner. The held plates of the
+       heavy mode damp the pair: at fast with 30 pF the step now rings under
+       0.01%, with 16.1 dB of gain margin.
+     - gain_margin and ringing rows; the datasheet's stability table
+   * - 2
+     - A floor of 0.5 on the least abs(1 + L) passes a follower at 47 pF that
+       rings 18.6%, and allows a closed-loop peak of 2.
+     - moderate
+     - The least abs(1 + L) is printed and not judged. The ringing rows
+       judge every load and corner of both modes, with the gain-margin rows
+       beside them.
+     - ringing, ringing_heavy, gain_margin and gain_margin_heavy rows
+   * - 3
+     - A Miller capacitor switched in by HEAVY with its free plate at OUT's
+       level (0.35 V) while n1 sits near 0.23 V moves n1 by about 70 mV when
+       the switch closes, and OUT is wrong for 15 to 20 us.
+     - moderate
+     - Each free plate is held at a replica diode of the n1 level of its own
+       while HEAVY is low. After HEAVY rises during a 0.35 V hold, OUT moves
+       by at most 2.96 mV (fast) and is back within 1.5 mV in 3.71 us; after
+       it falls it stays within the band.
+     - heavy_change row at every corner
+   * - 4
+     - At 100 pF the follower had 26.7 degrees of phase margin at tt and 11.1
+       at fast, with 42% to 64% of ringing.
+     - serious for the second version
+     - The heavy mode adds 15.1 pF to Cm and 7.5 pF to Cp. At 100 pF it keeps
+       84.0 degrees or more, 18.4 dB of gain margin or more, at most 4.05% of
+       ringing, 37.1 kHz of UGB at slow and 49.2 us of 1% settling at slow,
+       with the same 6.47 uW at tt.
+     - phase_margin_heavy, gain_margin_heavy, ringing_heavy, ugb_heavy,
+       follower_heavy, power_heavy rows; fault heavy_switch_inverted
+   * - 5
+     - The drawn Cm and Cp (9.9 and 2.0 pF) were not the sizing rule's choice
+       on the extracted model (10.9 and 2.4 pF), and the model's least damping
+       was 0.436 at fast with 30 pF, under the rule's floor of 0.5.
+     - moderate
+     - The rule was rerun in both modes on the redrawn core's extracted
+       model, which now holds the plates MH and PH. The drawn normal-mode
+       values keep a least damping of 0.545 and were not redrawn to the rule's
+       new choice (Cm 7.7 pF, Cp 2.4 pF); the heavy mode's Cph was raised to
+       7.5 pF for a least damping of 0.502 at fast with 100 pF. The reasons
+       are in the design failures.
+     - ``python -m model.compensation`` (tests/test_compensation.py);
+       ringing rows in both modes
+   * - 6
+     - The core was a 375 x 88 um strip (4.3 to 1), 32,936 um2, 10% over the
+       plan's 0.03 mm2. The 44-finger pull-down set its width and lengthened
+       the wiring of n1.
+     - moderate
+     - Redrawn with the heavy mode's devices: the transistors lie under the
+       MIM squares whose bottom plate is OUT, the pull-down folds into four
+       parts of 11 fingers, and the pair and mirror stay in common centroid
+       with dummies. 195.5 x 147.2 um, 28,778 um2, aspect 1.33. The wiring
+       capacitance rose from 532 to 979 fF, mostly the OUT bottom plates over
+       the substrate.
+     - area and aspect rows of signoff/core.toml, with its DRC and LVS

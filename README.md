@@ -3,7 +3,8 @@
 scumble is a four-stage microwatt CMOS operational amplifier for the always-on
 domain of an IHP SG13G2 sensor hub. It buffers a slow, low-biased sensor bridge
 onto a 20 pF sampling and routing load from a 0.9 V rail, with more than 85 dB
-of open-loop gain in under 8 uW. It is compensated by cross-feedforward
+of open-loop gain in under 8 uW. A static pin, HEAVY, sets a heavy-load mode
+for 30 to 100 pF. It is compensated by cross-feedforward
 positive feedback frequency compensation (CFPFC): a Miller capacitor Cm from
 the output to the first stage, a capacitor Cp in a positive-feedback loop
 around the two inner stages, and feedforward transconductors that bypass them.
@@ -28,16 +29,19 @@ is SystemVerilog under rtl/.
   bias: beta multiplier with rhigh and start-up -> IBCORE, IBTEST (test only), READY
   test path: input and feedback switches, rppd ladder, two window comparators
   sequencer: CLK, TEST_EN, READY -> TEST, LEVEL, WINDOW; ABOVE, BELOW -> DONE, PASS
+  heavy mode: HEAVY closes Cmh (OUT to n1) and Cph (n3 to n1) at n1;
+              while it is low their free plates MH and PH sit on replicas of n1
 ```
 
 | Subcircuit | File | Ports |
 |---|---|---|
-| scumble | spice/scumble.spice | VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY VDD VSS |
-| scumble_core | spice/core.spice | INP INN OUT IB VDD VSS |
+| scumble | spice/scumble.spice | VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY HEAVY VDD VSS |
+| scumble_core | spice/core.spice | INP INN OUT IB HEAVY VDD VSS |
 | scumble_input | spice/input_stage.spice | INP INN N1 N1D VBP VDD VSS |
 | scumble_gain_n | spice/gain_n.spice | N1 N2 VDD VSS |
 | scumble_gain_p | spice/gain_p.spice | N2 N1D VBN N3 VDD VSS |
 | scumble_output | spice/output_stage.spice | N3 N1 OUT VDD VSS |
+| scumble_heavy | spice/heavy.spice | N1 N3 OUT MH PH IB HEAVY VDD VSS |
 | scumble_bias | spice/bias.spice | TEST IBCORE IBTEST READY VDD VSS |
 | scumble_testpath | spice/testpath.spice | VIN INP INN OUT TEST LEVEL WINDOW ABOVE BELOW IB VDD VSS |
 | scumble_ladder | spice/ladder.spice | TEST T1 T2 T3 T4 T5 T6 VDD VSS |
@@ -53,6 +57,38 @@ level without its signal. With the whole load on n1d the feedforward zero sat
 under the loop's crossing (see Design failures). The sizing tables come from
 `make gmid` and are drawn in doc/gmid.png, which `make doc/gmid.png`
 regenerates.
+
+### Heavy-load mode
+
+HEAVY is static, held by the hub's always-on registers, so the sequencer stays
+the only logic. With HEAVY low the amplifier is the first version, for 10 to
+30 pF. With HEAVY high, NMOS switches at n1 add Cmh of 15.1 pF to the Miller
+capacitor and Cph of 7.5 pF to the positive-feedback capacitor, so Cm rises to
+25.0 pF and Cp to 9.5 pF, for 30 to 100 pF. n1 sits near 0.23 V, so the
+switches have 0.6 V of gate drive at the slow corner and their series zero
+lies near 5 MHz. No bias current changes, so the power is the same in both
+modes.
+
+| Pin | Direction | Level | Mode |
+|---|---|---|---|
+| HEAVY | input, static | low (VSS) | normal, load 10 to 30 pF |
+| HEAVY | input, static | high (VDD) | heavy, load 30 to 100 pF |
+
+A capacitor switched in at n1 must not carry the wrong charge: left at OUT's
+level while n1 sits near 0.23 V, closing it would move n1 by tens of
+millivolts and the output current by several times. While HEAVY is low each
+free plate (MH of Cmh, PH of Cph) is therefore held through an NMOS switch at
+a replica diode of the n1 level, a series pair of mirror units fed by half
+the master current. Each plate has a replica of its own, because one replica
+for both would couple OUT into n3 through the two capacitors in series. The
+held capacitors hang on OUT and n3 through about 380 kOhm, which damps the
+normal mode's closed-loop pair. The replicas sit 2 to 6 mV above n1, and the
+heavy_change bench shows the change of mode during a held level.
+
+Every bench takes a deck parameter heavy (0 or 1, default 0), which drives
+HEAVY through 1 kOhm from VDD or VSS, as the control lines are driven. The
+follower and openloop benches also take cload (default 20p). Every row of the
+first version runs with heavy=0.
 
 ## Model
 
@@ -165,41 +201,62 @@ drawn. signoff's table therefore marks every row "met on the schematic". The
 typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
 fast is ff, 1.0 V, 70 C with bcs passives.
 
+The first table is the normal mode (HEAVY low), in which every row of the
+first version keeps its limit. The second is the heavy mode (HEAVY high),
+whose rows are the project's own.
+
 | Figure | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
 | DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | core extracted | 97.4 dB, 99.0 dB | 91.4 dB (fast, 0.15 V) | at least 85 dB |
-| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 130 kHz, 128 kHz | 72.4 kHz (slow, 0.35 V) | at least 60 kHz |
-| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 103.7 deg | 102.5 deg (fast, 0.15 V) | at least 55 deg |
-| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 104.4 deg | 101.5 deg (fast, 0.15 V) | at least 55 deg |
-| Ringing of a 10 mV step (peak less the following valley) | 30 pF | core extracted | 0.55% | 5.7% (fast, 0.15 V) | printed only |
-| 1% settling of a 10 mV step | 10 pF and 30 pF | core extracted | 9.4 to 9.6 us | 15.8 us (slow) | printed only |
-| Power, test path off | | core extracted | 6.26 uW | | at most 8 uW |
-| Input offset sigma | 30 mismatch samples | core extracted | 0.80 mV | | at most 4 mV |
-| Worst input offset magnitude (own row) | 30 mismatch samples | core extracted | 1.82 mV | | at most 12 mV |
+| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 117 kHz, 115 kHz | 67.5 kHz (slow, 0.35 V) | at least 60 kHz |
+| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 97.1 deg | 95.9 deg (fast, 0.15 V) | at least 55 deg |
+| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 95.0 deg | 92.7 deg (fast, 0.15 V) | at least 55 deg |
+| Gain margin of the loop (own row) | 10 pF and 30 pF, both vcm | core extracted | 18.4 dB (30 pF) | 16.1 dB (fast, 30 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step, peak less the following valley (own row) | 10 pF and 30 pF, both vcm | core extracted | 0.22% (10 pF) | 0.59% (slow, 10 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 10 pF and 30 pF, both vcm | core extracted | 0.81 (30 pF) | 0.76 (fast, 30 pF, 0.15 V) | printed only |
+| Power, test path off | | core extracted | 6.47 uW | | at most 8 uW |
+| Input offset sigma | 30 mismatch samples | core extracted | 0.78 mV | | at most 4 mV |
+| Worst input offset magnitude (own row) | 30 mismatch samples | core extracted | 1.77 mV | | at most 12 mV |
 | Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | core extracted | 155 nV/rtHz | 167.6 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
-| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.7 us | 17.7 us (slow) | at most 100 us |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.6 us | 17.7 us (slow) | at most 100 us |
 | Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | below 0.001 mV | -0.024 mV (fast, 0.35 V) | printed only |
-| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 7.7 us, 0 us | 9.5 us (slow, 1 us) | at most 200 us |
+| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 10.8 us, 0 us | 10.8 us (tt, 1 us) | at most 200 us |
 | Self-test PASS | whole circuit with the sequencer | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
-| PSRR at DC | | core extracted | 98.0 dB | 79.8 dB (fast) | at least 50 dB (stretch) |
+| PSRR at DC | | core extracted | 98.0 dB | 79.7 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
-| Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 104.3 deg or more | | at least 60 deg |
-| Model against transistors, follower 1% settling | settling_model bench | model and core extracted | 0.87% | 0.87% (tt) | at most 15% |
+| Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 94.4 deg or more | | at least 60 deg |
+| Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and core extracted | 1.65% | 1.65% (tt) | at most 15% |
 | Sequencer self-checking bench, failed checks | eight cases, follower from the model at tt | RTL | 0 | | at most 0 |
 | Sequencer reset test, unknown outputs | three clears | RTL | 0 | | at most 0 |
 | Sequencer routed, router violations | kit's OpenROAD flow | routed sequencer | 0 | | at most 0 |
 | Sequencer worst setup slack | slow and fast Liberty, 5% derate | routed sequencer | | 6103 ns | at least 0 ns |
 | Sequencer worst hold slack | slow and fast Liberty, 5% derate | routed sequencer | | 0.112 ns | at least 0 ns |
 
+| Heavy-mode figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
+|---|---|---|---|---|---|
+| Phase margin as a follower | 30 pF and 100 pF, both vcm | core extracted | 94.7 deg (100 pF) | 84.0 deg (fast, 100 pF, 0.15 V) | at least 55 deg |
+| Gain margin of the loop | 30 pF and 100 pF, both vcm | core extracted | 20.6 dB (100 pF) | 18.4 dB (fast, 100 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step | 30 pF and 100 pF, both vcm | core extracted | 0.51% (30 pF) | 4.05% (fast, 100 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 30 pF and 100 pF, both vcm | core extracted | 0.77 (100 pF) | 0.72 (fast, 100 pF, 0.15 V) | printed only |
+| Unity-gain bandwidth | 100 pF, both vcm | core extracted | 72.5 kHz, 68.9 kHz | 37.1 kHz (slow, 0.35 V) | at least 30 kHz |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 100 pF | core extracted | 29.9 us | 49.2 us (slow) | at most 100 us |
+| Power, test path off | | core extracted | 6.47 uW | | at most 8 uW |
+| OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | core extracted | 3.66 us | 3.71 us (fast) | at most 100 us |
+| Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | core extracted | -1.89 mV | -2.96 mV (fast) | printed only |
+| Model against transistors, follower 1% settling | settling_model bench, 100 pF | model and core extracted | 2.33% | 2.33% (tt) | at most 15% |
+
 The offset rows run 30 fixed-seed mismatch samples at typical on the same
 netlists as the other rows, so the core's devices carry their extracted
 wiring, which does not bear on a DC offset. The start-up figure at the 1 ms
 ramp is zero because the reference and the follower have settled before the supply reaches 90% of its final value.
 The follower and start-up figures settle to the input's level, so an offset
-of more than 1% of the step fails them. The last whole run ended with SIGNOFF
-PASS, and doc/datasheet.rst (`make datasheet`) is built from its tables.
+of more than 1% of the step fails them. The largest excursion after a change
+of HEAVY follows the rise, when the switches close onto plates held 2 to 6 mV
+above n1; after the fall OUT never leaves the 1.5 mV band. The last whole run
+ended with SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built
+from its tables, with a stability table of every loopgain run in both modes.
 
 ### Self-test cases
 
@@ -302,14 +359,14 @@ The script reads every device's size from the core's subcircuits, so a resize
 is redrawn by running it again; the position of each device is set in the
 script (FLOORPLAN for the MIM squares, BANDS for the transistors).
 
-The six MIM squares take 21,970 um2 of the cell, so the transistors sit under
+The six MIM squares take 22,980 um2 of the cell, so the transistors sit under
 them, wired in Metal1 to Metal4 alone. They sit only under the squares whose
 bottom plate is OUT, the net of lowest impedance, and none lies under Cp or
 Cph.
 
 | Part | Placement |
 |---|---|
-| MIM squares | two rows, 4.4 um apart: Cmh (two 70.9 um squares) and Cp (36.5 um) above, Cm (two 57.4 um squares) and Cph (63.2 um) below, Cp over Cph |
+| MIM squares | two rows, 4.4 um apart: Cmh (two 70.9 um squares) and Cp (36.5 um) above, Cm (two 57.4 um squares) and Cph (70.7 um) below, Cp over Cph |
 | stage-4 pull-down | 44 fingers of 1 um x 4 um folded in four parts of 11, two parts a band, a dummy at each band end |
 | mirror | one band, D1 O1 D2 O2 O3 D3 O4 D4 in units of two fingers, a dummy at each end |
 | vbn diode, stage-2 driver, stage-3 load and feedforward | one band of the same fingers, a dummy at each end |
@@ -323,7 +380,7 @@ Cph.
 | device nets | drain and source bars on Metal2 across each device, gates on a poly and Metal1 bar below it, all dropped on Metal3 to the band's channel |
 | channels | one Metal4 track a net below each band; N1 nearest the devices, then OUT |
 | between channels | a Metal3 trunk for each net in several channels, in the free column that adds the least track |
-| bottom plates | Via4 up from the tracks of the plate's net that run under it; Cph's (n3) through a TopMetal1 link from Cp's top plate across the gap |
+| bottom plates | Via4 up from the tracks of the plate's net that run under it; a square whose bottom plate is the net of the top plate above it is linked across the gap in TopMetal1 (not used by the drawn core) |
 | top plates | TopMetal1 out to a TopVia1 on a Metal5 island in the gap beside the square, Via4 down to the net's track |
 | ports | labelled on their Metal4 tracks |
 
@@ -337,17 +394,16 @@ line is SIGNOFF PASS.
 |---|---|
 | DRC, kit deck | no violation (density and antenna rules not run) |
 | LVS | 43 devices and 7 ports match |
-| Size | 188.3 um x 139.7 um, 26,306 um2 (at most 30,000 um2) |
-| Aspect, longer side over shorter | 1.35 (at most 2) |
-| Wiring capacitance, extracted | 991 fF |
+| Size | 195.5 um x 147.2 um, 28,778 um2 (at most 30,000 um2) |
+| Aspect, longer side over shorter | 1.33 (at most 2) |
+| Wiring capacitance, extracted | 979 fF |
 | DC open-loop gain, extracted core, vcm 0.15 and 0.35 V | 97.4 and 99.0 dB at tt, 99.2 and 100.3 dB at slow, 91.4 and 96.9 dB at fast (at least 85 dB) |
 | Planted fault, pair well tied to VDD | caught by LVS |
 
-Of the wiring capacitance, about 230 fF is the bottom plates of Cm and Cmh
-(OUT) to the substrate and about 45 fF that of Cph, which hangs on n3 because
-n3 is Cph's bottom plate in the schematic. N1 carries 214 fF, 64 fF of it to
-OUT (mostly its tracks under the OUT plates, in parallel with Cm); n3 79 fF,
-n2 22 fF and n1d 86 fF.
+Most of the wiring capacitance against the old strip's 532 fF is the bottom
+plates of Cm and Cmh (OUT) over the substrate. Cph has the free plate PH on
+its bottom plate, so its substrate capacitance hangs on PH, and with HEAVY high
+on n1, rather than on n3.
 
 `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules
 of the specification on the drawn core with the project's own script
