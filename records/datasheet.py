@@ -32,8 +32,8 @@ EXTRACTED = "extracted core, schematic bias and test path"
 
 RECORDS = [
     ("doc/model.rst", "make model", "the model's sensor record, noise fit and offset at each corner"),
-    ("doc/crossings.rst", "make crossings", "the shortest benches at the crossings of supply, temperature and process"),
-    ("doc/mismatch.rst", "make mc", "offset, phase margin, idle power and trip points over mismatch samples"),
+    ("doc/crossings.rst", "make crossings", "the shortest benches at the crossings of supply, temperature and process, in both modes"),
+    ("doc/mismatch.rst", "make mc", "offset, stability in both modes, idle power and trip points over mismatch samples"),
     ("doc/selftest_coverage.rst", "make coverage", "the self-test against slower amplifiers"),
 ]
 
@@ -239,15 +239,19 @@ def main():
 
     model_rows = []
     for corner in CORNERS:
-        try:
-            model_rows.append([CORNER_TEXT[corner], f"{value_of(values, 'model_agreement', corner):.2f}"])
-        except RecordError:
-            model_rows.append([CORNER_TEXT[corner], "not measured"])
+        row = [CORNER_TEXT[corner]]
+        for name in ("model_agreement", "model_agreement_heavy"):
+            try:
+                row.append(f"{value_of(values, name, corner):.2f}")
+            except RecordError:
+                row.append("not measured")
+        model_rows.append(row)
     text += ["Model against transistors", "-------------------------", "",
              "The settling_model bench extracts the model's conductances and capacitances from the core at each "
-             "corner and compares the model's 1% settling of the follower step with the transistor follower's. "
+             "corner and compares the model's 1% settling of the follower step with the transistor follower's, "
+             "at 20 pF in the normal mode and at 100 pF in the heavy mode. "
              "doc/model.rst (``make model``) gives both settling times, and the model's sensor record.", ""]
-    text += rst_table(["Corner", "Settling error of the model (%)"], model_rows)
+    text += rst_table(["Corner", "Settling error, normal (%)", "Settling error, heavy (%)"], model_rows)
     text += [".. image:: model.png", ""]
 
     text += ["Stability", "---------", "",

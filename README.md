@@ -135,15 +135,14 @@ these figures:
 
 It writes the parameters to core.json in its run folder: the normal mode's
 cores at both levels (low, high) and the heavy mode's (heavy_low,
-heavy_high). The layout does not yet hold the heavy mode's devices, so the
-figures below are from the schematic
-(`signoff sim signoff/scumble.toml settling_model --corner C --schematic -j 2`):
+heavy_high). From the run `signoff run signoff/scumble.toml`, on the extracted
+core:
 
 | Corner | Model 1% settling, normal | Transistors | Error | Model 1% settling, heavy | Transistors | Error | Model UGB, normal and heavy |
 |---|---|---|---|---|---|---|---|
-| tt | 10.61 us | 10.80 us | 1.75% | 28.23 us | 28.83 us | 2.08% | 117.1 kHz, 65.4 kHz |
-| slow | 17.71 us | 17.93 us | 1.23% | 46.90 us | 47.68 us | 1.64% | 68.5 kHz, 35.1 kHz |
-| fast | 5.94 us | 6.04 us | 1.73% | 15.74 us | 15.90 us | 0.99% | 223.8 kHz, 142.2 kHz |
+| tt | 10.44 us | 10.62 us | 1.65% | 29.17 us | 29.86 us | 2.33% | 115.6 kHz, 69.2 kHz |
+| slow | 17.49 us | 17.68 us | 1.10% | 48.29 us | 49.24 us | 1.93% | 67.6 kHz, 37.3 kHz |
+| fast | 5.81 us | 5.91 us | 1.62% | 16.34 us | 16.53 us | 1.13% | 220.9 kHz, 144.4 kHz |
 
 `make model` (`python -m model.record`) runs settling_model and the noise
 bench at tt, slow and fast and 200 offset samples at tt, fits S(f) = S_white +
@@ -174,21 +173,22 @@ drawn values. At each corner the capacitors carry that corner's cmim spread
 | Mode | Sized | Loads | Damping target at | UGB target at typical | Drawn |
 |---|---|---|---|---|---|
 | normal | Cm, Cp | 10, 20, 30 pF | 20 pF | 100 kHz (60 kHz left at slow) | 9.9 pF, 2.0 pF |
-| heavy | Cmh, Cph, beside the drawn Cm and Cp | 30, 100 pF | 100 pF | 55 kHz (30 kHz left at slow) | 15.1 pF, 6.0 pF |
+| heavy | Cmh, Cph, beside the drawn Cm and Cp | 30, 100 pF | 100 pF | 55 kHz (30 kHz left at slow) | 15.1 pF, 7.5 pF |
 
-On the schematic's model the rule gives:
+On the extracted model of the three cases the rule gives:
 
 | Mode | Butterworth choice | Least total | Drawn: least damping, least PM, UGB at typical and slow |
 |---|---|---|---|
-| normal | Cm 7.2 pF, Cp 2.2 pF | Cm 7.1 pF, Cp 2.3 pF | 0.569 (fast, 30 pF), 94.2 deg, 117.1 kHz, 68.4 kHz (20 pF) |
-| heavy | Cmh 13.8 pF, Cph 15.0 pF | Cmh 12.0 pF, Cph 9.5 pF | 0.480 (fast, 100 pF), 92.3 deg, 65.4 kHz, 35.1 kHz (100 pF) |
+| normal | Cm 7.7 pF, Cp 2.4 pF | Cm 7.2 pF, Cp 2.9 pF | 0.545 (fast, 30 pF), 93.5 deg, 115.5 kHz, 67.6 kHz (20 pF) |
+| heavy | Cmh 14.5 pF, Cph 14.9 pF | Cmh 12.6 pF, Cph 9.5 pF | 0.502 (fast, 100 pF), 86.7 deg, 69.2 kHz, 37.3 kHz (100 pF) |
 
-The heavy mode's Butterworth choice needs 9.0 pF more of Cph than is drawn,
-more MIM than the core's area allows. The drawn heavy values miss the corner
-damping of 0.5 at fast with 100 pF, and the least total meets it with 0.4 pF
-more capacitance than is drawn. The test cases
+The drawn values meet the rule's corner targets in both modes. The heavy
+mode's Butterworth choice needs 7.4 pF more of Cph than is drawn, more MIM
+than the core's area allows, and the normal mode's would raise the UGB of
+every first-version row 1.4 times; neither is drawn (design failures). The test cases
 tests/cases/settling_model_*.json are the core.json files of the three
-corners, written by tests/cases/make_settling_model.py.
+corners, written by tests/cases/make_settling_model.py from settling_model
+runs on the extracted core.
 
 ## Results
 
