@@ -22,10 +22,11 @@ POSITIVE = ("xcp",)
 # each signoff runs one ngspice, and two run side by side
 PARALLEL = 2
 # the plain benches, which the rows with their own conditions would otherwise sweep; longest first
+# the normal mode alone, since the heavy mode's rows would add runs of their own
 BENCHES = [
     ("selftest", {"enable_delay": "20u", "external_feedback": 1}),
-    ("follower", {}),
-    ("openloop", {"vcm": 0.25}),
+    ("follower", {"heavy": 0, "cload": "20p"}),
+    ("openloop", {"heavy": 0, "cload": "20p", "vcm": 0.25}),
 ]
 LEFT_OUT = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache")
 CAPACITOR = re.compile(r"^(?P<name>x\w+)\s+\S+\s+\S+\s+cap_cmim\s+w=(?P<w>[\d.]+)u\s+l=(?P<l>[\d.]+)u\s*$")

@@ -195,7 +195,7 @@ def main():
     table = read_table(RUN / "spec/table.md")
     values = read_values(RUN / "spec/values.csv")
     overall = verdict()
-    power_runs = [Simulation(CONFIG, "idle", corner, OUT / f"idle_{corner}") for corner in ("slow", "fast")]
+    power_runs = [Simulation(CONFIG, "idle", corner, OUT / f"idle_{corner}", at={"heavy": 0}) for corner in ("slow", "fast")]
     run_all(power_runs, 2)
     power = {"tt": (value_of(values, "power", "tt"), RUN_COMMAND)}
     for simulation in power_runs:
