@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from records.runs import (RecordError, Simulation, corners, failure_section, figures, heading, rst_table, run_all,
-                          spec_rows, record)
+from records.runs import (RecordError, Simulation, applies, corners, failure_section, figures, heading, rst_table,
+                          run_all, spec_rows, record)
 
 CONFIG = "crossings/scumble.toml"
 OUT = Path("build/crossings")
@@ -11,16 +11,18 @@ COMMAND = "make crossings"
 MODULE = "records.crossings"
 # each signoff runs one ngspice at a time, and two run side by side
 PARALLEL = 2
-# longest first, so that the pool ends together
+# longest first, so that the pool ends together; each call sets the mode, so it makes one run
+NORMAL = {"heavy": 0, "cload": "20p"}
+HEAVY = {"heavy": 1, "cload": "100p"}
 BENCHES = [
     ("selftest", [{}]),
-    ("loopgain", [{"cload": cload, "vcm": vcm} for cload in ("10p", "30p") for vcm in (0.15, 0.35)]
+    ("loopgain", [{"heavy": 0, "cload": cload, "vcm": vcm} for cload in ("10p", "30p") for vcm in (0.15, 0.35)]
      + [{"heavy": 1, "cload": cload, "vcm": vcm} for cload in ("30p", "100p") for vcm in (0.15, 0.35)]),
     ("startup", [{"ramp": "1u"}]),
-    ("follower", [{}, {"heavy": 1, "cload": "100p"}]),
+    ("follower", [NORMAL, HEAVY]),
     ("heavy_change", [{}]),
-    ("idle", [{}]),
-    ("openloop", [{"vcm": 0.15}, {"vcm": 0.35}] + [{"heavy": 1, "cload": "100p", "vcm": vcm} for vcm in (0.15, 0.35)]),
+    ("idle", [{"heavy": 0}, {"heavy": 1}]),
+    ("openloop", [{**mode, "vcm": vcm} for mode in (NORMAL, HEAVY) for vcm in (0.15, 0.35)]),
     ("noise", [{"vcm": 0.15}, {"vcm": 0.35}]),
 ]
 PM_TARGET_DEG = 60
@@ -49,9 +51,15 @@ def run_folder_name(detail):
     return detail.rsplit(" at ", 1)[-1].replace("=", "_").replace(" ", "_")
 
 
+def judged_rows(simulation, rows):
+    """signoff's verdicts on the rows that hold at the run's parameters, {name: (status, detail)}."""
+    return {name: verdict for name, verdict in simulation.rows().items()
+            if name not in rows or applies(rows[name], simulation.at)}
+
+
 def verdict(simulation, rows, printed, folder=None):
     words = []
-    for name, (status, detail) in simulation.rows().items():
+    for name, (status, detail) in judged_rows(simulation, rows).items():
         if folder is not None and run_folder_name(detail) != folder.name:
             continue
         value = detail.split(" at ")[0]
@@ -63,7 +71,10 @@ def verdict(simulation, rows, printed, folder=None):
         met = printed["pm_deg"] >= PM_TARGET_DEG
         words.append(f"design target of {PM_TARGET_DEG} deg {'met' if met else 'missed'}")
     if simulation.code != 0 and not any("missed" in word or "not measured" in word for word in words):
-        words.append(f"signoff sim exited with {simulation.code}")
+        other = [name for name, (status, _) in simulation.rows().items()
+                 if name not in judged_rows(simulation, rows) and not status.startswith("met")]
+        words.append(f"signoff sim exited with {simulation.code}"
+                     + (f" on {', '.join(other)}, judged in the other mode" if other else ""))
     return "; ".join(words) or "no row of the specification"
 
 
@@ -96,7 +107,7 @@ def lines_of(simulations, config=CONFIG):
             table.append([simulation.corner, simulation.bench, conditions, shown, judged])
             if "pm_deg" in printed:
                 margins.append((printed["pm_deg"], f"{simulation.corner} with {conditions}"))
-        missed += [f"{name} at {simulation.corner}" for name, (status, _) in simulation.rows().items()
+        missed += [f"{name} at {simulation.corner}" for name, (status, _) in judged_rows(simulation, rows).items()
                    if name in rows and binding(rows[name]) and not status.startswith("met")]
     least = min(margins) if margins else None
     outcome = [
@@ -120,7 +131,9 @@ def lines_of(simulations, config=CONFIG):
         "from their schematics. A verdict names each row of the specification that",
         "holds at every corner, with signoff's status and value. Rows that the specification",
         "states at one corner alone (power, the typical follower and the slow settling) are",
-        "judged by signoff all the same, and are marked as not binding here.",
+        "judged by signoff all the same, and are marked as not binding here. signoff judges",
+        "every row of a bench at the parameters of a call, so a row of one mode on a run of the",
+        "other is left out of the verdict.",
         f"The loop gain also shows the design target of {PM_TARGET_DEG} degrees of phase margin.",
         "",
         *outcome,

@@ -2,8 +2,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from records.runs import (RecordError, Simulation, failure_section, figures, heading, rst_table, run_all, seed,
-                          summary, record)
+from records.runs import (RecordError, Simulation, applies, failure_section, figures, heading, rst_table, run_all,
+                          seed, spec_rows, summary, record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/mismatch")
@@ -28,11 +28,11 @@ class Set:
 
 SETS = [
     Set("offset", "offset", 200, [("vos_mv", "abs")]),
-    Set("phase_margin_low", "loopgain", 30, STABILITY, {"cload": "30p", "vcm": 0.15}),
-    Set("phase_margin_high", "loopgain", 30, STABILITY, {"cload": "30p", "vcm": 0.35}),
+    Set("phase_margin_low", "loopgain", 30, STABILITY, {"heavy": 0, "cload": "30p", "vcm": 0.15}),
+    Set("phase_margin_high", "loopgain", 30, STABILITY, {"heavy": 0, "cload": "30p", "vcm": 0.35}),
     Set("heavy_low", "loopgain", 30, STABILITY, {"heavy": 1, "cload": "100p", "vcm": 0.15}),
     Set("heavy_high", "loopgain", 30, STABILITY, {"heavy": 1, "cload": "100p", "vcm": 0.35}),
-    Set("idle", "idle", 30, [("power_uw", "max")]),
+    Set("idle", "idle", 30, [("power_uw", "max")], {"heavy": 0}),
     Set("idle_heavy", "idle", 30, [("power_uw", "max")], {"heavy": 1}),
     Set("trip_low", "trip", 30, TRIP, {"window": 0}),
     Set("trip_high", "trip", 30, TRIP, {"window": 1}),
@@ -62,7 +62,8 @@ def seed_range(seeds):
     return ", ".join(map(str, seeds))
 
 
-def lines_of(sets, simulations):
+def lines_of(sets, simulations, config=CONFIG):
+    rows = spec_rows(config)
     table, judged, failed = [], [], []
     for one, simulation in zip(sets, simulations):
         try:
@@ -77,6 +78,8 @@ def lines_of(sets, simulations):
         except RecordError as error:
             failed.append(f"``{simulation.command}``: {error}")
         for row, (status, detail) in simulation.rows().items():
+            if row in rows and not applies(rows[row], simulation.at):
+                continue
             if " sample" in detail or "samples" in detail:
                 judged.append([row, status, detail, f"``{simulation.command}``"])
 
@@ -94,7 +97,8 @@ def lines_of(sets, simulations):
         "Rows judged by signoff",
         "----------------------",
         "",
-        "The rows of the specification that take samples were judged by signoff in the same calls.",
+        "The rows of the specification that take samples were judged by signoff in the same calls,",
+        "each where it holds; signoff also judges a row on a set of the other mode, which is left out.",
         "",
         *rst_table(["Row", "Status", "Value", "Command"], judged, [14, 14, 36, 36]),
     ]

@@ -159,6 +159,28 @@ def spec_rows(config):
     return rows
 
 
+# deck parameters that a row leaves at the bench's default when it names no value
+DEFAULTS = {"heavy": "0", "cload": "20p"}
+
+
+def applies(row, at):
+    """Whether a row holds at the parameters that a run sets with --at.
+
+    signoff judges every row of a bench at the --at values, so a normal-mode row is
+    also judged on a heavy-mode run. A row applies where each parameter set is one
+    of the row's own values, or the default where the row names none.
+    """
+    own = row.get("at", {})
+    for name, value in at.items():
+        values = own.get(name, DEFAULTS.get(name))
+        if values is None:
+            continue
+        values = values if isinstance(values, list) else [values]
+        if str(value) not in {str(each) for each in values}:
+            return False
+    return True
+
+
 def corners(config):
     """The [[corner]] entries that a configuration adds to those of its includes."""
     return tomllib.loads(Path(config).read_text()).get("corner", [])

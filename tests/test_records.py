@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from records import coverage, crossings, mismatch, selftest_ramp
-from records.runs import RecordError, Simulation, complaints, every_corner, figures, seed, spec_rows, summary, worst
+from records.runs import (RecordError, Simulation, applies, complaints, every_corner, figures, seed, spec_rows, summary,
+                          worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -171,7 +172,7 @@ def test_crossing_verdict_of_failed_run_says_so(tmp_path):
 def test_crossing_plan_covers_every_corner_and_bench():
     simulations = crossings.plan(str(ROOT / "crossings/scumble.toml"), Path("build/crossings"))
     assert len({simulation.corner for simulation in simulations}) == 6
-    assert len(simulations) == 6 * 20
+    assert len(simulations) == 6 * 21
     assert {simulation.samples for simulation in simulations} == {0}
     assert {simulation.cores for simulation in simulations} == {1}
 
@@ -455,3 +456,45 @@ def test_ramp_run_with_pass_low(tmp_path, monkeypatch):
     run = ramp_run(tmp_path, "tt", post="selftest: PASS stayed low\ndone_cycles = 33\ndone_supply_v = 0.5\n")
     row = selftest_ramp.row_of(run)
     assert row[3:6] == ["0.500", "-", "low"] and row[7] == "PASS stayed low"
+
+
+def test_row_applies_at_its_own_parameters_or_the_default():
+    normal = {"at": {"cload": ["10p", "30p"], "vcm": [0.15, 0.35]}}
+    heavy = {"at": {"heavy": [1], "cload": ["30p", "100p"], "vcm": [0.15, 0.35]}}
+    power = {"corners": ["tt"]}
+    assert applies(normal, {"heavy": 0, "cload": "30p", "vcm": 0.15})
+    assert not applies(normal, {"heavy": 1, "cload": "30p", "vcm": 0.15})
+    assert not applies(heavy, {"heavy": 0, "cload": "30p", "vcm": 0.15})
+    assert applies(heavy, {"heavy": 1, "cload": "100p", "vcm": 0.35})
+    assert not applies(heavy, {"heavy": 1, "cload": "10p", "vcm": 0.35})
+    # a row that names no load holds at the bench's 20 pF alone
+    assert applies(power, {"heavy": 0}) and not applies(power, {"heavy": 1, "cload": "100p"})
+    assert applies(power, {"window": 1})
+
+
+def test_crossing_verdict_leaves_out_a_row_of_the_other_mode(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "ugb"\nfigure = "openloop.ugb_khz"\nmin = 60\nat = {vcm = [0.15]}\n\n'
+                      '[[spec]]\nname = "ugb_heavy"\nfigure = "openloop.ugb_khz"\nmin = 30\n'
+                      'at = {heavy = [1], cload = ["100p"], vcm = [0.15]}\n')
+    stdout = ("row ugb, missed on the schematic: 54.4 kHz (at least 60) at fast_slow_passives cload=100p heavy=1 vcm=0.15\n"
+              "row ugb_heavy, met on the schematic: 54.4 kHz (at least 30) at fast_slow_passives cload=100p heavy=1 vcm=0.15\n")
+    simulation = Simulation("c.toml", "openloop", "fast_slow_passives", Path("x"), at={"heavy": 1, "cload": "100p", "vcm": 0.15},
+                            code=1, stdout=stdout)
+    assert crossings.verdict(simulation, spec_rows(config), {"ugb_khz": 54.4}) == \
+        "ugb_heavy met on the schematic, 54.4 kHz (at least 30); signoff sim exited with 1 on ugb, judged in the other mode"
+
+
+def test_mismatch_leaves_out_a_sampled_row_of_the_other_mode(tmp_path):
+    sets, simulations = [], []
+    for mode, load, value in ((0, "30p", "94.4"), (1, "100p", "84.0")):
+        simulation = sampled(tmp_path / f"heavy_{mode}", 2)
+        simulation.at = {"heavy": mode, "cload": load, "vcm": 0.15}
+        simulation.stdout = (f"row pm_mismatch, met on the schematic: {value} deg (at least 60) at tt cload={load} "
+                             f"heavy={mode} vcm=0.15 sample 2; 2 values from {value} to 99\n")
+        sets.append(mismatch.Set(f"heavy_{mode}", "offset", 2, [("vos_mv", "abs")]))
+        simulations.append(simulation)
+    lines, failed = mismatch.lines_of(sets, simulations, str(ROOT / "signoff/scumble.toml"))
+    text = "\n".join(lines)
+    assert failed == []
+    assert "94.4 deg" in text and "84.0 deg" not in text

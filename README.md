@@ -302,14 +302,14 @@ smaller step does not cure it.
 
 `make coverage` (doc/selftest_coverage.rst) runs the self-test at tt with Cm
 and Cp made 1, 3, 10 and 30 times larger, on the schematic, in copies of the
-project under build/coverage:
+project under build/coverage, in the normal mode:
 
 | Scale | UGB | Follower 1% settling | Self-test |
 |---|---|---|---|
-| 1 | 128 kHz | 10.7 us | PASS at 35 cycles |
-| 3 | 40.5 kHz | 31 us | PASS at 35 cycles |
-| 10 | 12 kHz | not settled to 1% within 100 us | PASS at 35 cycles |
-| 30 | 3.97 kHz | not settled within 100 us | PASS low, DONE at 35 cycles |
+| 1 | 116 kHz | 10.6 us | PASS at 35 cycles |
+| 3 | 40 kHz | 31.9 us | PASS at 35 cycles |
+| 10 | 12.1 kHz | not settled to 1% within 100 us | PASS at 35 cycles |
+| 30 | 4 kHz | not settled within 100 us | PASS low, DONE at 35 cycles |
 
 With the first sequencer, which read each window six cycles after the level
 change, the same record gave PASS at 33 cycles at every scale. The readings
