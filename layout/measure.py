@@ -1,11 +1,3 @@
-"""Size and aspect of a drawn cell: python -m layout.measure GDS [--cell NAME] [--netlist SPICE].
-
-Prints width_um, height_um and aspect (the longer side over the shorter) of the top cell's bounding box,
-for signoff's command bench. With --netlist, the netlist (the bench's $SIGNOFF_NETLIST) must define the
-measured cell, so that the figures belong to the circuit under judgement. Exits 2 when the GDS, the cell
-or the netlist cannot be read, or the cell holds no shape.
-"""
-
 import argparse
 import re
 import sys
@@ -36,9 +28,12 @@ def aspect(width, height):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m layout.measure", description=__doc__.splitlines()[0])
+    # width_um, height_um and aspect of the top cell's bounding box; exit 2 on what cannot be read
+    parser = argparse.ArgumentParser(prog="python -m layout.measure",
+                                     description="size and aspect of a drawn cell's bounding box")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    # the bench's $SIGNOFF_NETLIST, so that the figures belong to the circuit under judgement
     parser.add_argument("--netlist", help="netlist that must define the cell")
     args = parser.parse_args(argv)
     try:
