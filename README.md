@@ -597,8 +597,8 @@ signoff/scumble.limits.toml.
 |---|---|
 | make gmid | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos into build/gmid/ (gm/ID, current density, intrinsic gain, transit frequency, flicker noise at 1 kHz) at tt, slow and fast |
 | make sim | openloop, loopgain, noise, follower and startup at CORNER (default tt) |
-| make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin at 30 pF (vcm 0.15 V and 0.35 V), the idle power and the trip points of both comparators in both windows |
-| make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, into doc/crossings.rst |
+| make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin, gain margin and ringing at 30 pF and, with HEAVY high, at 100 pF (vcm 0.15 V and 0.35 V), of the idle power in both modes and of the trip points of both comparators in both windows |
+| make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, in both modes, into doc/crossings.rst |
 | make selftest | the whole circuit with the sequencer through d_cosim, in the three self-test cases of the rows selftest, selftest_enable_at_start and selftest_feedback_switch |
 | make selftest-ramp | the self-test on a 10 ms supply ramp with TEST_EN high from time zero, at tt and slow, into doc/selftest_ramp.rst |
 | make coverage | the openloop, follower and selftest benches at tt with Cm and Cp 1, 3, 10 and 30 times larger, each scale in a copy of the project under build/coverage, into doc/selftest_coverage.rst |
@@ -636,9 +636,14 @@ empty now: every row is met and every part of the specification is built.
 
 The project's own rows in signoff/scumble.toml are offset_worst (every one of
 30 mismatch samples within 12 mV), pm_mismatch (every one of 10 mismatch
-samples at 30 pF and vcm 0.15 V at 60 degrees or more), and the two self-test
+samples at 30 pF and vcm 0.15 V at 60 degrees or more), the two self-test
 cases selftest_enable_at_start and selftest_feedback_switch (PASS within 64
-cycles at every corner).
+cycles at every corner), gain_margin and ringing in the normal mode, and the
+heavy mode's rows (phase_margin_heavy, gain_margin_heavy, ringing_heavy,
+ugb_heavy, follower_heavy, power_heavy, heavy_change and
+model_agreement_heavy), whose limits are in the results tables above.
+signoff/core.toml adds the core's area (at most 30,000 um2) and aspect (at
+most 2) to its DC gain.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
 of the project, rebuilds and reruns the named check on, at every corner:
@@ -646,7 +651,8 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | mirror_half | scumble | half of the n1-side mirror left out of the schematic and the layout; the amplifier settles about 24 mV low | offset_worst row |
-| miller_half_open | scumble | one of the two squares of Cm with both plates on n1; Cm halves, which moves the model's UGB and phase margin, and the phase margin at fast with 30 pF falls to 34.8 degrees | phase_margin row |
+| miller_half_open | scumble | one of the two squares of Cm with both plates on n1; Cm halves, which moves the model's UGB and phase margin, and the 10 mV step rings 15.2% at fast with 30 pF | ringing row |
+| heavy_switch_inverted | scumble | the gate lines of the heavy Miller capacitor's switch and hold swapped, so the heavy mode keeps only the added Cph; the 10 mV step at 100 pF rings 47.5% at tt and 70.2% at fast | ringing_heavy row |
 | pass_last_reading | scumble | PASS taken from the sequencer's last reading alone | logic_bench row |
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
 
