@@ -310,8 +310,9 @@ circuit made slower or broken on purpose.
        extracted fast core with Cm halved gives 48.8 degrees.
      - note
      - Kept as the planted fault miller_half_open, caught by the
-       phase_margin row. The model, linearised at 20 pF, does not stand in for
-       the phase-margin row.
+       phase_margin row, and on the redrawn core with the heavy mode's held
+       plates by the ringing row (design failures). The model, linearised at
+       20 pF, does not stand in for the stability rows.
      - fault miller_half_open in the scumble configuration
 
 Review of the signed-off first version
