@@ -328,28 +328,46 @@ margin, noise or offset that misses its row by less than that.
 
 `make crossings` ran the shortest benches at the six crossings that the locked
 corners leave out (ff at 0.85 V and 70 C, ss at 1.0 V and 0 C, sf, fs, ss
-with bcs passives and ff with wcs passives), on the same netlists; the record
-is doc/crossings.rst. Every binding row held at every crossing. The phase
-margin was 102.9 degrees or more, the DC gain 91.9 dB or more, the UGB
-96.8 kHz or more, the input noise 157.7 nV/rtHz or less, the follower settled
-in 13.3 us or less, and the three self-test cases passed in 35 cycles
-everywhere. The idle
-power reached 8.04 uW with ff transistors at 0.85 V and 70 C, over the 8 uW
-that the specification states at typical alone.
+with bcs passives and ff with wcs passives), in both modes, on the same
+netlists; the record is doc/crossings.rst. Every binding row held at every
+crossing.
+
+| Figure | Normal mode | Heavy mode |
+|---|---|---|
+| Least phase margin | 93.4 deg (ss, bcs passives, 30 pF) | 88.1 deg (ss, bcs passives, 100 pF) |
+| Least gain margin | 17.3 dB (ss, bcs passives, 30 pF) | 19.9 dB (ss, bcs passives, 100 pF) |
+| Largest ringing of the 10 mV step | 0.36% (ff, wcs passives, 10 pF) | 2.06% (ss, bcs passives, 100 pF) |
+| Least DC gain | 91.7 dB (ff, 0.85 V, 70 C) | 91.6 dB (ff, 0.85 V, 70 C, 100 pF) |
+| Least UGB | 91.4 kHz (ff, wcs passives) | 52.2 kHz (ff, wcs passives, 100 pF) |
+| Longest follower 1% settling | 13.3 us (ff, wcs passives) | 36.5 us (ff, wcs passives, 100 pF) |
+| Largest input noise at 1 kHz | 157.7 nV/rtHz (ff, 0.85 V, 70 C) | |
+| Longest return within 1.5 mV after a change of HEAVY | | 7.4 us (ff, wcs passives) |
+
+The three self-test cases passed in 35 cycles everywhere. The idle power
+reached 8.32 uW with ff transistors at 0.85 V and 70 C in both modes, over
+the 8 uW that the specification states at typical alone. A heavy-mode run of
+the openloop bench at the UGB's 52.2 kHz exits 1 because signoff also judges
+the normal mode's 60 kHz row on it; the record leaves such a row out of the
+verdict.
 
 `make mc` ran the fixed-seed mismatch sets of doc/mismatch.rst at typical:
 
 | Figure | Samples | Mean | Sigma | Worst |
 |---|---|---|---|---|
-| Input offset | 200 | 0.009 mV | 0.78 mV | 1.84 mV |
-| Phase margin, 30 pF, vcm 0.15 V | 30 | 104.6 deg | 0.41 deg | 103.7 deg |
-| Phase margin, 30 pF, vcm 0.35 V | 30 | 104.6 deg | 0.40 deg | 103.7 deg |
-| Idle power | 30 | 6.25 uW | 0.43 uW | 7.21 uW |
-| ABOVE trip point less its reference | 30 | -0.58 mV | 4.45 mV | 11.2 mV, 28.8 mV of the 40 mV half window left |
-| BELOW trip point less its reference | 30 | 1.11 mV | 2.99 mV | 6.8 mV, 33.2 mV left |
+| Input offset | 200 | -0.12 mV | 0.85 mV | 2.31 mV |
+| Phase margin, 30 pF, vcm 0.15 V and 0.35 V | 30 each | 95.1 and 95.4 deg | 0.65 and 0.62 deg | 93.8 deg |
+| Gain margin, 30 pF, vcm 0.15 V and 0.35 V | 30 each | 18.4 and 18.9 dB | 0.24 and 0.25 dB | 17.9 dB |
+| Ringing, 30 pF, vcm 0.15 V and 0.35 V | 30 each | 0.03% and 0.01% | | 0.07% |
+| Phase margin, heavy mode, 100 pF, vcm 0.15 V and 0.35 V | 30 each | 95.0 and 96.6 deg | 1.9 and 1.7 deg | 90.4 deg |
+| Gain margin, heavy mode, 100 pF | 30 each | 20.6 and 21.5 dB | 0.31 and 0.30 dB | 20.1 dB |
+| Ringing, heavy mode, 100 pF | 30 each | 0.30% and 0.13% | | 0.85% |
+| Idle power, either mode | 30 | 6.47 uW | 0.36 uW | 7.04 uW |
+| ABOVE trip point less its reference | 30 | -0.35 mV | 4.45 mV | 11.1 mV, 28.9 mV of the 40 mV half window left |
+| BELOW trip point less its reference | 30 | -1.24 mV | 3.1 mV | 7.0 mV, 33.0 mV left |
 
 The trip points are the same in both windows within 0.05 mV. Each set runs
-on the same netlists as the rows, the core extracted.
+on the same netlists as the rows, the core extracted. The idle power is the
+same in both modes, because HEAVY switches capacitors alone.
 
 ## Layout of the core
 
