@@ -345,10 +345,10 @@ crossing.
 
 The three self-test cases passed in 35 cycles everywhere. The idle power
 reached 8.32 uW with ff transistors at 0.85 V and 70 C in both modes, over
-the 8 uW that the specification states at typical alone. A heavy-mode run of
-the openloop bench at the UGB's 52.2 kHz exits 1 because signoff also judges
-the normal mode's 60 kHz row on it; the record leaves such a row out of the
-verdict.
+the 8 uW that the specification states at typical alone. The heavy-mode
+runs of the openloop bench with ff transistors and wcs passives exit 1,
+because signoff also judges the normal mode's 60 kHz UGB row on them (52.2 kHz
+at 100 pF); the record leaves such a row out of the verdict.
 
 `make mc` ran the fixed-seed mismatch sets of doc/mismatch.rst at typical:
 
