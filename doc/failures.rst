@@ -196,3 +196,15 @@ Heavy fault voided by a floating plate
    lines of the Miller switch and its hold, a slip that leaves no node
    floating.
 
+Slow tail of the held plates in the normal mode
+   With HEAVY low, Cmh and Cph hang on OUT and n3 through their replica
+   holds, and at the slow corner they leave a tail of about 0.1% of a step
+   after the 1% settling: on the slow corner's linear model the 150 mV step
+   was 152 uV from its final value 30 us after the edge, against 28 uV with
+   the two capacitors taken out (scratch evaluation, not kept). The model's
+   sensor record at slow (``make model``) shows it as an RMS error of
+   111.8 uV at the end of each 30 us hold, against 55.1 uV on the first
+   version's core. No row of the specification bears on it, and it was left
+   as it is; a stiffer replica would shorten the tail at the cost of more
+   bias current.
+

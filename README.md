@@ -149,14 +149,21 @@ bench at tt, slow and fast and 200 offset samples at tt, fits S(f) = S_white +
 K / f to the noise, and runs the normal mode's model over a record of 500
 sensor steps at each corner (a new level from 0.15 to 0.35 V every 30 us,
 fixed seed, the fitted noise added), reading the error at the end of each
-hold. It writes doc/model.rst and doc/model.png. Its last run was on the
-extracted core before the heavy mode:
+hold. It writes doc/model.rst and doc/model.png. Its last run, on the
+extracted core with the heavy mode drawn, gave:
 
 | Corner | Model 1% settling | Transistors | Error | Model UGB | RMS error at 30 us | 99% of error with offset |
 |---|---|---|---|---|---|---|
-| tt | 10.62 us | 10.71 us | 0.87% | 127.7 kHz | 50.3 uV | 1.87 mV |
-| slow | 17.66 us | 17.72 us | 0.35% | 72.6 kHz | 55.1 uV | 2.03 mV |
-| fast | 5.99 us | 6.04 us | 0.73% | 259.4 kHz | 58.0 uV | 2.03 mV |
+| tt | 10.44 us | 10.62 us | 1.65% | 115.5 kHz | 47.9 uV | 2.04 mV |
+| slow | 17.49 us | 17.68 us | 1.10% | 67.6 kHz | 111.8 uV | 2.21 mV |
+| fast | 5.81 us | 5.91 us | 1.62% | 220.9 kHz | 51.8 uV | 2.21 mV |
+
+The RMS error at slow is twice that of the first version's core (55.1 uV).
+In a scratch evaluation of the slow corner's linear model (not kept), the
+150 mV step was 152 uV from its final value 30 us after the edge, and 28 uV
+with Cmh and Cph taken out of the model, so the held plates leave a tail of
+about 0.1% of the step that has not died out by the end of each hold. The
+1% settling is not affected.
 
 `python -m model.compensation CORE_TT CORE_SLOW CORE_FAST` applies the sizing
 rule to the model of each corner (the core.json files of settling_model) in
