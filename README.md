@@ -683,9 +683,11 @@ of the project, rebuilds and reruns the named check on, at every corner:
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty
-HOME, `.ci/run` took 522 s of wall time on this machine (8 cores) and ended
+HOME, `.ci/run` took 294 s of wall time on this machine (8 cores) and ended
 with SIGNOFF PASS for signoff/core.toml and for signoff/scumble.toml. In the
-scumble configuration the rows took 273 s and the three planted faults 116 s.
+scumble configuration the rows took 128 s and the four planted faults 65 s.
+In that clone no shared lock lay beside the project, so signoff's lock check
+was not applicable there; in the project's own tree it passed.
 
 ## Documents
 
