@@ -1,11 +1,23 @@
 scumble follower loop gain
 .include spice/scumble.spice
-.param vcm=0.25 cload=20p heavy=0
+.param vcm=0.25 cload=20p heavy=0 trim=0
 
 vdd vdd 0 {vdd}
 * mode pin, static, 1 kOhm from the supply or ground as the control lines
 eheavy heavy_level 0 vdd 0 {heavy}
 rheavy heavy_level heavy 1k
+* trim code, TRIM4 the sign, each pin 1 kOhm from the supply or ground
+.func trimbit(code, weight) {floor(abs(code)/weight) - 2*floor(abs(code)/(2*weight))}
+etrim0 trim0_level 0 vdd 0 {trimbit(trim, 1)}
+rtrim0 trim0_level trim0 1k
+etrim1 trim1_level 0 vdd 0 {trimbit(trim, 2)}
+rtrim1 trim1_level trim1 1k
+etrim2 trim2_level 0 vdd 0 {trimbit(trim, 4)}
+rtrim2 trim2_level trim2 1k
+etrim3 trim3_level 0 vdd 0 {trimbit(trim, 8)}
+rtrim3 trim3_level trim3 1k
+etrim4 trim4_level 0 vdd 0 {trim < 0 ? 1 : 0}
+rtrim4 trim4_level trim4 1k
 * test controls held low, 1 kOhm as from the sequencer's gates
 vcontrol control 0 0
 rtest control test 1k
@@ -14,7 +26,7 @@ rwindow control window 1k
 * source, 10 kOhm, with a 10 mV step for the transient
 vsrc src 0 dc {vcm} pwl(0 {vcm} 20u {vcm} 20.1u {vcm+0.01} 80u {vcm+0.01})
 rsrc src vin 10k
-xdut vin inn out test level window above below ready heavy vdd 0 scumble
+xdut vin inn out test level window above below ready heavy trim0 trim1 trim2 trim3 trim4 vdd 0 scumble
 cl out 0 {cload}
 * injection into the gate side of the loop
 vinject inn out dc 0 ac 1

@@ -4,7 +4,7 @@ scumble self-test with the sequencer
 .param period={1/32768}
 .param ramp=1u
 .param enable_delay=20u
-.param heavy=0
+.param heavy=0 trim=0
 * 0 leaves INN open outside the IP, as a broken or high-ohmic application feedback would
 .param external_feedback=1
 * .if takes no braces, and signoff finds a parameter's use by its braces
@@ -21,6 +21,18 @@ rsupply supply vdd 1
 * mode pin, static, 1 kOhm from the supply or ground as the control lines
 eheavy heavy_level 0 vdd 0 {heavy}
 rheavy heavy_level heavy 1k
+* trim code, TRIM4 the sign, each pin 1 kOhm from the supply or ground
+.func trimbit(code, weight) {floor(abs(code)/weight) - 2*floor(abs(code)/(2*weight))}
+etrim0 trim0_level 0 vdd 0 {trimbit(trim, 1)}
+rtrim0 trim0_level trim0 1k
+etrim1 trim1_level 0 vdd 0 {trimbit(trim, 2)}
+rtrim1 trim1_level trim1 1k
+etrim2 trim2_level 0 vdd 0 {trimbit(trim, 4)}
+rtrim2 trim2_level trim2 1k
+etrim3 trim3_level 0 vdd 0 {trimbit(trim, 8)}
+rtrim3 trim3_level trim3 1k
+etrim4 trim4_level 0 vdd 0 {trim < 0 ? 1 : 0}
+rtrim4 trim4_level trim4 1k
 
 * tester clock and test enable, 1 kOhm sources with 10 ns edges
 * an enable_delay inside the ramp makes TEST_EN follow the supply, so 0 holds it high from time zero
@@ -34,9 +46,9 @@ vsensor sensor 0 0.25
 rsensor sensor vin 10k
 
 .if (feedback_tied == 1)
-xdut vin out out test level window above below ready heavy vdd 0 scumble
+xdut vin out out test level window above below ready heavy trim0 trim1 trim2 trim3 trim4 vdd 0 scumble
 .else
-xdut vin inn out test level window above below ready heavy vdd 0 scumble
+xdut vin inn out test level window above below ready heavy trim0 trim1 trim2 trim3 trim4 vdd 0 scumble
 cw_inn inn 0 5f
 .endif
 cl out 0 20p

@@ -4,12 +4,24 @@ scumble comparator trip points
 * window 0 reads the level at 20/90 VDD against 16/90 and 24/90, window 1 the level at 35/90 against 31/90 and 39/90
 * the ramp runs from 60 mV under the lower reference to 60 mV over the upper one
 .param ramp_start={vdd*(10+15*window)/90} ramp_stop={vdd*(30+15*window)/90}
-.param heavy=0
+.param heavy=0 trim=0
 
 vdd vdd 0 {vdd}
 * mode pin, static, 1 kOhm from the supply or ground as the control lines
 eheavy heavy_level 0 vdd 0 {heavy}
 rheavy heavy_level heavy 1k
+* trim code, TRIM4 the sign, each pin 1 kOhm from the supply or ground
+.func trimbit(code, weight) {floor(abs(code)/weight) - 2*floor(abs(code)/(2*weight))}
+etrim0 trim0_level 0 vdd 0 {trimbit(trim, 1)}
+rtrim0 trim0_level trim0 1k
+etrim1 trim1_level 0 vdd 0 {trimbit(trim, 2)}
+rtrim1 trim1_level trim1 1k
+etrim2 trim2_level 0 vdd 0 {trimbit(trim, 4)}
+rtrim2 trim2_level trim2 1k
+etrim3 trim3_level 0 vdd 0 {trimbit(trim, 8)}
+rtrim3 trim3_level trim3 1k
+etrim4 trim4_level 0 vdd 0 {trim < 0 ? 1 : 0}
+rtrim4 trim4_level trim4 1k
 * test mode, test high through 1 kOhm as from the sequencer's gates
 vtest test_source 0 {vdd}
 rtest test_source test 1k
@@ -20,7 +32,7 @@ rwindow select window 1k
 * sensor, 10 kOhm at mid range
 vsrc src 0 0.25
 rsrc src vin 10k
-xdut vin out out test level window above below ready heavy vdd 0 scumble
+xdut vin out out test level window above below ready heavy trim0 trim1 trim2 trim3 trim4 vdd 0 scumble
 cl out 0 20p
 * The output is forced through 50 Ohm against the follower, which pulls it back with a few hundred
 * microamperes, so the trip levels are read at the node, never at the source.

@@ -17,6 +17,8 @@ import numpy as np
 from model.cfpfc import BRANCHES, NODES
 
 INPUTS = ("inp", "inn")
+# the trim code is 00000, every pin 1 kOhm to ground
+TRIM_PINS = "trim0 trim1 trim2 trim3 trim4"
 SOURCES = NODES + INPUTS
 
 # one AC point, low against every stage pole
@@ -80,6 +82,7 @@ def deck_head(title, header, netlist, heavy):
     """Title, models, cells, supply, bias and the mode pin, driven as in the benches."""
     return [title, f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}",
             f"eheavy heavy_level 0 vdd 0 {int(bool(heavy))}", "rheavy heavy_level heavy 1k",
+            *(f"rtrim{bit} trim{bit} 0 1k" for bit in range(5)),
             "xbias 0 ib ibtest ready vdd 0 scumble_bias"]
 
 
@@ -90,7 +93,7 @@ def deck_path(folder, kind, level, heavy):
 def operating_point(folder, header, netlist, level, heavy=False, load=20e-12):
     """Node voltages of the core as a follower with INP at level."""
     lines = deck_head("core operating point", header, netlist, heavy) + [
-        "xcore inp out out ib heavy vdd 0 scumble_core",
+        f"xcore inp out out ib heavy {TRIM_PINS} vdd 0 scumble_core",
         f"vinp inp 0 {level}",
         f"cl out 0 {load}",
         ".control",
@@ -109,7 +112,7 @@ def operating_point(folder, header, netlist, level, heavy=False, load=20e-12):
 
 
 def forced_deck(title, header, netlist, point, heavy):
-    lines = deck_head(title, header, netlist, heavy) + ["xcore inp inn out ib heavy vdd 0 scumble_core"]
+    lines = deck_head(title, header, netlist, heavy) + [f"xcore inp inn out ib heavy {TRIM_PINS} vdd 0 scumble_core"]
     for node in SOURCES:
         lines.append(f"vf_{node} {node_name(node)} 0 dc {point[node]:.9e} ac 0")
     return lines

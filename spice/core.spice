@@ -1,4 +1,4 @@
-.subckt scumble_core INP INN OUT IB HEAVY VDD VSS
+.subckt scumble_core INP INN OUT IB HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 * master diode, 200 nA drawn at IB
 xmaster IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
@@ -25,4 +25,7 @@ xcp N3 N1 cap_cmim w=36.5u l=36.5u
 
 * heavy-load mode, its capacitors' free plates MH and PH
 xheavy N1 N3 OUT MH PH IB HEAVY VDD VSS scumble_heavy
+
+* offset trim
+xtrim N1 N1D IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS scumble_trim
 .ends

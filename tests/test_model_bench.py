@@ -121,7 +121,7 @@ def test_extraction_decks_drive_the_heavy_pin(heavy, level):
     assert "rheavy heavy_level heavy 1k" in lines
     point = dict.fromkeys(extract.SOURCES, 0.3)
     forced = extract.forced_deck("title", "header.spice", "cells.spice", point, heavy)
-    assert "xcore inp inn out ib heavy vdd 0 scumble_core" in forced
+    assert "xcore inp inn out ib heavy trim0 trim1 trim2 trim3 trim4 vdd 0 scumble_core" in forced
     # every model node is held, the free plates inside the core
     assert "vf_mh xcore.mh 0 dc 3.000000000e-01 ac 0" in forced
     assert "vf_ph xcore.ph 0 dc 3.000000000e-01 ac 0" in forced
