@@ -38,6 +38,7 @@ def plan(out=OUT):
         simulations.append(Simulation(CONFIG, "settling_model", corner, out / f"settling_{corner}"))
         simulations.append(Simulation(CONFIG, "noise", corner, out / f"noise_{corner}"))
     simulations.append(Simulation(CONFIG, "offset", "tt", out / "offset", samples=OFFSET_SAMPLES, cores=2))
+    simulations.append(Simulation(CONFIG, "trim", "tt", out / "trim", samples=OFFSET_SAMPLES, cores=4))
     return simulations
 
 
@@ -60,6 +61,28 @@ def offsets(simulation):
     if len(values) != OFFSET_SAMPLES:
         raise RecordError(f"{len(values)} offset samples where {OFFSET_SAMPLES} were asked for")
     return np.array(values)
+
+
+# the trim bench's signed figures (mV): at 27 C after the search, then with the code held
+TRIMMED = {27: "offset_trimmed_signed_mv", 0: "offset_trimmed_cold_signed_mv", 70: "offset_trimmed_hot_signed_mv"}
+
+
+def trimmed_offsets(simulation):
+    """{temperature: offsets (V)} of the trim bench's samples, and how many ran out of range."""
+    folders = [folder for folder in simulation.folders() if "_sample_" in folder.name]
+    if len(folders) != OFFSET_SAMPLES:
+        raise RecordError(f"{len(folders)} trim samples where {OFFSET_SAMPLES} were asked for")
+    values = {temp: [] for temp in TRIMMED}
+    out_of_range = 0
+    for folder in folders:
+        printed = command_figures(folder)
+        missing = [name for name in (*TRIMMED.values(), "in_range") if name not in printed]
+        if missing:
+            raise RecordError(f"{folder} printed no {', '.join(missing)}")
+        for temp, name in TRIMMED.items():
+            values[temp].append(printed[name] * 1e-3)
+        out_of_range += printed["in_range"] == 0
+    return {temp: np.array(offsets) for temp, offsets in values.items()}, out_of_range
 
 
 def sensor_record(cores, points, white, flicker, seed=SEED, steps=STEPS):
@@ -172,6 +195,11 @@ def write(by_name):
     except RecordError as error:
         failed.append(f"offset: {error}")
         offset = None
+    try:
+        trimmed, out_of_range = trimmed_offsets(by_name["trim"])
+    except RecordError as error:
+        failed.append(f"trim: {error}")
+        trimmed = None
 
     corners = [corner for corner in CORNERS if corner in fits and corner in settling]
     with ProcessPoolExecutor(PARALLEL) as pool:
@@ -210,12 +238,26 @@ def write(by_name):
         lines += [f"The input offset sigma over {offset.size} mismatch samples at tt (the offset bench, extracted core) is "
                   f"{sigma * 1e3:.2f} mV (``{by_name['offset'].command}``).", ""]
 
+    if trimmed is not None:
+        lines += ["Trimmed offset", "--------------", "",
+                  f"The trim bench finds each sample's code at 27 C with HEAVY low and holds it at 0 and 70 C "
+                  f"(``{by_name['trim'].command}``, {OFFSET_SAMPLES} samples, extracted core). "
+                  f"{out_of_range} of the samples lay beyond the full-scale code.", ""]
+        rows = []
+        for temp in (27, 0, 70):
+            values = trimmed[temp]
+            rows.append([f"{temp} C", f"{np.mean(values) * 1e3:.3f}", f"{np.std(values, ddof=1) * 1e3:.3f}",
+                         f"{np.percentile(np.abs(values), 99) * 1e3:.3f}", f"{np.max(np.abs(values)) * 1e3:.3f}"])
+        lines += rst_table(["Temperature", "Mean (mV)", "Sigma (mV)", "99% of magnitude (mV)", "Worst (mV)"],
+                           rows, [12, 10, 10, 14, 10])
+
     lines += ["Sensor record", "-------------", "",
               f"The sensor moves to a new level, drawn uniformly from {SENSOR[0]} to {SENSOR[1]} V (seed {SEED}), "
               f"every {HOLD * 1e6:.0f} us with {EDGE * 1e6:.0f} us edges, {STEPS} times at each corner, with the "
               "corner's fitted input noise added. The error is OUT less the sensor level at the end of each hold. "
               f"The offset column adds, to every step, the offset of each of {PARTS} parts drawn from the sigma above "
-              f"(seed {SEED}).", ""]
+              f"(seed {SEED}), and the trimmed column the offset of each of {PARTS} parts drawn from the trimmed "
+              "offsets at 27 C above, which are not normal.", ""]
     rows = []
     rng = np.random.default_rng(SEED)
     for corner in corners:
@@ -223,13 +265,17 @@ def write(by_name):
         row = [corner, f"{np.sqrt(np.mean(error ** 2)) * 1e6:.1f}", f"{np.max(np.abs(error)) * 1e6:.1f}"]
         if offset is not None:
             parts = rng.normal(0.0, np.std(offset, ddof=1), PARTS)
-            total = np.abs(error[None, :] + parts[:, None])
-            row.append(f"{np.percentile(total, 99) * 1e3:.2f}")
+            row.append(f"{np.percentile(np.abs(error[None, :] + parts[:, None]), 99) * 1e3:.2f}")
+        else:
+            row.append("not run")
+        if trimmed is not None:
+            parts = rng.choice(trimmed[27], PARTS)
+            row.append(f"{np.percentile(np.abs(error[None, :] + parts[:, None]), 99) * 1e3:.3f}")
         else:
             row.append("not run")
         rows.append(row)
-    lines += rst_table(["Corner", "RMS error (uV)", "Worst error (uV)", "99% of error with offset (mV)"],
-                       rows, [10, 14, 14, 18])
+    lines += rst_table(["Corner", "RMS error (uV)", "Worst error (uV)", "99% of error with offset (mV)",
+                        "99% of error with trimmed offset (mV)"], rows, [10, 14, 14, 18, 18])
     lines += [f"doc/model.png holds the rising step of both at each corner and the error histograms.", ""]
     lines += failure_section("Runs without figures", failed)
 

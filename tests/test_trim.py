@@ -120,7 +120,7 @@ def test_simulator_error_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 def test_bench_prints_each_figure(tmp_path, monkeypatch, capsys):
     def offset(folder, header, netlist, code, heavy=0, temp=27):
-        return 0.9 + code * STEP + (0.1 if temp == 70 else 0.0) - (0.05 if heavy else 0.0)
+        return 0.9 + code * STEP + (0.1 if temp == 70 else 0.0) - (0.25 if heavy else 0.0)
     monkeypatch.setattr(bench, "offset_mv", offset)
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
@@ -129,5 +129,6 @@ def test_bench_prints_each_figure(tmp_path, monkeypatch, capsys):
     assert printed["code"] == "-4"
     assert float(printed["offset_trimmed_mv"]) == pytest.approx(0.06)
     assert float(printed["offset_trimmed_hot_mv"]) == pytest.approx(0.04)
-    assert float(printed["offset_trimmed_heavy_mv"]) == pytest.approx(0.11)
-    assert float(printed["heavy_shift_mv"]) == pytest.approx(-0.05)
+    assert float(printed["offset_trimmed_heavy_signed_mv"]) == pytest.approx(-0.31)
+    assert float(printed["offset_trimmed_heavy_mv"]) == pytest.approx(0.31)
+    assert float(printed["heavy_shift_mv"]) == pytest.approx(-0.25)

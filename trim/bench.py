@@ -69,6 +69,7 @@ def main():
     print(f"offset_trimmed_mv = {abs(result.error):.4f}")
     for name, value in holds.items():
         print(f"{name} = {abs(value):.4f}")
+        print(f"{name.replace('_mv', '_signed_mv')} = {value:.4f}")
     # the n1 switches' gate current moves the offset with HEAVY high
     print(f"heavy_shift_mv = {holds['offset_trimmed_heavy_mv'] - result.error:.4f}")
 
