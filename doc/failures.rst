@@ -208,3 +208,26 @@ Slow tail of the held plates in the normal mode
    as it is; a stiffer replica would shorten the tail at the cost of more
    bias current.
 
+
+Trim step that grew by half at 70 C
+   The first trim used units of the n1 family (2u/4u) for its reference
+   diode and its sinks. At the LSB's 1.4 nA a unit sits deep in weak
+   inversion, and the diode, whose VDS is its own VGS, sat at 68 mV at tt
+   and 34 mV at 70 C, under the 4 UT that saturation needs, while the sinks'
+   drains sit on n1 near 0.22 V. The full-scale code moved the offset by
+   4.60 mV at 27 C and 7.07 mV at 70 C, and by 10 mV at the fast corner
+   (``signoff sim`` of a probe deck on the schematic, not kept). The units
+   are now 0.3u/24u, whose diode sits near 0.15 V at tt. With 0.5u/16u units
+   the full-scale step still grew 21% from 27 to 70 C, and the worst of 30
+   samples held at 70 C was 0.47 mV against the row's 0.5 mV; with 0.3u/24u
+   it grows 17.9%, of which 16.7% is the input pair's own 1/(gm/ID), and the
+   worst sample was 0.36 mV (trim bench, schematic, tt).
+
+Off trim switches that leaked into n1
+   The trim's bit and sign switches were first drawn 1 um long, on the
+   expectation that a longer switch leaks less. In this kit a long lv NMOS
+   has the lower threshold, and each off switch carried 0.35 to 0.44 nA at
+   tt and 70 C through its sink into n1, which moved the offset at code
+   00000 by +0.15 mV (and by -0.16 mV at code 10000). Minimum-length
+   switches carry 25 pA each there, and the offset at code 00000 at 70 C
+   is 3 uV.
