@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from records.runs import RecordError, Simulation, figures, rst_table, run_all, sampled, spec_rows
+from records.runs import FIGURE, RecordError, Simulation, figures, rst_table, run_all, sampled, spec_rows
 
 CONFIG = "signoff/scumble.toml"
 RUN = Path("build/signoff/scumble")
@@ -174,6 +174,82 @@ def stability_rows(run):
     return sorted(rows, key=lambda row: (order[row[0]], float(row[1].split()[0]), row[2], CORNERS.index(row[3])))
 
 
+TRIM_HOLDS = [
+    ("offset_trimmed", "27 C, HEAVY low, where the code is found", "offset_trimmed_signed_mv"),
+    ("offset_trimmed_cold", "0 C, HEAVY low", "offset_trimmed_cold_signed_mv"),
+    ("offset_trimmed_hot", "70 C, HEAVY low", "offset_trimmed_hot_signed_mv"),
+    ("offset_trimmed_heavy", "27 C, HEAVY high", "offset_trimmed_heavy_signed_mv"),
+    ("offset_trimmed_heavy_hot", "70 C, HEAVY high", "offset_trimmed_heavy_hot_signed_mv"),
+]
+TRIM_RANGE = ["step_mv", "span_pos_mv", "span_neg_mv", "heavy_pin_na", "heavy_shift_mv"]
+
+
+def command_figures(folder):
+    """Figures that a command bench printed in its command.log."""
+    path = Path(folder) / "command.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def trim_code_rows(step):
+    """Sign and magnitude codes with their pins and the nominal move of the offset at tt."""
+    rows = []
+    for code in (15, 8, 1, 0, -1, -8, -15):
+        pins = f"{int(code < 0)}{abs(code):04b}"
+        rows.append([f"{code:+d}" if code else "0", pins, f"{code * step:+.2f}" if code else "0"])
+    rows.append(["0", "10000", "0 (the same as 00000)"])
+    return rows
+
+
+def trim_range_rows(run):
+    """Step, span, HEAVY's pin current and the shift between the modes at each corner."""
+    rows, found = [], {}
+    for corner in CORNERS:
+        folder = run / "spec/trim_range" / corner
+        found[corner] = figures(folder)
+        lacking = [name for name in TRIM_RANGE if name not in found[corner]]
+        if lacking:
+            raise RecordError(f"{folder} printed no {', '.join(lacking)}")
+        rows.append([CORNER_TEXT[corner]] + [f"{found[corner][name]:.3f}" for name in TRIM_RANGE])
+    return rows, found
+
+
+def trim_hold_rows(run):
+    """Worst and sigma of the trimmed offset under each hold, over the trim bench's samples."""
+    folders = sorted((run / "spec/trim").glob("tt_sample_*"))
+    if len(folders) < 2:
+        raise RecordError(f"{run}/spec/trim holds {len(folders)} samples")
+    printed = [command_figures(folder) for folder in folders]
+    rows = []
+    for row, conditions, name in TRIM_HOLDS:
+        lacking = [folder.name for folder, found in zip(folders, printed) if name not in found]
+        if lacking:
+            raise RecordError(f"trim samples {', '.join(lacking)} printed no {name}")
+        signed = np.array([found[name] for found in printed])
+        rows.append([conditions, f"{np.max(np.abs(signed)):.3f}", f"{np.mean(signed):+.3f}",
+                     f"{np.std(signed, ddof=1):.3f}", row])
+    return rows, len(folders), drift(printed)
+
+
+def drift(printed):
+    """The share by which the trimmed amount grows at 70 C and at 0 C, fitted over the samples."""
+    for name in ("offset_raw_mv", "offset_trimmed_signed_mv"):
+        if any(name not in found for found in printed):
+            raise RecordError(f"a trim sample printed no {name}")
+    trimmed = np.array([found["offset_trimmed_signed_mv"] for found in printed])
+    amount = trimmed - np.array([found["offset_raw_mv"] for found in printed])
+    if not np.any(amount):
+        raise RecordError("no trim sample moved its code from 0")
+    shares = {}
+    for temp, name in ((70, "offset_trimmed_hot_signed_mv"), (0, "offset_trimmed_cold_signed_mv")):
+        moved = np.array([found[name] for found in printed]) - trimmed
+        shares[temp] = float(np.dot(moved, amount) / np.dot(amount, amount))
+    return shares
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -262,6 +338,39 @@ def main():
              f"the step. Each line is one run of ``{RUN_COMMAND}``.", ""]
     text += rst_table(["Mode", "Load", "vcm", "Corner", "PM (deg)", "GM (dB)", "least abs(1 + L)", "Ringing (%)"],
                       stability_rows(RUN))
+
+    trim_rows, trim_found = trim_range_rows(RUN)
+    hold_rows, trim_samples, shares = trim_hold_rows(RUN)
+    step = trim_found["tt"]["step_mv"]
+    text += ["Offset trim", "-----------", "",
+             "TRIM4 to TRIM0 hold a sign and magnitude code, TRIM4 the sign. A positive code sinks a current from "
+             "n1 and a negative one from n1d, each a binary multiple of a unit copied from the core's bias, so the "
+             "offset (OUT less VIN as a follower) moves by the code times the step. 00000, the register's reset "
+             "value, leaves the amplifier untrimmed, and every result above is taken at it. The trim draws a "
+             "sixteenth of the master current, near 14 nA at tt, at every code.", ""]
+    text += rst_table(["Code", "TRIM4 to TRIM0", "Offset moved at tt (mV)"], trim_code_rows(step))
+    text += ["The trim_range bench steps the follower at 0.25 V through the codes 0, +1, +15 and -15 at each "
+             "corner, and sets HEAVY high at code 0. The step and the span follow n UT, so they are smallest at "
+             f"the slow corner (``{RUN_COMMAND}``, row trim_span).", ""]
+    text += rst_table(["Corner", "Step (mV)", "Span, positive (mV)", "Span, negative (mV)", "HEAVY pin current (nA)",
+                       "Offset shift, HEAVY high (mV)"], trim_rows)
+    text += ["With HEAVY high the gates of the heavy mode's switches at n1 sit at VDD, and their gate tunnelling "
+             "current, which the HEAVY pin supplies, flows into n1, the dominant node. The offset therefore moves "
+             "with HEAVY by the shift above, most at the fast corner. The trim's own switches sit at the far "
+             "side of their sinks and have no terminal on n1 or n1d.", "",
+             f"The trim bench finds the code of each of {trim_samples} mismatch samples at tt and 27 C with HEAVY "
+             "low, by successive approximation from the sign down and a comparison with the next larger "
+             "magnitude, and holds it under the other conditions. The trimmed offset drifts with temperature "
+             "because the step follows n UT: fitted over the samples, a code found at 27 C moves the offset "
+             f"{shares[70] * 100:.1f}% more at 70 C and {-shares[0] * 100:.1f}% less at 0 C (``{RUN_COMMAND}``).", ""]
+    text += rst_table(["Held at", "Worst (mV)", "Mean (mV)", "Sigma (mV)", "Row"], hold_rows)
+    text += ["A production tester finds the code with the IP's own pins and a meter on OUT. With TEST_EN low, "
+             "HEAVY low, INN tied to OUT and VIN held at 0.25 V, it reads OUT less VIN at code 00000 and sets "
+             "TRIM4 high if the reading is positive. It then sets TRIM3, TRIM2, TRIM1 and TRIM0 in turn, keeping "
+             "each bit while the reading keeps the sign that it had at code 00000. Last it reads the next larger "
+             "magnitude, if the code is not full scale, and keeps the code of the smaller reading. A magnitude "
+             "of 15 whose reading still has its first sign lies beyond the trim's range. Each reading may be "
+             "taken 200 us after the code is set, and the search takes at most seven readings.", ""]
 
     text += ["Curves", "------", "",
              f"Plotted from the run folders of ``{RUN_COMMAND}``.", "",

@@ -86,3 +86,43 @@ def test_stability_row_without_gain_margin_fails(tmp_path):
 def test_stability_without_runs_fails(tmp_path):
     with pytest.raises(RecordError, match="no run"):
         datasheet.stability_rows(tmp_path)
+
+
+def trim_sample(raw, code_move, hot_share, cold_share):
+    trimmed = raw + code_move
+    return {"offset_raw_mv": raw, "offset_trimmed_signed_mv": trimmed,
+            "offset_trimmed_hot_signed_mv": trimmed + hot_share * code_move,
+            "offset_trimmed_cold_signed_mv": trimmed + cold_share * code_move}
+
+
+def test_drift_fits_the_trimmed_amount():
+    printed = [trim_sample(-1.9, 1.94, 0.18, -0.09), trim_sample(1.2, -1.21, 0.18, -0.09),
+               trim_sample(0.05, 0.0, 0.18, -0.09)]
+    shares = datasheet.drift(printed)
+    assert shares[70] == pytest.approx(0.18)
+    assert shares[0] == pytest.approx(-0.09)
+
+
+def test_drift_keeps_the_sign_of_a_shrinking_trim():
+    shares = datasheet.drift([trim_sample(-1.0, 1.0, -0.1, 0.2), trim_sample(2.0, -2.0, -0.1, 0.2)])
+    assert shares[70] == pytest.approx(-0.1) and shares[0] == pytest.approx(0.2)
+
+
+def test_drift_without_a_trimmed_sample_fails():
+    with pytest.raises(RecordError, match="moved its code"):
+        datasheet.drift([trim_sample(0.01, 0.0, 0.2, 0.1)])
+
+
+def test_drift_missing_figure_fails():
+    sample = trim_sample(-1.0, 1.0, 0.1, 0.1)
+    del sample["offset_raw_mv"]
+    with pytest.raises(RecordError, match="offset_raw_mv"):
+        datasheet.drift([sample])
+
+
+def test_trim_codes_are_sign_and_magnitude():
+    rows = {row[0]: row[1:] for row in datasheet.trim_code_rows(0.25)}
+    assert rows["+1"] == ["00001", "+0.25"]
+    assert rows["-8"] == ["11000", "-2.00"]
+    assert rows["+15"] == ["01111", "+3.75"]
+    assert rows["0"][0] in ("00000", "10000")
