@@ -259,7 +259,7 @@ circuit made slower or broken on purpose.
        cycle 35. With Cm and Cp 30 times larger PASS now stays low; 10 times
        larger (12 kHz of UGB) still passes, because a follower with that
        bandwidth is inside the window within one period of the 32 kHz clock.
-       The README and the datasheet state this coverage.
+       Self-test cases and the datasheet state this coverage.
      - logic_bench row (case slow); make coverage (doc/selftest_coverage.rst,
        scales 1, 3, 10 and 30); selftest rows at every corner
    * - 2
@@ -290,7 +290,7 @@ circuit made slower or broken on purpose.
        times the sequencer's own gates at 0.85 to 1.0 V.
      - note
      - None. At 32.768 kHz the worst clocked path has 24.4 us of setup slack
-       at 1.08 V; the README and the datasheet state the gap.
+       at 1.08 V; Flow of the sequencer and the datasheet state the gap.
      - flow bench (setup_slack, hold_slack rows); selftest rows
    * - 5
      - The drawn Cm and Cp were sized on the four-node model. On the nodal
