@@ -4,7 +4,8 @@ scumble is a four-stage microwatt CMOS operational amplifier for the always-on
 domain of an IHP SG13G2 sensor hub. It buffers a slow, low-biased sensor bridge
 onto a 20 pF sampling and routing load from a 0.9 V rail, with more than 85 dB
 of open-loop gain in under 8 uW. A static pin, HEAVY, sets a heavy-load mode
-for 30 to 100 pF. It is compensated by cross-feedforward
+for 30 to 100 pF, and five static pins, TRIM0 to TRIM4, trim the input offset.
+It is compensated by cross-feedforward
 positive feedback frequency compensation (CFPFC): a Miller capacitor Cm from
 the output to the first stage, a capacitor Cp in a positive-feedback loop
 around the two inner stages, and feedforward transconductors that bypass them.
@@ -31,17 +32,20 @@ is SystemVerilog under rtl/.
   sequencer: CLK, TEST_EN, READY -> TEST, LEVEL, WINDOW; ABOVE, BELOW -> DONE, PASS
   heavy mode: HEAVY closes Cmh (OUT to n1) and Cph (n3 to n1) at n1;
               while it is low their free plates MH and PH sit on replicas of n1
+  trim: IB/16 -> reference diode -> binary sinks on n1 (code > 0) or n1d (code < 0),
+        switched at their sources by TRIM0 to TRIM3 and the sign TRIM4
 ```
 
 | Subcircuit | File | Ports |
 |---|---|---|
-| scumble | spice/scumble.spice | VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY HEAVY VDD VSS |
-| scumble_core | spice/core.spice | INP INN OUT IB HEAVY VDD VSS |
+| scumble | spice/scumble.spice | VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
+| scumble_core | spice/core.spice | INP INN OUT IB HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
 | scumble_input | spice/input_stage.spice | INP INN N1 N1D VBP VDD VSS |
 | scumble_gain_n | spice/gain_n.spice | N1 N2 VDD VSS |
 | scumble_gain_p | spice/gain_p.spice | N2 N1D VBN N3 VDD VSS |
 | scumble_output | spice/output_stage.spice | N3 N1 OUT VDD VSS |
 | scumble_heavy | spice/heavy.spice | N1 N3 OUT MH PH IB HEAVY VDD VSS |
+| scumble_trim | spice/trim.spice | N1 N1D IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
 | scumble_bias | spice/bias.spice | TEST IBCORE IBTEST READY VDD VSS |
 | scumble_testpath | spice/testpath.spice | VIN INP INN OUT TEST LEVEL WINDOW ABOVE BELOW IB VDD VSS |
 | scumble_ladder | spice/ladder.spice | TEST T1 T2 T3 T4 T5 T6 VDD VSS |
