@@ -16,11 +16,11 @@ import gdstk
 import numpy as np
 
 SCHEMATIC = ["spice/core.spice", "spice/input_stage.spice", "spice/gain_n.spice",
-             "spice/gain_p.spice", "spice/output_stage.spice", "spice/heavy.spice"]
+             "spice/gain_p.spice", "spice/output_stage.spice", "spice/heavy.spice", "spice/trim.spice"]
 TOP = "scumble_core"
 BUILD = "build/layout"
 PNG = "doc/core.png"
-PORTS = ["INP", "INN", "OUT", "IB", "HEAVY", "VDD", "VSS"]
+PORTS = ["INP", "INN", "OUT", "IB", "HEAVY", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS"]
 
 # MIM squares by row, top row first
 FLOORPLAN = [["xheavy.xcmh_a", "xheavy.xcmh_b", "xcp"], ["xcm_a", "xcm_b", "xheavy.xcph"]]
@@ -38,6 +38,37 @@ MIRROR = ["xinput.xmirror_d1", "xinput.xmirror_o1", "xinput.xmirror_d2", "xinput
 PAIR = ["xinput.xpair_p", "xinput.xpair_n"]
 PMOS = ["xinput.xtail_a", "xinput.xtail_b", "xmaster", "xvbn_source", "xheavy.xreplica_m_source",
         "xheavy.xreplica_p_source", "xheavy.xinvert_p", "xgain_n.xload", "xgain_p.xdriver", "xoutput.xpull_up"]
+# offset trim: the sink and diode units by row, top row first, between a row of dummies above and below;
+# each side's sinks on a checkerboard, each bit centred on the middle column
+TRIM_ARRAY = [
+    ["up3", "down3", "up1", "down3", "up3"],
+    ["down2", "up2", "down1", "up2", "down2"],
+    ["up3", "down3", "up0", "down3", "up3"],
+    ["down3", "up3", "down0", "up3", "down3"],
+    ["up2", "down2", "up1", "down2", "up2"],
+    ["down3", "up3", "down1", "up3", "down3"],
+    ["diode"] * 5,
+    ["diode"] * 5,
+]
+# switch rows bottom first, the sign switches last; the reference chain bottom first, from REF to VDD
+TRIM_UP = ["xtrim.xup_bit0", "xtrim.xup_bit1", "xtrim.xup_bit2", "xtrim.xup_bit3", "xtrim.xup_sign"]
+TRIM_DOWN = ["xtrim.xdown_bit0", "xtrim.xdown_bit1", "xtrim.xdown_bit2", "xtrim.xdown_bit3", "xtrim.xdown_sign"]
+TRIM_INVERTER = ["xtrim.xinvert_n", "xtrim.xinvert_p"]
+TRIM_CHAIN = [f"xtrim.xref_{k}" for k in range(1, 9)]
+
+
+def trim_units():
+    """TRIM_ARRAY with device names, bottom row first: xtrim.xup3_1 is the first up3 met from the top left."""
+    count, rows = {}, []
+    for row in TRIM_ARRAY:
+        rows.append([])
+        for kind in row:
+            count[kind] = count.get(kind, 0) + 1
+            rows[-1].append(f"xtrim.x{kind}_{count[kind]}")
+    return rows[::-1]
+
+
+TRIM = [n for row in trim_units() for n in row] + TRIM_UP + TRIM_DOWN + TRIM_INVERTER + TRIM_CHAIN
 BANDS = [
     [("nmos", [PULL_DOWN + "/1", PULL_DOWN + "/2"], True)],
     [("nmos", [PULL_DOWN + "/3", PULL_DOWN + "/4"], True)],
@@ -48,6 +79,7 @@ BANDS = [
     [("nmos", ["xheavy.xreplica_m_1", "xheavy.xreplica_m_2", "xheavy.xreplica_p_1", "xheavy.xreplica_p_2"], True),
      ("nmos", ["xheavy.xswitch_m", "xheavy.xhold_m", "xheavy.xswitch_p", "xheavy.xhold_p", "xheavy.xinvert_n"],
       False)],
+    [("trim", TRIM, True)],
 ]
 # track order in a channel, top first; the rest follow in the order met
 FIRST_TRACKS = ["N1", "OUT"]
@@ -70,6 +102,11 @@ X_BANDS = 1.0       # left end of every band
 SQUARE_GAP = 4.4    # between MIM squares, room for a top plate contact
 PLATE = 0.6         # the PCell's Metal5 beyond its MIM
 STITCH = 5.0        # pitch of Via4 from a track to the bottom plate above it
+UNIT_PITCH = 1.6    # rows of the trim's units
+SWITCH_PITCH = 2.2  # rows of the trim's switches
+CHAIN_PITCH = 2.1   # the reference chain's devices
+UP_CLEAR = 0.65     # from a line up into the channel above to a drop of the band above
+BUS_PITCH = 1.6     # the trim's drain buses, apart for less n1 to n1d coupling
 
 
 def spice_value(text):
@@ -156,8 +193,10 @@ class Drawing:
         self.top = gdstk.Cell(TOP)
         self.cells = []
         self.drops = []
+        self.ups = []
         self.via3 = []
         self.spans = {}
+        self.pads = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         grid = lambda v: round(v / 0.005) * 0.005
@@ -179,6 +218,12 @@ class Drawing:
                 self.rect("Metal2", x - 0.2, y - 0.24, x + 0.2, y + 0.16)
             self.box("Via2", x, y, VIA)
         self.drops.append((net, x, max(y for _, y in bars) + 0.2))
+
+    def vias(self, x, y, top, pad=0.4):
+        """Vias from Metal1 at (x, y) up to the metal top, a square pad on each metal above Metal1."""
+        for k in range(1, int(top[-1])):
+            self.box(f"Via{k}", x, y, VIA)
+            self.box(f"Metal{k + 1}", x, y, pad)
 
 
 def mos(d, model, nets, w, l, ng, x, y, slots, span=3):
@@ -279,12 +324,289 @@ def pair(d, devices, entries, dummies, x0, y):
     return right, y - 3.0, row_y + 0.5
 
 
-def band(d, devices, groups, y):
-    """One band's groups side by side from X_BANDS, devices on y; gives the right edge, lowest and highest y."""
+def outline(cell):
+    """A one-finger PCell's strip centres, its gate's left and right edges and its active's width and height."""
+    strips = sorted({round(p.bounding_box()[0][0] + 0.08, 3) for p in cell.polygons
+                     if (p.layer, p.datatype) == LAYERS["Metal1"]})
+    (g0, _), (g1, _) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["GatPoly"])
+    _, (width, height) = max((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Activ"]),
+                             key=lambda box: box[1][0] * box[1][1])
+    assert len(strips) == 2, "one finger"
+    return strips, (g0, g1), width, height
+
+
+def free_x(targets, above, taken, span=1.0):
+    """The x nearest a target, within span of it, that keeps UP_CLEAR from the drops above ([(net, x)]) and a slot
+    from the lines already taken; None where there is none."""
+    for target in targets:
+        for step in range(int(round(span / 0.1)) + 1):
+            for x in (target - step * 0.1, target + step * 0.1):
+                if all(abs(x - a) > UP_CLEAR for _, a in above) and all(abs(x - t) >= SLOT - 1e-6 for t in taken):
+                    return round(x, 3)
+    return None
+
+
+def line(d, net, x, ys, up, taken=None):
+    """A Metal3 line of net at x through Via2 at each of ys: down to the band's channel or up into the one above."""
+    for yv in ys:
+        d.box("Via2", x, yv, VIA)
+    if up:
+        d.ups.append((net, x, min(ys) - 0.2))
+        if taken is not None:
+            taken.append(x)
+    else:
+        d.drops.append((net, x, max(ys) + 0.2))
+
+
+def gate_via(d, x, y, xg):
+    """A contact on a poly pad under the gate at xg and a Via1 beside it on one Metal1 pad, for a device on y."""
+    d.rect("GatPoly", x + xg - 0.4, y - 0.64, x + xg - 0.1, y - 0.18)
+    d.box("Cont", x + xg - 0.25, y - 0.41, 0.16)
+    d.rect("Metal1", x + xg - 0.45, y - 0.56, x + xg + 0.45, y - 0.26)
+
+
+def stub(d, x_strip, y, x_line):
+    """Via1 on a strip and Metal2 from it to a line at x_line."""
+    d.box("Via1", x_strip, y, VIA)
+    d.box("Metal1", x_strip, y, 0.29)
+    d.rect("Metal2", min(x_strip - 0.1, x_line - 0.15), y - 0.145, max(x_strip + 0.1, x_line + 0.15), y + 0.145)
+
+
+def trim(d, devices, entries, dummies, x0, y, above):
+    """The offset trim: its units in columns between dummy rows and substrate strips, then the switches, the sign
+    inverter and the reference chain in a well of its own. REF and the bit lines go down to the band's channel;
+    N1, N1D, VSS, VDD and IB go up into the channel above, clear of its band's drops (above). The TRIM ports are
+    labelled on Metal4 pads in the band. Gives the right edge, lowest and highest y."""
+    # The sinks' drains join on Metal2 buses over the top dummy row, not on tracks in the channel above: the
+    # squares over the band have OUT on their bottom plate, and Metal2 is the lowest metal free there.
+    assert sorted(entries) == sorted(TRIM) and dummies, "the trim is drawn whole, with its dummy rows"
+    rows = trim_units()
+    model, (_, ref, _, bulk), size = devices[rows[0][0]]
+    cell = pcell("nmos", {"w": um(size["w"]), "l": um(size["l"]), "ng": 1})
+    (left, right), (g0, g1), width, height = outline(cell)
+    xg = (g0 + g1) / 2
+    y_last = y + (len(rows) + 1) * UNIT_PITCH
+    drains = sorted({devices[n][1][0] for row in rows for n in row} - {ref})
+    buses = {net: y_last + height + 0.45 + k * BUS_PITCH for k, net in enumerate(drains)}
+    top = y_last + height + 1.5 + (len(drains) - 1) * BUS_PITCH
+    bottom = y - 2.5
+    taken, on_bus = [], {net: [] for net in drains}
+
+    # unit columns; a column's gates and diode drains on one Metal2 line, sources and drains on Metal3 lines
+    # over the gates, sources down and drains up
+    pitch = width + GAP
+    for c in range(len(rows[0])):
+        xk = x0 + LEAD + c * pitch
+        column = [None] + [row[c] for row in rows] + [None]
+        downs, ups, gates, tied = {}, {}, [], 0
+        for r, name in enumerate(column):
+            yr = y + r * UNIT_PITCH
+            ym = yr + height / 2
+            d.place(cell, xk, yr)
+            gate_via(d, xk, yr, xg)
+            if name is None:
+                continue
+            m, (drain, gate, source, b), p = devices[name]
+            assert (m, gate, b, p) == (model, ref, bulk, size), f"{name} is a unit on REF"
+            d.box("Via1", xk + xg + 0.25, yr - 0.41, VIA)
+            gates.append(yr - 0.41)
+            if source == bulk:
+                assert tied == r - 1, f"{name}: the units on the bulk lie at the column's foot"
+                tied = r
+            else:
+                downs.setdefault(source, []).append(ym)
+            if drain == ref:
+                stub(d, xk + right, ym, xk + xg + 0.25)
+            else:
+                ups.setdefault(drain, []).append(ym)
+        d.rect("Metal2", xk + xg + 0.1, min(gates) - 0.2, xk + xg + 0.4, max(gates) + 0.2)
+        line(d, ref, xk + xg + 0.25, [min(gates)], False)
+        for k, net in enumerate(sorted(downs)):
+            x = xk + left + 0.85 + k * SLOT
+            for yv in downs[net]:
+                stub(d, xk + left, yv, x)
+            line(d, net, x, downs[net], False)
+        # Three slots apart: nearer, the lines couple n1 to n1d; further, the n1d stubs under OUT grow.
+        for k, net in enumerate(sorted(ups)):
+            assert min(ups[net]) > y + tied * UNIT_PITCH + height, f"{net} passes a diode's drain"
+            x = xk + right - 0.85 - k * 3 * SLOT
+            for yv in ups[net]:
+                stub(d, xk + right, yv, x)
+                d.box("Via2", x, yv, VIA)
+            d.box("Via2", x, buses[net], VIA)
+            d.rect("Metal3", x - 0.15, min(ups[net]) - 0.2, x + 0.15, buses[net] + 0.2)
+            on_bus[net].append(x)
+        # dummies and the units on the bulk, in Metal1 to the strips
+        d.rect("Metal1", xk + left - 0.08, bottom + 0.9, xk + left + 0.08, y + tied * UNIT_PITCH + height)
+        d.rect("Metal1", xk + right - 0.08, bottom + 0.9, xk + right + 0.08, y + height)
+        d.rect("Metal1", xk + xg - 0.15, bottom + 0.9, xk + xg + 0.15, y - 0.26)
+        for x in (xk + left, xk + right):
+            d.rect("Metal1", x - 0.08, y_last, x + 0.08, top + 0.1)
+        d.rect("Metal1", xk + xg - 0.15, y_last - 0.56, xk + xg + 0.15, top + 0.1)
+    array_right = x0 + LEAD + len(rows[0]) * pitch - GAP
+    ties = [x0 + LEAD / 2] + [x0 + LEAD + c * pitch + width + GAP / 2 for c in range(len(rows[0]))]
+    for x in ties:
+        d.rect("Metal1", x - 0.15, bottom + 0.9, x + 0.15, top + 0.1)
+    # one line up from each bus, beside the band above's drops of its net where it has some
+    lines = [x for xs in on_bus.values() for x in xs]
+    for net, yb in buses.items():
+        near = [x for other, x in above if other == net]
+        target = sum(near) / len(near) if near else x0 + LEAD + len(rows[0]) * pitch / 2
+        x = free_x([target], above, taken + lines, 20.0)
+        assert x and x0 + LEAD < x < array_right, f"no free line up for {net} over the trim's units"
+        xs = on_bus[net] + [x]
+        d.rect("Metal2", min(xs) - 0.15, yb - 0.15, max(xs) + 0.15, yb + 0.15)
+        line(d, net, x, [yb], True, taken)
+    taken += lines
+
+    # switches: the up side's beside the down side's, a bit's pair on one poly gate; the sign switches on top
+    up, down = ([devices[n] for n in names] for names in (TRIM_UP, TRIM_DOWN))
+    us, ds = up[-1][1][0], down[-1][1][0]
+    signb, trim4 = up[-1][1][1], down[-1][1][1]
+    xu = array_right + GAP + len(up[:-1]) * SLOT
+    cells = [[pcell("nmos", {"w": um(p["w"]), "l": um(p["l"]), "ng": 1}) for _, _, p in side] for side in (up, down)]
+    (ul, ur), (ug0, _), _, _ = outline(cells[0][0])
+    xc = xu + ur + 0.59
+    xd = xc + 0.45
+    (dl, dr), (dg0, dg1), _, _ = outline(cells[1][0])
+    ys = [y + 0.5 + k * SWITCH_PITCH for k in range(len(up))]
+    for k, ((_, nu, _), (_, nd, _), yk) in enumerate(zip(up, down, ys)):
+        hu, hd = outline(cells[0][k])[3], outline(cells[1][k])[3]
+        assert outline(cells[0][k])[0] == [ul, ur] and outline(cells[1][k])[0] == [dl, dr], "switches line up"
+        assert us in (nu[0], nu[2]) and ds in (nd[0], nd[2]) and nu[3] == nd[3] == bulk
+        d.place(cells[0][k], xu, yk)
+        d.place(cells[1][k], xd, yk)
+        stub(d, xu + ur, yk + hu / 2, xu + ur)
+        stub(d, xd + dl, yk + hd / 2, xd + dl)
+        # bit k's lines k slots out from their switches, so no stub crosses another bit's line
+        for x, net, h, x_line in ((xu + ul, nu[2] if nu[0] == us else nu[0], hu, xu + ul - 0.85 - k * SLOT),
+                                  (xd + dr, nd[2] if nd[0] == ds else nd[0], hd, xd + dr + 0.74 + k * SLOT)):
+            if net == bulk:
+                d.rect("Metal1", x - 0.08, yk + h - 0.1, x + 0.08, top + 0.1)
+            else:
+                stub(d, x, yk + h / 2, x_line)
+                line(d, net, x_line, [yk + h / 2], False)
+        # the gate pad under the pair, vias up to a Metal4 pad
+        if k < len(up) - 1:
+            assert nu[1] == nd[1], "a bit's switches share their gate"
+            d.rect("GatPoly", xu + ug0, yk - 0.64, xd + dg1, yk - 0.18)
+        else:
+            d.rect("GatPoly", xu + ug0, yk - 0.64, xc + 0.15, yk - 0.18)
+        d.box("Cont", xc, yk - 0.41, 0.16)
+        d.rect("Metal1", xc - 0.15, yk - 1.05, xc + 0.15, yk - 0.26)
+        d.vias(xc, yk - 0.85, "Metal4")
+        if k < len(up) - 1:
+            d.pads[nu[1]] = (xc, yk - 0.85)
+    for x in (xu + ur, xd + dl):
+        d.rect("Metal2", x - 0.15, ys[0] - 0.1, x + 0.15, ys[-1] + outline(cells[0][-1])[3] / 2 + 0.2)
+    x_nmos = xd + dr + 0.74 + (len(up) - 2) * SLOT + 0.15
+
+    # sign inverter: its nmos beside the down sign switch on the same gate, its pmos in the chain's well
+    y4 = ys[-1]
+    inv_n, inv_p = (devices[n] for n in TRIM_INVERTER)
+    assert inv_n[1] == [signb, trim4, bulk, bulk] and inv_p[1][:2] == [signb, trim4], "the sign line inverter"
+    vdd = inv_p[1][2]
+    xc2 = xd + dr + 0.59
+    xn = xc2 + 0.45
+    cn = pcell("nmos", {"w": um(inv_n[2]["w"]), "l": um(inv_n[2]["l"]), "ng": 1})
+    (nl, nr), (_, ng1), n_w, n_h = outline(cn)
+    d.place(cn, xn, y4)
+    d.rect("GatPoly", xd + dg0, y4 - 0.64, xn + ng1, y4 - 0.18)
+    d.box("Cont", xc2, y4 - 0.41, 0.16)
+    d.rect("Metal1", xc2 - 0.15, y4 - 1.05, xc2 + 0.15, y4 - 0.26)
+    d.vias(xc2, y4 - 0.85, "Metal4")
+    d.pads[trim4] = (xc2, y4 - 0.85)
+    d.rect("Metal1", xn + nl - 0.08, y4 + n_h - 0.1, xn + nl + 0.08, top + 0.1)
+    y_sign = y4 + outline(cells[0][-1])[3] + 0.8
+    d.rect("Metal1", xn + nr - 0.08, y4 + n_h - 0.1, xn + nr + 0.08, y_sign)
+    d.box("Metal1", xn + nr, y_sign, 0.29)
+    d.vias(xn + nr, y_sign, "Metal4")
+    x_nmos = max(x_nmos, xn + n_w)
+    strip_right = x_nmos + 0.3
+
+    # reference chain: a stack whose series nodes join strip to strip, on the right and left in turn
+    chain = [devices[n] for n in TRIM_CHAIN]
+    cp = pcell("pmos", {"w": um(chain[0][2]["w"]), "l": um(chain[0][2]["l"]), "ng": 1})
+    (cl, cr), (cg0, cg1), c_w, c_h = outline(cp)
+    cxg = (cg0 + cg1) / 2
+    xw = strip_right + 1.0
+    xp = xw + 0.6
+    yc = y - 1.0
+    ib = chain[0][1][1]
+    ends = [{c[1][0], c[1][2]} for c in chain]
+    assert all(len(a & b) == 1 for a, b in zip(ends, ends[1:])), "the chain is in series"
+    assert ref in ends[0] and vdd in ends[-1], "the chain runs from REF to VDD"
+    assert all(c[1][1] == ib and c[1][3] == vdd and c[2] == chain[0][2] for c in chain), "equal devices on IB"
+    gates = []
+    for j in range(len(chain)):
+        yj = yc + j * CHAIN_PITCH
+        d.place(cp, xp, yj)
+        gate_via(d, xp, yj, cxg)
+        d.box("Via1", xp + cxg + 0.25, yj - 0.41, VIA)
+        gates.append(yj - 0.41)
+        if j < len(chain) - 1:
+            x = xp + (cr if j % 2 == 0 else cl)
+            d.rect("Metal1", x - 0.08, yj + c_h / 2, x + 0.08, yj + CHAIN_PITCH + c_h / 2)
+    x_ref = xp + cl
+    d.box("Metal1", x_ref, yc + c_h / 2, 0.29)
+    d.vias(x_ref, yc + c_h / 2, "Metal3")
+    line(d, ref, x_ref, [yc + c_h / 2], False)
+    y_top = yc + (len(chain) - 1) * CHAIN_PITCH
+    d.rect("Metal1", xp + cl - 0.08, y_top + c_h - 0.1, xp + cl + 0.08, top + 0.1)
+    d.rect("Metal2", xp + cxg + 0.1, min(gates) - 0.2, xp + cxg + 0.4, max(gates) + 0.2)
+    x_ib = xp + cxg + 0.25
+    assert free_x([x_ib], above, taken, 0.0) == round(x_ib, 3), "the chain's IB line meets a drop above"
+    line(d, ib, x_ib, [max(gates)], True, taken)
+
+    # the inverter's pmos, its gate and output on Metal4 from the nmos side
+    xq = xp + c_w + 1.0
+    cq = pcell("pmos", {"w": um(inv_p[2]["w"]), "l": um(inv_p[2]["l"]), "ng": 1})
+    (ql, qr), (qg0, qg1), q_w, q_h = outline(cq)
+    assert y_sign < y4 + q_h - 0.15, "the sign line meets the pmos output strip"
+    d.place(cq, xq, y4)
+    d.rect("GatPoly", xq + qg0, y4 - 0.64, xq + qg1, y4 - 0.18)
+    xqg = xq + (qg0 + qg1) / 2
+    d.box("Cont", xqg, y4 - 0.41, 0.16)
+    d.rect("Metal1", xqg - 0.15, y4 - 1.05, xqg + 0.15, y4 - 0.26)
+    d.vias(xqg, y4 - 0.85, "Metal4")
+    d.rect("Metal4", xc2 - 0.2, y4 - 1.0, xqg + 0.2, y4 - 0.7)
+    d.box("Metal1", xq + qr, y_sign, 0.29)
+    d.vias(xq + qr, y_sign, "Metal4")
+    d.rect("Metal1", xq + ql - 0.08, y4 + q_h - 0.1, xq + ql + 0.08, top + 0.1)
+    # the up sign switch's gate, under the bit pads, up to the sign line
+    d.rect("Metal4", xc - 0.15, y4 - 1.05, xc + 0.15, y_sign + 0.15)
+    d.rect("Metal4", xc - 0.15, y_sign - 0.15, xq + qr + 0.2, y_sign + 0.15)
+    xw_right = xq + q_w + 0.6
+    d.rect("NWell", xw, yc - 1.0, xw_right, top + 1.3)
+
+    # strips: substrate below and above the units and switches, the well's tie above the chain
+    tap(d, "ptap1", x0, strip_right, bottom)
+    tap(d, "ptap1", x0, strip_right, top)
+    tap(d, "ntap1", xw + 0.4, xw_right - 0.4, top)
+    x_vdd = free_x([xw_right - 1.2], above, taken, 3.0)
+    assert x_vdd, "no free line up for the well's tie"
+    d.vias(x_vdd, top + 0.5, "Metal3")
+    line(d, vdd, x_vdd, [top + 0.5], True, taken)
+    found = 0
+    for target in ties + [xu]:
+        x = free_x([target], above, taken, 1.0)
+        if x is not None and x0 + 0.5 < x < strip_right - 0.5:
+            d.vias(x, top + 0.5, "Metal3")
+            line(d, bulk, x, [top + 0.5], True, taken)
+            found += 1
+    assert found >= 2, "the substrate strips want two lines up at least"
+    return xw_right, bottom - 0.03, top + 1.3
+
+
+def band(d, devices, groups, y, above=()):
+    """One band's groups side by side from X_BANDS, devices on y; gives the right edge, lowest and highest y.
+    above: the drops of the band above as [(net, x)], which lines up into its channel keep clear of."""
     x, low, high = X_BANDS, [], []
     for kind, entries, dummies in groups:
         if kind == "pair":
             right, lo, hi = pair(d, devices, entries, dummies, x, y)
+        elif kind == "trim":
+            right, lo, hi = trim(d, devices, entries, dummies, x, y, above)
         else:
             right, lo, hi = group(d, devices, kind, entries, dummies, x, y)
         low.append(lo)
@@ -333,16 +655,22 @@ Placed = namedtuple("Placed", "y right bottom top tracks pins")
 
 def stack(devices, requests, y_top):
     """Bands and their channels from y_top down, as Placed; requests {band: {net: [x]}} add nets to a
-    channel."""
-    plan = []
-    for i, groups in enumerate(BANDS):
+    channel, and so do the lines that a band sends up into the channel above it, as its last tracks."""
+    drawn, above = [], ()
+    for groups in BANDS:
         scratch = Drawing()
-        right, low, high = band(scratch, devices, groups, 0.0)
+        drawn.append((scratch, *band(scratch, devices, groups, 0.0, above)))
+        above = [(net, x) for net, x, _ in scratch.drops]
+    plan = []
+    for i, (scratch, right, low, high) in enumerate(drawn):
         pins = {}
         for net, x, _ in scratch.drops:
             pins.setdefault(net, []).append(x)
         for net, xs in requests.get(i, {}).items():
             pins.setdefault(net, []).extend(xs)
+        for net, x, _ in (drawn[i + 1][0].ups if i + 1 < len(drawn) else []):
+            pins.setdefault(net, []).append(x)
+        assert not scratch.ups or i > 0, "the top band sends no line up"
         nets = [n for n in FIRST_TRACKS if n in pins] + [n for n in pins if n not in FIRST_TRACKS]
         y = y_top - high
         top = y + low - 0.5
@@ -409,13 +737,15 @@ def draw(devices):
     assert plan[-1].bottom >= -PLATE, "the bands reach below the squares"
 
     d = Drawing()
-    drops = []
+    drops, ups, above = [], [], ()
     for groups, row in zip(BANDS, plan):
-        band(d, devices, groups, row.y)
+        band(d, devices, groups, row.y, above)
         drops.append(d.drops)
-        d.drops = []
+        ups.append(d.ups)
+        above = [(net, x) for net, x, _ in d.drops]
+        d.drops, d.ups = [], []
     check_drops(drops)
-    channels(d, plan, drops, trunks(plan, drops))
+    channels(d, plan, drops, trunks(plan, drops, ups), ups)
     plates(d, devices, square, plan)
     quiet(d, square)
     return d
@@ -429,11 +759,14 @@ def check_drops(drops):
             assert xb - xa > 0.6 or (na == nb and xb - xa < 1e-6), f"drops of {na} and {nb} meet at x {xa:.2f}"
 
 
-def trunks(plan, drops):
+def trunks(plan, drops, ups=None):
     """A Metal3 trunk for each net that more than one channel holds, in the free column that adds the least
     track to its channels; the nets of TRUNKS_FIRST choose first."""
-    # every drop is a Metal3 segment from its band down to its track
+    # every drop is a Metal3 segment from its band down to its track, every line up from its band to its track
+    # in the channel above
     taken = [(x, row.tracks[net] - 0.2, top, net) for row, band_drops in zip(plan, drops) for net, x, top in band_drops]
+    taken += [(x, low, plan[i - 1].tracks[net] + 0.2, net)
+              for i, band_ups in enumerate(ups or []) for net, x, low in band_ups]
     channels = {}
     for i, row in enumerate(plan):
         for net in row.tracks:
@@ -464,13 +797,19 @@ def trunks(plan, drops):
     return placed
 
 
-def channels(d, plan, drops, trunks):
-    """Each band's drops down to their tracks, the tracks, the trunks between channels and the port labels."""
+def channels(d, plan, drops, trunks, ups=None):
+    """Each band's drops down to their tracks and lines up to the channel above, the tracks, the trunks between
+    channels and the port labels; a port with no track is labelled on its pad in the band."""
     spans = {}
-    for row, band_drops in zip(plan, drops):
+    for i, (row, band_drops) in enumerate(zip(plan, drops)):
         for net, x, top in band_drops:
             y = row.tracks[net]
             d.rect("Metal3", x - 0.15, y - 0.2, x + 0.15, top)
+            d.box("Via3", x, y, VIA)
+            d.via3.append((net, x, y))
+        for net, x, low in (ups or [[]] * len(plan))[i]:
+            y = plan[i - 1].tracks[net]
+            d.rect("Metal3", x - 0.15, low, x + 0.15, y + 0.2)
             d.box("Via3", x, y, VIA)
             d.via3.append((net, x, y))
         for net, y in row.tracks.items():
@@ -484,9 +823,13 @@ def channels(d, plan, drops, trunks):
             d.box("Via3", x, y, VIA)
             d.via3.append((net, x, y))
     for net in PORTS:
-        assert net in spans, f"port {net} has no track"
-        y, x0, _ = max(spans[net])
-        d.top.add(gdstk.Label(net, (x0 + 0.4, y), layer=TEXT["Metal4"][0], texttype=TEXT["Metal4"][1]))
+        assert net in spans or net in d.pads, f"port {net} has no track"
+        if net in spans:
+            y, x0, _ = max(spans[net])
+            x = x0 + 0.4
+        else:
+            x, y = d.pads[net]
+        d.top.add(gdstk.Label(net, (x, y), layer=TEXT["Metal4"][0], texttype=TEXT["Metal4"][1]))
     d.spans = spans
 
 

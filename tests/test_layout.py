@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -22,7 +23,7 @@ def test_values():
 
 
 def test_flattened_core(devices):
-    assert len(devices) == 43
+    assert len(devices) == 103
     model, nets, size = devices["xinput.xpair_p"]
     assert model == "sg13_lv_pmos"
     assert nets == ["N1", "INP", "xinput.TAIL", "xinput.TAIL"]
@@ -38,6 +39,36 @@ def test_flattened_core(devices):
     assert devices["xheavy.xcph"][1] == ["N3", "PH"]
     assert devices["xheavy.xhold_m"][1] == ["MH", "xheavy.HEAVYB", "xheavy.VHM", "VSS"]
     assert devices["xheavy.xswitch_m"][2] == {"w": pytest.approx(4e-6), "l": pytest.approx(0.5e-6), "ng": 2}
+    # the trim: sinks on n1 and n1d, its inner nets by path
+    assert devices["xtrim.xup3_8"][1] == ["N1", "xtrim.REF", "xtrim.UB3", "VSS"]
+    assert devices["xtrim.xdown0_1"][1] == ["N1D", "xtrim.REF", "xtrim.DB0", "VSS"]
+    assert devices["xtrim.xdown_sign"][1] == ["xtrim.DS", "TRIM4", "VSS", "VSS"]
+
+
+def test_trim_units_each_once_centred(devices):
+    rows = core.trim_units()
+    names = [n for row in rows for n in row]
+    assert sorted(names) == sorted(n for n in devices if re.fullmatch(r"xtrim\.x((up|down)\d|diode)_\d+", n))
+    assert len(names) == len(set(names)) == 40
+    # each bit of each side centred on the middle column
+    columns = {}
+    for row in rows:
+        for c, name in enumerate(row):
+            columns.setdefault(name.rpartition("_")[0], []).append(c)
+    for kind, cs in columns.items():
+        assert sum(cs) / len(cs) == pytest.approx((len(rows[0]) - 1) / 2), kind
+    # a checkerboard of the two sides over the sink rows
+    for r, row in enumerate(rows[2:]):
+        assert [("up" in n) for n in row] == [(r + c) % 2 == 1 for c in range(len(row))]
+
+
+def test_free_x_keeps_clear():
+    above = [("A", 10.0), ("B", 12.0)]
+    # 10.6 is too near the drop at 10.0; the nearest clear x on either side of the target
+    assert core.free_x([10.6], above, [], 1.0) == pytest.approx(10.7)
+    # and a slot from a line taken, here only below the drop at 10.0
+    assert core.free_x([10.6], above, [10.7], 1.0) is None
+    assert core.free_x([10.6], above, [10.7], 2.0) == pytest.approx(9.3)
 
 
 def test_unparsed_line_fails():
