@@ -4,12 +4,15 @@ import sys
 import numpy as np
 
 from measure import frequency, waves
-from measure.waves import MeasureError, read_table
+from measure.waves import MeasureError, NotSettledError, read_table
 
 # half width of the self-test window
 WINDOW_MV = 40.0
 # band that OUT returns to after a change of HEAVY
 BAND_MV = 1.5
+# follower bands finer than 1%, printed only; the static offset exceeds them,
+# so they are taken about OUT's own rest rather than the input
+FINE_BANDS = (("01", 1e-3), ("002", 2e-4))
 
 
 def openloop(folder):
@@ -75,13 +78,36 @@ def follower(folder):
     error_low = waves.tail_mean(time, out, fall_start, end) - low
     rising = waves.settling_time(time, out, rise_start, fall_start, target=high)
     falling = waves.settling_time(time, out, fall_start, end, target=low)
-    return {
+    figures = {
         "settle_rise_us": rising * 1e6,
         "settle_fall_us": falling * 1e6,
         "settle_us": max(rising, falling) * 1e6,
         "error_high_mv": error_high * 1e3,
         "error_low_mv": error_low * 1e3,
     }
+    for name, tolerance in FINE_BANDS:
+        figures.update(fine_settling(time, out, (rise_start, fall_start, end), name, tolerance))
+    return figures
+
+
+def fine_settling(time, out, edges, name, tolerance):
+    """Settling of each edge to a band about OUT's own rest at the end of its hold, in us.
+
+    The rest is OUT's mean over the last 5% of the hold and the band a share of
+    OUT's own step. An edge that still moves by more than the band over those
+    5% has not settled: neither its figure nor the worse of the two is printed,
+    and stderr says so.
+    """
+    figures = {}
+    for edge, start, end in (("rise", edges[0], edges[1]), ("fall", edges[1], edges[2])):
+        try:
+            figures[f"settle_{name}_{edge}_us"] = waves.settling_time(time, out, start, end, tolerance) * 1e6
+        except NotSettledError as error:
+            print(f"follower: {error} ({edge}, {tolerance * 100:g}% band); "
+                  f"settle_{name}_{edge}_us and settle_{name}_us left out", file=sys.stderr)
+    if len(figures) == 2:
+        figures[f"settle_{name}_us"] = max(figures.values())
+    return figures
 
 
 def startup(folder):

@@ -5,6 +5,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class NotSettledError(MeasureError):
+    """The output is still outside its band at the end of the window."""
+
+
 def read_table(path, columns, lengths=None, min_rows=2):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -105,7 +109,7 @@ def settling_time(time, value, start, end, tolerance=0.01, tail=0.05, of_final=F
         raise MeasureError("the output did not move")
     band = tolerance * abs(target if of_final else target - initial)
     if np.ptp(v[final_zone]) > band:
-        raise MeasureError("the output has not settled by the end of the window")
+        raise NotSettledError("the output has not settled by the end of the window")
     if abs(final - target) > band:
         raise MeasureError(f"the output rests {(final - target) * 1e3:.3g} mV from its target, outside the band")
     return _last_exit(t, v, target, band, start) - start
@@ -118,7 +122,7 @@ def _last_exit(t, v, target, band, start):
         return float(start)
     last = outside[-1]
     if last + 1 >= t.size:
-        raise MeasureError("the output leaves the band at the end of the window")
+        raise NotSettledError("the output leaves the band at the end of the window")
     level = target + band if v[last] > target else target - band
     fraction = (level - v[last]) / (v[last + 1] - v[last])
     return float(t[last] + fraction * (t[last + 1] - t[last]))

@@ -246,8 +246,19 @@ def test_settling_of_final_value_uses_band_of_final():
 
 def test_slow_output_has_not_settled():
     t = np.linspace(0, 100e-6, 1001)
-    with pytest.raises(MeasureError, match="not settled"):
+    with pytest.raises(waves.NotSettledError, match="not settled"):
         waves.settling_time(t, first_order(t, 0.0, 0.2, 0.35, 50e-6), 0.0, 100e-6)
+
+
+def test_output_off_its_target_or_still_is_not_merely_unsettled():
+    # the follower leaves out a finer band that is not reached, but fails on these
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="from its target") as off:
+        waves.settling_time(t, first_order(t, 0.0, 0.2, 0.35, 1e-6), 0.0, 100e-6, target=0.3)
+    with pytest.raises(MeasureError, match="did not move") as still:
+        waves.settling_time(t, np.full(t.size, 0.2), 10e-6, 100e-6)
+    assert not isinstance(off.value, waves.NotSettledError)
+    assert not isinstance(still.value, waves.NotSettledError)
 
 
 def test_flat_output_did_not_move():
@@ -608,6 +619,41 @@ def test_follower_case_file(tmp_path):
     figures = benches.follower(tmp_path)
     assert figures["settle_rise_us"] == pytest.approx(CASE_RISE_US, rel=2e-3)
     assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+    assert figures["settle_01_rise_us"] == pytest.approx(2 * math.log(1000), rel=2e-3)
+    assert figures["settle_002_us"] == pytest.approx(3 * math.log(5000), rel=2e-3)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau, offset_uv", [(3e-6, 2e-6, 50.0), (2e-6, 3e-6, -50.0)])
+def test_follower_fine_settling_to_own_rest_takes_slower_edge(tmp_path, rise_tau, fall_tau, offset_uv):
+    # the offset exceeds the 30 uV band of 0.02%, so settling to the input would raise there
+    # and read 4% short or long at 0.1%
+    follower_record(tmp_path, rise_tau, fall_tau, offset=offset_uv * 1e-6)
+    figures = benches.follower(tmp_path)
+    for name, share in (("01", 1000), ("002", 5000)):
+        rise, fall = rise_tau * 1e6 * math.log(share), fall_tau * 1e6 * math.log(share)
+        assert figures[f"settle_{name}_rise_us"] == pytest.approx(rise, rel=2e-3)
+        assert figures[f"settle_{name}_fall_us"] == pytest.approx(fall, rel=2e-3)
+        assert figures[f"settle_{name}_us"] == pytest.approx(max(rise, fall), rel=2e-3)
+
+
+@pytest.mark.parametrize("slow_edge", ["rise", "fall"])
+def test_follower_fine_band_not_reached_leaves_figure_out(tmp_path, capsys, slow_edge):
+    # tau 14 us still moves 51 uV over the last 5 us of its hold: within 0.1% (150 uV), not 0.02% (30 uV)
+    slow, fast = 14e-6, 2e-6
+    follower_record(tmp_path, *((slow, fast) if slow_edge == "rise" else (fast, slow)))
+    figures = benches.follower(tmp_path)
+    other = "fall" if slow_edge == "rise" else "rise"
+    assert f"settle_002_{slow_edge}_us" not in figures and "settle_002_us" not in figures
+    assert figures[f"settle_002_{other}_us"] == pytest.approx(2 * math.log(5000), rel=2e-3)
+    # 0.1% about the rest, which the mean of the last 5 us puts m short of the input
+    m = 0.15 * 14 / 5 * (math.exp(-95 / 14) - math.exp(-100 / 14))
+    expected = 14 * math.log(0.15 / (1e-3 * (0.15 - m) + m))
+    assert figures[f"settle_01_{slow_edge}_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["settle_01_us"] == figures[f"settle_01_{slow_edge}_us"]
+    assert figures["settle_us"] == pytest.approx(14 * LN100, rel=2e-3)
+    err = capsys.readouterr().err
+    assert err == (f"follower: the output has not settled by the end of the window ({slow_edge}, 0.02% band); "
+                   f"settle_002_{slow_edge}_us and settle_002_us left out\n")
 
 
 @pytest.mark.parametrize("offset_mv", [0.5, -0.5])
@@ -955,8 +1001,23 @@ def test_command_reads_working_folder(tmp_path):
     run = run_measure(["follower"], cwd=tmp_path)
     assert run.returncode == 0, run.stderr
     figures = figures_of(run.stdout)
-    assert list(figures) == ["settle_rise_us", "settle_fall_us", "settle_us", "error_high_mv", "error_low_mv"]
+    assert list(figures) == [
+        "settle_rise_us", "settle_fall_us", "settle_us", "error_high_mv", "error_low_mv",
+        "settle_01_rise_us", "settle_01_fall_us", "settle_01_us",
+        "settle_002_rise_us", "settle_002_fall_us", "settle_002_us",
+    ]
     assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+    assert run.stderr == ""
+
+
+def test_command_leaves_out_fine_band_not_reached(tmp_path):
+    follower_record(tmp_path, 2e-6, 14e-6)
+    run = run_measure(["follower"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run.stdout)
+    assert "settle_002_fall_us" not in figures and "settle_002_us" not in figures
+    assert "settle_002_rise_us" in figures and "settle_01_us" in figures
+    assert "0.02% band" in run.stderr
 
 
 def test_command_reads_signoff_folder(tmp_path):

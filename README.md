@@ -265,6 +265,30 @@ above n1; after the fall OUT never leaves the 1.5 mV band. The last whole run
 ended with SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built
 from its tables, with a stability table of every loopgain run in both modes.
 
+### Follower figures
+
+The follower bench steps VIN from 0.2 to 0.35 V at 20 us and back at 120 us,
+and `python -m measure follower` prints the figures below for each run. Every
+hold is 100 us, and a level or rest is OUT's mean over the last 5 us of its
+hold. The 0.1% and 0.02% figures are printed only; no row judges them.
+
+| Figure | Edge | Band | About |
+|---|---|---|---|
+| settle_rise_us, settle_fall_us, settle_us | rise, fall, worse | 1% of VIN's step | VIN's level |
+| error_high_mv, error_low_mv | 0.35 V hold, 0.2 V hold | | OUT's rest minus VIN |
+| settle_01_rise_us, settle_01_fall_us, settle_01_us | rise, fall, worse | 0.1% of OUT's step | OUT's rest |
+| settle_002_rise_us, settle_002_fall_us, settle_002_us | rise, fall, worse | 0.02% of OUT's step | OUT's rest |
+
+The finer bands are taken about OUT's own rest, not VIN, because the static
+offset (tens of microvolts, up to 0.1 mV in the heavy mode at fast) is as
+large as the 30 uV band of 0.02%. An edge whose OUT still spans more than a
+band over the last 5 us of its hold has not settled to it: the measurement
+leaves out that edge's figure and the worse-edge figure of that band, names
+them on stderr, and still prints the rest and exits 0. A 1% figure that is not
+reached fails the measurement as before. A drift slower than the hold that
+moves less than the band over those 5 us is not caught, and the figure is then
+the settling to OUT's level at the end of the hold.
+
 ### Self-test cases
 
 The selftest bench (benches/selftest.sp) takes four parameters. Its defaults
