@@ -204,7 +204,10 @@ Slow tail of the held plates in the normal mode
    the two capacitors taken out (scratch evaluation, not kept). The model's
    sensor record at slow (``make model``) shows it as an RMS error of
    111.8 uV at the end of each 30 us hold, against 55.1 uV on the first
-   version's core. No row of the specification bears on it, and it was left
-   as it is; a stiffer replica would shorten the tail at the cost of more
-   bias current.
+   version's core. The follower bench's 0.1% and 0.02% figures show it on
+   the extracted core: at slow the step settles to 1% in 17.7 us, to 0.1% in
+   31.4 us and to 0.02% in 45.9 us (``signoff sim signoff/scumble.toml
+   follower --corner slow``). No row of the specification bears on it, and
+   it was left as it is; a stiffer replica would shorten the tail at the cost
+   of more bias current.
 
