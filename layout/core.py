@@ -103,6 +103,7 @@ SQUARE_GAP = 4.4    # between MIM squares, room for a top plate contact
 PLATE = 0.6         # the PCell's Metal5 beyond its MIM
 STITCH = 5.0        # pitch of Via4 from a track to the bottom plate above it
 UNIT_PITCH = 1.6    # rows of the trim's units
+STRIP_LENGTH = 0.6  # a Metal1 strip of 0.16 um needs 0.09 um2
 SWITCH_PITCH = 2.2  # rows of the trim's switches
 CHAIN_PITCH = 2.1   # the reference chain's devices
 UP_CLEAR = 0.65     # from a line up into the channel above to a drop of the band above
@@ -404,6 +405,9 @@ def trim(d, devices, entries, dummies, x0, y, above):
             ym = yr + height / 2
             d.place(cell, xk, yr)
             gate_via(d, xk, yr, xg)
+            # a narrow unit's contact strips fall short of M1.d's least area, so each is lengthened upwards
+            for strip in (left, right):
+                d.rect("Metal1", xk + strip - 0.08, yr, xk + strip + 0.08, yr + max(height, STRIP_LENGTH))
             if name is None:
                 continue
             m, (drain, gate, source, b), p = devices[name]

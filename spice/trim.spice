@@ -18,36 +18,36 @@ xref_8 RP7 IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 * Narrow, long units keep the diode near 0.15 V at tt and 0.12 V at 70 C, above 4 UT. The diode's
 * VDS is its VGS, so units of the n1 family (near 0.07 V) raised the step by half at 70 C and
 * 0.5u/16u units by a further 4% over the pair's own 1/(gm/ID), which rises 17% from 27 to 70 C.
-xdiode_1 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_2 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_3 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_4 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_5 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_6 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_7 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_8 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_9 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdiode_10 REF REF VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1
+xdiode_1 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_2 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_3 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_4 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_5 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_6 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_7 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_8 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_9 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdiode_10 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 
 * Each side is a binary sink of 1, 2, 4 and 8 units whose switches sit at the sources,
 * in series with the side's sign switch. No switch has a terminal on n1 or n1d, so no
 * switch gate leaks into them, and an off switch leaves its sink's source floating.
 * positive side, drains on n1
-xup0_1 N1 REF UB0 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup1_1 N1 REF UB1 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup1_2 N1 REF UB1 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup2_1 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup2_2 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup2_3 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup2_4 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_1 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_2 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_3 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_4 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_5 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_6 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_7 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xup3_8 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
+xup0_1 N1 REF UB0 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup1_1 N1 REF UB1 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup1_2 N1 REF UB1 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup2_1 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup2_2 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup2_3 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup2_4 N1 REF UB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_1 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_2 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_3 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_4 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_5 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_6 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_7 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xup3_8 N1 REF UB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
 * minimum length for the higher threshold, since a 1 um switch leaks 0.4 nA when off at 70 C
 xup_bit0 UB0 TRIM0 US VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xup_bit1 UB1 TRIM1 US VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -56,21 +56,21 @@ xup_bit3 UB3 TRIM3 US VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xup_sign US SIGNB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * negative side, drains on n1d
-xdown0_1 N1D REF DB0 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown1_1 N1D REF DB1 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown1_2 N1D REF DB1 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown2_1 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown2_2 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown2_3 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown2_4 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_1 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_2 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_3 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_4 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_5 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_6 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_7 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
-xdown3_8 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=24u ng=1
+xdown0_1 N1D REF DB0 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown1_1 N1D REF DB1 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown1_2 N1D REF DB1 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown2_1 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown2_2 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown2_3 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown2_4 N1D REF DB2 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_1 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_2 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_3 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_4 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_5 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_6 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_7 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
+xdown3_8 N1D REF DB3 VSS sg13_lv_nmos w=0.3u l=16u ng=1
 xdown_bit0 DB0 TRIM0 DS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdown_bit1 DB1 TRIM1 DS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdown_bit2 DB2 TRIM2 DS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -152,9 +152,9 @@ def test_follower_params_set_the_heavy_mode():
     deck = (ROOT / "benches" / "follower.sp").read_text().splitlines()
     lines = bench.with_params(deck, bench.FOLLOWER_PARAMS[True])
     changed = [line for line in lines if line not in deck]
-    assert changed == [".param cload=100p heavy=1"]
+    assert changed == [".param cload=100p heavy=1 trim=0"]
     assert bench.with_params(deck, bench.FOLLOWER_PARAMS[False]) == [
-        ".param cload=20p heavy=0" if line.startswith(".param") else line for line in deck]
+        ".param cload=20p heavy=0 trim=0" if line.startswith(".param") else line for line in deck]
 
 
 def test_follower_params_missing_name_fails():
