@@ -220,11 +220,13 @@ Trim step that grew by half at 70 C
    drains sit on n1 near 0.22 V. The full-scale code moved the offset by
    4.60 mV at 27 C and 7.07 mV at 70 C, and by 10 mV at the fast corner
    (``signoff sim`` of a probe deck on the schematic, not kept). The units
-   are now 0.3u/24u, whose diode sits near 0.15 V at tt. With 0.5u/16u units
-   the full-scale step still grew 21% from 27 to 70 C, and the worst of 30
-   samples held at 70 C was 0.47 mV against the row's 0.5 mV; with 0.3u/24u
-   it grows 17.9%, of which 16.7% is the input pair's own 1/(gm/ID), and the
-   worst sample was 0.36 mV (trim bench, schematic, tt).
+   are now 0.3u/16u, whose diode sits near 0.13 V at tt, and the full-scale
+   step grows 19.0% from 27 to 70 C, of which 16.7% is the input pair's own
+   1/(gm/ID). With 0.5u/16u units it grew 21%, and the worst of 30 samples
+   held at 70 C was 0.47 mV against the row's 0.5 mV; 0.3u/24u units (17.9%)
+   gave 0.36 mV but are longer than the band under the Miller squares holds,
+   and 0.2u/16u units are too narrow for the drawn unit's contacts. With
+   0.3u/16u the worst was 0.39 mV (trim bench, schematic, tt).
 
 Off trim switches that leaked into n1
    The trim's bit and sign switches were first drawn 1 um long, on the

@@ -15,9 +15,9 @@ xref_7 RP6 IB RP7 VDD sg13_lv_pmos w=1u l=4u ng=1
 xref_8 RP7 IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 
 * reference diode, ten units, so one unit is the LSB
-* Narrow, long units keep the diode near 0.15 V at tt and 0.12 V at 70 C, above 4 UT. The diode's
-* VDS is its VGS, so units of the n1 family (near 0.07 V) raised the step by half at 70 C and
-* 0.5u/16u units by a further 4% over the pair's own 1/(gm/ID), which rises 17% from 27 to 70 C.
+* Narrow, long units keep the diode near 0.13 V at tt and 0.10 V at 70 C, near 4 UT. The diode's
+* VDS is its VGS, so with units of the n1 family (near 0.07 V) the step rose by half at 70 C.
+* These rise 19% from 27 to 70 C, of which 17% is the pair's own 1/(gm/ID).
 xdiode_1 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 xdiode_2 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
 xdiode_3 REF REF VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1
