@@ -32,8 +32,14 @@ Cph.
      - two rows of 10 um x 4 um fingers, ABBA over BAAB, a dummy at each row end; its own n-well, tied to the tail node by an ntap strip below and above
    * - PMOS on VDD (tails, master diode, vbn and replica sources, inverter, stage-2 load, stage-3 driver, pull-up)
      - one row in one n-well with an ntap strip, beside the pair
+   * - offset trim, sinks and reference diode
+     - the bottom band, under the two Cm squares: 40 units of 0.3 um x 16 um in five columns of eight, a row of dummies above and below; each side's sinks on a checkerboard over the upper six rows, each bit centred on the middle column, the ten diode units in the two rows below
+   * - offset trim, switches and sign inverter
+     - beside the units: each bit's two switches side by side on one poly gate, the sign switches and the inverter's NMOS on top
+   * - offset trim, reference chain and the inverter's PMOS
+     - the eight 1 um x 4 um devices stacked in a well of their own with an ntap strip, the series nodes joined strip to strip
    * - NMOS
-     - each band with a ptap strip above it
+     - each band with a ptap strip above it; the trim's units and switches between a ptap strip below and one above
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +57,12 @@ Cph.
      - Via4 up from the tracks of the plate's net that run under it; a square whose bottom plate is the net of the top plate above it is linked across the gap in TopMetal1 (not used by the drawn core)
    * - top plates
      - TopMetal1 out to a TopVia1 on a Metal5 island in the gap beside the square, Via4 down to the net's track
+   * - trim units
+     - gates on one Metal2 line a column; sources on Metal3 lines over the gates, down to the band's channel; drains on Metal3 lines up to two Metal2 buses over the top dummy row; each unit's contact strips lengthened on Metal1 to the least area of M1.d
+   * - trim, to the rest of the core
+     - one Metal3 line up from each drain bus, and lines up from the strips and the chain (VSS, VDD, IB), to the tracks of the channel above, clear of that band's drops
    * - ports
-     - labelled on their Metal4 tracks
+     - labelled on their Metal4 tracks; TRIM0 to TRIM4, which have none, on the Metal4 pads of their gates
 
 ``signoff run signoff/core.toml`` signs off the drawn core alone at the tt,
 slow and fast corners, with its own open-loop bench (the core biased by
@@ -69,13 +79,13 @@ line is SIGNOFF PASS.
    * - DRC, kit deck
      - no violation (density and antenna rules not run)
    * - LVS
-     - 43 devices and 7 ports match
+     - 103 devices and 12 ports match
    * - Size
      - 195.5 um x 147.2 um, 28,778 um2 (at most 30,000 um2)
    * - Aspect, longer side over shorter
      - 1.33 (at most 2)
    * - Wiring capacitance, extracted
-     - 979 fF
+     - 1,324 fF (979 fF without the trim)
    * - DC open-loop gain, extracted core, vcm 0.15 and 0.35 V
      - 97.4 and 99.0 dB at tt, 99.2 and 100.3 dB at slow, 91.4 and 96.9 dB at fast (at least 85 dB)
    * - Planted fault, pair well tied to VDD
@@ -84,7 +94,9 @@ line is SIGNOFF PASS.
 Most of the wiring capacitance against the old strip's 532 fF is the bottom
 plates of Cm and Cmh (OUT) over the substrate. Cph has the free plate PH on
 its bottom plate, so its substrate capacitance hangs on PH, and with HEAVY high
-on n1, rather than on n3.
+on n1, rather than on n3. The sinks' drains join on Metal2 under the OUT
+plates rather than on Metal4 tracks in the channel above, which gave less
+coupling from n1d to OUT than tracks there.
 
 ``make rules`` measures the latch-up rule LU.b and the wide-metal spacing rules
 of the specification on the drawn core with the project's own script
@@ -99,7 +111,7 @@ each and fails on a violation. On this layout it gives:
      - Worst
      - Limit
    * - LU.b, N+ to the nearest substrate tie
-     - 3.50 um
+     - 9.65 um, the middle of a trim unit
      - at most 20 um
    * - Metal1 beside a line wider than 0.3 um
      - 0.97 um
