@@ -207,9 +207,26 @@ Slow tail of the held plates in the normal mode
    version's core. The follower bench's 0.1% and 0.02% figures show it on
    the extracted core: at slow the step settles to 1% in 17.7 us, to 0.1% in
    31.4 us and to 0.02% in 45.9 us (``signoff sim signoff/scumble.toml
-   follower --corner slow``). No row of the specification bears on it, and
-   it was left as it is; a stiffer replica would shorten the tail at the cost
-   of more bias current.
+   follower --corner slow``). No row of the specification bears on it.
+
+   Two changes of the hold were tried on the extracted core at slow (trial
+   runs of ``signoff sim`` in a separate work tree, not kept). A stiffer
+   hold does not shorten the tail: with four and eight times the replica
+   current the 0.02% settling came to 40.7 and 39.4 us and the 1% settling
+   rose to 19.7 and 20.0 us (schematic, since such replicas do not fit the
+   drawn band), and at twice the current the 0.1% and 0.02% figures were
+   33.8 and 45.9 us. A weaker hold does: replicas fed with an eighth of the
+   master current through long devices (near 1.6 MOhm at tt) moved the held
+   plates' corners to near 7 and 13 kHz, and the 0.02% settling came to
+   21.1 us at tt and 34.5 us at slow, with every row tried still met. It was
+   not adopted, because such a replica recovers slowly after OUT moves: at
+   slow a plate was still 53 mV from its level 100 us after the falling
+   step, where the present hold is back within 0.1 mV, so a change of HEAVY
+   in that time would share charge into n1, the fault that the hold exists
+   to prevent. It also cost 2.3 dB of gain margin at fast (16.1 to 13.8 dB)
+   and raised the ringing there from near 0 to 2.5%, and the recovery after
+   a change of HEAVY at slow from 0 to 16.7 us. The tail stays, and the
+   datasheet gives the 0.1% and 0.02% figures of both modes.
 
 
 Trim step that grew by half at 70 C
