@@ -174,6 +174,33 @@ def stability_rows(run):
     return sorted(rows, key=lambda row: (order[row[0]], float(row[1].split()[0]), row[2], CORNERS.index(row[3])))
 
 
+SETTLING = [("settle_us", "1%"), ("settle_01_us", "0.1%"), ("settle_002_us", "0.02%")]
+
+
+def settling_rows(run):
+    """1%, 0.1% and 0.02% settling of every follower run without mismatch, normal mode first."""
+    folders = [folder for folder in sorted((run / "spec/follower").glob("*"))
+               if folder.is_dir() and "_sample_" not in folder.name]
+    if not folders:
+        raise RecordError(f"{run}/spec/follower holds no run")
+    rows = []
+    for folder in folders:
+        corner, *words = folder.name.split("_")
+        settings = dict(zip(words[0::2], words[1::2]))
+        if len(words) % 2 or corner not in CORNERS or set(settings) - {"cload", "heavy"}:
+            raise RecordError(f"follower run folder {folder.name} names no corner and mode")
+        found = figures(folder)
+        if "settle_us" not in found:
+            raise RecordError(f"{folder} printed no settle_us")
+        mode = "heavy" if settings.get("heavy", "0") == "1" else "normal"
+        load = settings.get("cload", "20p").replace("p", " pF")
+        # a finer band that a hold did not reach is left out by the measurement
+        rows.append([mode, load, CORNER_TEXT[corner]]
+                    + [f"{found[name]:.1f}" if name in found else "not settled in the hold" for name, _ in SETTLING])
+    order = {"normal": 0, "heavy": 1}
+    return sorted(rows, key=lambda row: (order[row[0]], [CORNER_TEXT[c] for c in CORNERS].index(row[2])))
+
+
 TRIM_HOLDS = [
     ("offset_trimmed", "27 C, HEAVY low, where the code is found", "offset_trimmed_signed_mv"),
     ("offset_trimmed_cold", "0 C, HEAVY low", "offset_trimmed_cold_signed_mv"),
@@ -338,6 +365,16 @@ def main():
              f"the step. Each line is one run of ``{RUN_COMMAND}``.", ""]
     text += rst_table(["Mode", "Load", "vcm", "Corner", "PM (deg)", "GM (dB)", "least abs(1 + L)", "Ringing (%)"],
                       stability_rows(RUN))
+
+    text += ["Settling", "--------", "",
+             "The follower bench steps VIN from 0.2 to 0.35 V and back with 1 us edges and holds each level for "
+             "100 us. The 1% figure is the slower edge's settling to VIN's level. The 0.1% and 0.02% figures are "
+             "taken about OUT's own level at the end of each hold, because the settled offset is as large as the "
+             "0.02% band (30 uV), and are printed, not judged. A 12-bit sampling load needs the 0.02% figure. "
+             "With HEAVY low the heavy mode's held capacitors leave a tail of about 0.1% of the step, which sets "
+             f"the finer figures (design failures). Each line is one run of ``{RUN_COMMAND}``.", ""]
+    text += rst_table(["Mode", "Load", "Corner"] + [f"{band} settling (us)" for _, band in SETTLING],
+                      settling_rows(RUN))
 
     trim_rows, trim_found = trim_range_rows(RUN)
     hold_rows, trim_samples, shares = trim_hold_rows(RUN)

@@ -126,3 +126,34 @@ def test_trim_codes_are_sign_and_magnitude():
     assert rows["-8"] == ["11000", "-2.00"]
     assert rows["+15"] == ["01111", "+3.75"]
     assert rows["0"][0] in ("00000", "10000")
+
+
+def follower_run(run, name, text):
+    folder = run / "spec/follower" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("")
+    (folder / "post.log").write_text(text)
+
+
+def test_settling_rows_by_mode_and_corner(tmp_path):
+    follower_run(tmp_path, "slow_cload_100p_heavy_1", "settle_us = 49.2\nsettle_01_us = 73.7\nsettle_002_us = 87.3\n")
+    follower_run(tmp_path, "tt", "settle_us = 10.6\nsettle_01_us = 19.5\nsettle_002_us = 30.2\n")
+    follower_run(tmp_path, "fast", "settle_us = 5.9\nsettle_01_us = 11.5\n")
+    follower_run(tmp_path, "tt_sample_3", "settle_us = 1.0\n")
+    rows = datasheet.settling_rows(tmp_path)
+    assert [row[:2] for row in rows] == [["normal", "20 pF"], ["normal", "20 pF"], ["heavy", "100 pF"]]
+    assert rows[0][2:] == [datasheet.CORNER_TEXT["tt"], "10.6", "19.5", "30.2"]
+    assert rows[1][-1] == "not settled in the hold"
+    assert rows[2][2] == datasheet.CORNER_TEXT["slow"] and rows[2][3] == "49.2"
+
+
+def test_settling_rows_without_the_one_percent_figure_fail(tmp_path):
+    follower_run(tmp_path, "tt", "settle_01_us = 19.5\n")
+    with pytest.raises(RecordError, match="settle_us"):
+        datasheet.settling_rows(tmp_path)
+
+
+def test_settling_rows_unknown_folder_fails(tmp_path):
+    follower_run(tmp_path, "tt_vcm", "settle_us = 10.6\n")
+    with pytest.raises(RecordError, match="names no corner"):
+        datasheet.settling_rows(tmp_path)
