@@ -90,18 +90,32 @@ def test_deck_sets_code_mode_and_temperature():
     assert lines[0] == "scumble follower offset"
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert "trim=-6" in text and "heavy=1" in text
-    assert lines[lines.index(".control") + 1] == "option temp=70"
+    control = lines.index(".control")
+    assert lines[control + 1:control + 3] == ["option temp=70", "op"]
     assert str(bench.ROOT / "spice" / "scumble.spice") in text
+    assert "tran" not in text and "print vos_mv ready supply" in text
+
+
+def test_low_ready_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "run", lambda deck, folder: "vos_mv = 0.5\nready = 0.01\nsupply = 0.9\n")
+    with pytest.raises(extract.BenchError, match="READY"):
+        bench.offset_mv(tmp_path, "header.spice", "cells.spice", 0)
+
+
+def test_printed_offset_is_returned(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "run", lambda deck, folder: "vos_mv = -0.26\nready = 0.9\nsupply = 0.9\n")
+    assert bench.offset_mv(tmp_path, "header.spice", "cells.spice", -1, 1, 70) == -0.26
+    assert (tmp_path / "offset_heavy_70c_m1.sp").is_file()
 
 
 def test_missing_simulator_value_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(extract, "run", lambda deck, folder: "Circuit: follower\nno value here\n")
+    monkeypatch.setattr(extract, "run", lambda deck, folder: "Circuit: follower\nready = 0.9\nsupply = 0.9\n")
     with pytest.raises(extract.BenchError, match="vos_mv"):
         bench.offset_mv(tmp_path, "header.spice", "cells.spice", 3)
 
 
 def test_garbled_simulator_value_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(extract, "run", lambda deck, folder: "vos_mv = 1.2.3e-1\n")
+    monkeypatch.setattr(extract, "run", lambda deck, folder: "vos_mv = 1.2.3e-1\nready = 0.9\nsupply = 0.9\n")
     with pytest.raises(extract.BenchError, match="not a number"):
         bench.offset_mv(tmp_path, "header.spice", "cells.spice", 3)
 

@@ -1,9 +1,9 @@
 """The trim bench: one mismatch sample's code, found at 27 C in the normal mode and
 held at 0 and 70 C and in the heavy mode.
 
-Every point is benches/offset.sp itself (the follower at 0.25 V) on signoff's header
-and netlist, with the code, the mode and the temperature set. The header fixes the
-sample's seed, so each run of ngspice draws the same sample.
+Every point is the circuit of benches/offset.sp (the follower at 0.25 V) on signoff's
+header and netlist, with the code, the mode and the temperature set, as an operating
+point. The header fixes the sample's seed, so each run of ngspice draws the same sample.
 """
 
 import os
@@ -28,13 +28,15 @@ HOLDS = [
 
 
 def offset_deck(header, netlist, code, heavy, temp):
-    """benches/offset.sp with the code and mode set, run at temp."""
+    """benches/offset.sp's circuit with the code and mode set, as an operating point at temp."""
     deck = model_bench.with_params(OFFSET_DECK.read_text().splitlines(), {"heavy": heavy, "trim": code})
-    body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in deck[1:]]
-    # the header's .temp is the corner's; option temp reruns the analysis at this one
-    control = body.index(".control")
-    body.insert(control + 1, f"option temp={temp}")
-    return [deck[0], f".include {header}", f".include {netlist}"] + body
+    control = deck.index(".control")
+    body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in deck[1:control]]
+    # the header's .temp is the corner's; option temp sets the analysis' own
+    return [deck[0], f".include {header}", f".include {netlist}"] + body + [
+        ".control", f"option temp={temp}", "op",
+        "let vos_mv = (v(out) - v(vin))*1e3", "let ready = v(ready)", "let supply = v(vdd)",
+        "print vos_mv ready supply", ".endc", ".end"]
 
 
 def offset_mv(folder, header, netlist, code, heavy=0, temp=SEARCH_TEMP):
@@ -42,7 +44,11 @@ def offset_mv(folder, header, netlist, code, heavy=0, temp=SEARCH_TEMP):
     name = f"offset_{'heavy_' if heavy else ''}{temp}c_{'m' if code < 0 else 'p'}{abs(code)}.sp"
     path = Path(folder) / name
     path.write_text("\n".join(offset_deck(header, netlist, code, heavy, temp)) + "\n")
-    return extract.printed_values(extract.run(path, folder), ["vos_mv"])["vos_mv"]
+    values = extract.printed_values(extract.run(path, folder), ["vos_mv", "ready", "supply"])
+    # an operating point that missed the bias's start-up leaves READY low
+    if not values["ready"] > 0.5 * values["supply"]:
+        raise extract.BenchError(f"{name}: READY is low at the operating point")
+    return values["vos_mv"]
 
 
 def main():
@@ -55,9 +61,8 @@ def main():
 
     try:
         result = search.search(lambda code: offset_mv(folder, header, netlist, code))
-        holds = {name: offset_mv(folder, header, netlist, result.code, heavy, temp)
-                 for name, heavy, temp in HOLDS}
-    except (extract.BenchError, search.SearchError) as error:
+        holds = {name: offset_mv(folder, header, netlist, result.code, heavy, temp) for name, heavy, temp in HOLDS}
+    except (extract.BenchError, search.SearchError, OSError) as error:
         sys.exit(f"trim: {error}")
 
     if not result.in_range:
