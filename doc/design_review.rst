@@ -401,3 +401,83 @@ tests/cases/settling_model_*.json.
        capacitance rose from 532 to 979 fF, mostly the OUT bottom plates over
        the substrate.
      - area and aspect rows of signoff/core.toml, with its DRC and LVS
+
+Review of the heavy mode and the trim's plan
+--------------------------------------------
+
+The second version's plan was reviewed before the trim was designed (findings
+19, 21 and 23), and the landed heavy mode was reviewed from a clean-clone CI
+run and from ``signoff sim`` runs of the follower (findings 29 to 31). The
+fixes are in the offset trim and the documents. Figures are from ``signoff
+run signoff/scumble.toml`` on the redrawn core with the trim, unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Successive approximation stops at the largest code that does not
+       overshoot, so a 3% heavy eight-unit cell leaves 0.22 mV in a sample
+       at +1.62 mV, over the trimmed-offset target of 0.2 mV.
+     - moderate
+     - The trim search compares the code found with the next larger
+       magnitude, the first that overshoots, and keeps the smaller error.
+       Over 30 samples the worst trimmed offset at 27 C is 0.138 mV.
+     - offset_trimmed row; tests/test_trim.py, the heavy and light
+       eight-unit cells; fault trim_bits_swapped
+   * - 21
+     - Offset binary makes 00000, the register's reset value, a full
+       negative trim near -3.2 mV, which breaks the follower and start-up
+       rows.
+     - moderate
+     - Sign and magnitude, TRIM4 the sign. Code 00000 leaves every sink
+       switched off, and every bench's trim parameter defaults to 0, so
+       every row of the first version runs untrimmed and keeps its limit.
+     - every row of the first version, at trim=0
+   * - 23
+     - The trim current copies IB and its noise, and the noise rows run
+       untrimmed.
+     - note
+     - The noise bench also runs at the codes +15 and -15. The worst is
+       169.1 nV/rtHz (slow, +15, vcm 0.35 V) against 167.6 nV/rtHz
+       untrimmed.
+     - noise_trim_full row
+   * - 29
+     - With HEAVY high the gate tunnelling current of the n1 switches flows
+       into n1 and moves the offset (-104 against -24 uV at fast), so a code
+       found with HEAVY low is off with HEAVY high, and a trim switch gated
+       on n1 or n1d would add the same error.
+     - moderate
+     - The trim's switches sit at the far side of their sinks, in series
+       with the sign switch, and have no terminal on n1 or n1d. The shift
+       between the modes at code 0 is -9.9 uV at tt and -79.9 uV at fast,
+       with 0.11 and 1.30 nA in the HEAVY pin (trim_range bench). With the
+       code held and HEAVY high the worst of 30 samples is 0.150 mV at 27 C
+       and 0.431 mV at 70 C. The datasheet gives the shift and its cause.
+     - offset_trimmed_heavy and offset_trimmed_heavy_hot rows; trim_range
+       bench
+   * - 30
+     - The held plates' RC branches leave a tail: at slow the step is at 1%
+       after 17.2 us, at 0.1% after 31.2 us and at 0.02% after 43.4 us, and
+       no figure shows it.
+     - moderate
+     - The follower bench prints the 0.1% and 0.02% settling, about OUT's
+       own rest, in both modes, and the datasheet gives them at every
+       corner. A weaker hold shortened the tail but left a plate tens of
+       millivolts off n1 for 100 us after a step, so the tail stays; the
+       design failures give the trial.
+     - follower bench's printed figures; datasheet's settling table
+   * - 31
+     - The README was 703 lines, with its results table at line 200 and
+       the set-up commands at line 609.
+     - note
+     - The README opens with the IP, its block diagram and the results of
+       both modes and the trim, followed by the set-up; the model, layout,
+       logic, flow, heavy-mode and variation sections are in doc/.
+     - reading the README
