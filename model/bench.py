@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -133,12 +132,7 @@ def print_settling(figures, tag=""):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"settling_model: {error.args[0]} is not set; run it through signoff")
+    folder, header, netlist = extract.signoff_files("settling_model")
     corner = os.environ.get("SIGNOFF_CAP") or "typ"
 
     (low, low_point), (high, high_point), rise, fall = model_settling(folder, header, netlist, corner)

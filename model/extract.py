@@ -8,7 +8,9 @@ with devices and wiring together.
 """
 
 import math
+import os
 import re
+import sys
 import subprocess
 from pathlib import Path
 
@@ -43,6 +45,14 @@ class BenchError(RuntimeError):
 def node_name(node):
     """The node's name in a deck whose core instance is xcore."""
     return node if node in ("out", "inp", "inn") else f"xcore.{node}"
+
+
+def signoff_files(bench):
+    """The run folder, header and netlist that signoff gives a command bench; exits where they are not set."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        sys.exit(f"{bench}: {error.args[0]} is not set; run it through signoff")
 
 
 def run(deck, folder):

@@ -9,8 +9,8 @@ import numpy as np
 from measure import waves
 from model import cfpfc, noise
 from model.bench import EDGE, HIGH, LOW, from_json, model_step
-from records.runs import (FIGURE, RecordError, Simulation, failure_section, heading, rst_table, run_all, sampled,
-                          write_record)
+from records.runs import (RecordError, Simulation, command_figures, failure_section, heading, rst_table, run_all,
+                          sampled, write_record)
 
 CONFIG = "signoff/scumble.toml"
 OUT = Path("build/model")
@@ -47,13 +47,6 @@ def one_folder(simulation):
     if len(folders) != 1:
         raise RecordError(f"{simulation.command} left {len(folders)} run folders where one was expected")
     return folders[0]
-
-
-def command_figures(folder):
-    path = Path(folder) / "command.log"
-    if not path.is_file():
-        raise RecordError(f"{folder} holds no command.log")
-    return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
 
 
 def offsets(simulation):

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from records.runs import FIGURE, RecordError, Simulation, figures, rst_table, run_all, sampled, spec_rows
+from records.runs import (RecordError, Simulation, command_figures, figures, rst_table, run_all, sampled,
+                          spec_rows)
 
 CONFIG = "signoff/scumble.toml"
 RUN = Path("build/signoff/scumble")
@@ -209,16 +210,6 @@ TRIM_HOLDS = [
     ("offset_trimmed_heavy_hot", "70 C, HEAVY high", "offset_trimmed_heavy_hot_signed_mv"),
 ]
 TRIM_RANGE = ["step_mv", "span_pos_mv", "span_neg_mv", "heavy_pin_na", "heavy_shift_mv"]
-
-
-def command_figures(folder):
-    """Figures that a command bench printed in its command.log."""
-    path = Path(folder) / "command.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
 def trim_code_rows(step):

@@ -97,6 +97,14 @@ def figures(folder):
     return found
 
 
+def command_figures(folder):
+    """Figures that a command bench printed as 'name = number' in its command.log."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise RecordError(f"{folder} holds no command.log")
+    return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
+
+
 def complaints(folder, bench):
     """What a run's measurement said on its error stream, the lines 'BENCH: words' of its post.log."""
     path = Path(folder) / "post.log"

@@ -6,7 +6,6 @@ header and netlist, with the code, the mode and the temperature set, as an opera
 point. The header fixes the sample's seed, so each run of ngspice draws the same sample.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -52,12 +51,7 @@ def offset_mv(folder, header, netlist, code, heavy=0, temp=SEARCH_TEMP):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"trim: {error.args[0]} is not set; run it through signoff")
+    folder, header, netlist = extract.signoff_files("trim")
 
     try:
         result = search.search(lambda code: offset_mv(folder, header, netlist, code))
