@@ -24,6 +24,7 @@ BENCHES = [
     ("idle", [{"heavy": 0}, {"heavy": 1}]),
     ("openloop", [{**mode, "vcm": vcm} for mode in (NORMAL, HEAVY) for vcm in (0.15, 0.35)]),
     ("noise", [{"vcm": 0.15}, {"vcm": 0.35}]),
+    ("trim_range", [{}]),
 ]
 PM_TARGET_DEG = 60
 

@@ -172,7 +172,7 @@ def test_crossing_verdict_of_failed_run_says_so(tmp_path):
 def test_crossing_plan_covers_every_corner_and_bench():
     simulations = crossings.plan(str(ROOT / "crossings/scumble.toml"), Path("build/crossings"))
     assert len({simulation.corner for simulation in simulations}) == 6
-    assert len(simulations) == 6 * 21
+    assert len(simulations) == 6 * 22
     assert {simulation.samples for simulation in simulations} == {0}
     assert {simulation.cores for simulation in simulations} == {1}
 
