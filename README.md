@@ -80,6 +80,35 @@ modes.
 
 How the free plates are held while HEAVY is low, and how the benches set the mode: [Heavy-load mode](doc/heavy_mode.rst).
 
+### Offset trim
+
+TRIM0 to TRIM4 are static, held by the hub's always-on registers, and carry a
+sign and magnitude code with TRIM4 as the sign. A positive code sinks a
+current from n1 and a negative one from n1d. The current is a binary multiple
+(1, 2, 4 and 8 units) of a unit copied from a sixteenth of the core's master
+current, so the step follows the bias over the corners. Each side's switches
+sit at the sources of its sinks, in series with its sign switch, so no switch
+has a terminal on n1 or n1d. Code 00000, the registers' reset value, switches
+every sink off and leaves the amplifier untrimmed; every row of the first
+version runs at it. The step is near 0.24 mV at tt and the span at least
+3.06 mV either way at every corner. The step follows n UT, so a code found at
+27 C moves the offset about 19% more at 70 C.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| TRIM0 to TRIM3 | input, static | magnitude, TRIM0 the least significant bit |
+| TRIM4 | input, static | sign, high for a negative code (OUT moved down) |
+
+Every bench takes a deck parameter trim, the signed code from -15 to +15
+(default 0), which drives the five pins through 1 kOhm from VDD or VSS. The
+trim bench (`python -m trim.bench`, a command bench of signoff/scumble.toml)
+finds each mismatch sample's code by successive approximation on OUT minus
+VIN of the follower at 0.25 V, at 27 C with HEAVY low, compares it with the
+next larger magnitude and keeps the smaller error, and then holds the code at
+0 and 70 C and with HEAVY high at 27 and 70 C. The trim_range bench prints the
+step, the span of each sign, the HEAVY pin's current and the offset shift
+between the modes. The datasheet gives the tester's procedure.
+
 ## Results
 
 Figures are from the run `signoff run signoff/scumble.toml`, in which every
