@@ -156,14 +156,19 @@ def loop_conditions(name):
     return corner, mode, settings["cload"], settings["vcm"]
 
 
-def stability_rows(run):
-    """Phase margin, gain margin, least abs(1 + L) and ringing of every loopgain run without mismatch."""
-    folders = [folder for folder in sorted((run / "spec/loopgain").glob("*"))
+def nominal_runs(run, bench):
+    """The run folders of a bench without mismatch."""
+    folders = [folder for folder in sorted((run / "spec" / bench).glob("*"))
                if folder.is_dir() and "_sample_" not in folder.name]
     if not folders:
-        raise RecordError(f"{run}/spec/loopgain holds no run")
+        raise RecordError(f"{run}/spec/{bench} holds no run")
+    return folders
+
+
+def stability_rows(run):
+    """Phase margin, gain margin, least abs(1 + L) and ringing of every loopgain run without mismatch."""
     rows = []
-    for folder in folders:
+    for folder in nominal_runs(run, "loopgain"):
         corner, mode, load, vcm = loop_conditions(folder.name)
         found = figures(folder)
         lacking = [name for name, _ in STABILITY if name not in found]
@@ -180,12 +185,8 @@ SETTLING = [("settle_us", "1%"), ("settle_01_us", "0.1%"), ("settle_002_us", "0.
 
 def settling_rows(run):
     """1%, 0.1% and 0.02% settling of every follower run without mismatch, normal mode first."""
-    folders = [folder for folder in sorted((run / "spec/follower").glob("*"))
-               if folder.is_dir() and "_sample_" not in folder.name]
-    if not folders:
-        raise RecordError(f"{run}/spec/follower holds no run")
     rows = []
-    for folder in folders:
+    for folder in nominal_runs(run, "follower"):
         corner, *words = folder.name.split("_")
         settings = dict(zip(words[0::2], words[1::2]))
         if len(words) % 2 or corner not in CORNERS or set(settings) - {"cload", "heavy"}:

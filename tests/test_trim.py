@@ -108,15 +108,13 @@ def test_printed_offset_is_returned(tmp_path, monkeypatch):
     assert (tmp_path / "offset_heavy_70c_m1.sp").is_file()
 
 
-def test_missing_simulator_value_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(extract, "run", lambda deck, folder: "Circuit: follower\nready = 0.9\nsupply = 0.9\n")
-    with pytest.raises(extract.BenchError, match="vos_mv"):
-        bench.offset_mv(tmp_path, "header.spice", "cells.spice", 3)
-
-
-def test_garbled_simulator_value_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(extract, "run", lambda deck, folder: "vos_mv = 1.2.3e-1\nready = 0.9\nsupply = 0.9\n")
-    with pytest.raises(extract.BenchError, match="not a number"):
+@pytest.mark.parametrize("printed, message", [
+    ("Circuit: follower\nready = 0.9\nsupply = 0.9\n", "vos_mv"),
+    ("vos_mv = 1.2.3e-1\nready = 0.9\nsupply = 0.9\n", "not a number"),
+])
+def test_missing_or_garbled_simulator_value_fails(tmp_path, monkeypatch, printed, message):
+    monkeypatch.setattr(extract, "run", lambda deck, folder: printed)
+    with pytest.raises(extract.BenchError, match=message):
         bench.offset_mv(tmp_path, "header.spice", "cells.spice", 3)
 
 
