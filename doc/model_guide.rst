@@ -104,12 +104,14 @@ core:
      - 220.9 kHz, 144.4 kHz
 
 ``make model`` (``python -m model.record``) runs settling_model and the noise
-bench at tt, slow and fast and 200 offset samples at tt, fits S(f) = S_white +
-K / f to the noise, and runs the normal mode's model over a record of 500
-sensor steps at each corner (a new level from 0.15 to 0.35 V every 30 us,
-fixed seed, the fitted noise added), reading the error at the end of each
-hold. It writes doc/model.rst and doc/model.png. Its last run, on the
-extracted core with the heavy mode drawn, gave:
+bench at tt, slow and fast, 200 offset samples at tt and the trim bench over
+200 samples at tt, which finds each sample's code at 27 C and holds it at 0
+and 70 C. It fits S(f) = S_white + K / f to the noise, and runs the normal
+mode's model over a record of 500 sensor steps at each corner (a new level
+from 0.15 to 0.35 V every 30 us, fixed seed, the fitted noise added), reading
+the error at the end of each hold, once with the raw offset of a drawn part
+and once with its trimmed offset. It writes doc/model.rst and doc/model.png.
+Its last run, on the extracted core with the trim drawn, gave:
 
 .. list-table::
    :header-rows: 1

@@ -283,6 +283,13 @@ def value_of(values, row, where):
     raise RecordError(f"values.csv holds no {row} at {where}")
 
 
+def full_scale_power(values):
+    found = [(entry["where"], float(entry["value"])) for entry in values if entry["row"] == "power_trim_full"]
+    if not found:
+        raise RecordError("values.csv holds no power_trim_full")
+    return " and ".join(f"{value:.2f} uW ({where})" for where, value in found)
+
+
 def main():
     import matplotlib
     matplotlib.use("Agg")
@@ -376,7 +383,10 @@ def main():
              "n1 and a negative one from n1d, each a binary multiple of a unit copied from the core's bias, so the "
              "offset (OUT less VIN as a follower) moves by the code times the step. 00000, the register's reset "
              "value, leaves the amplifier untrimmed, and every result above is taken at it. The trim draws a "
-             "sixteenth of the master current, near 14 nA at tt, at every code.", ""]
+             "sixteenth of the master current, near 14 nA at tt, at every code, and its sinks take up to 15 "
+             "units of a tenth of that from n1 or n1d. The supply current does not rise with the code: at tt the "
+             f"power is {full_scale_power(values)} with the full-scale code (row power_trim_full, at most 8 uW), "
+             f"against {value_of(values, 'power', 'tt'):.2f} uW at code 0.", ""]
     text += rst_table(["Code", "TRIM4 to TRIM0", "Offset moved at tt (mV)"], trim_code_rows(step))
     text += ["The trim_range bench steps the follower at 0.25 V through the codes 0, +1, +15 and -15 at each "
              "corner, and sets HEAVY high at code 0. The step and the span follow n UT, so they are smallest at "

@@ -45,6 +45,21 @@ def test_value_of_picks_row_and_corner(tmp_path):
         datasheet.value_of(values, "power", "fast")
 
 
+def test_full_scale_power_gives_each_sign(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npower,tt,6.48,uW,schematic\n"
+                    "power_trim_full,tt trim=15,6.41,uW,schematic\npower_trim_full,tt trim=-15,6.39,uW,schematic\n")
+    text = datasheet.full_scale_power(datasheet.read_values(path))
+    assert text == "6.41 uW (tt trim=15) and 6.39 uW (tt trim=-15)"
+
+
+def test_full_scale_power_missing_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npower,tt,6.48,uW,schematic\n")
+    with pytest.raises(RecordError, match="no power_trim_full"):
+        datasheet.full_scale_power(datasheet.read_values(path))
+
+
 def test_values_without_header_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("power;tt;6.26\n")

@@ -62,53 +62,6 @@ under the loop's crossing (see Design failures). The sizing tables come from
 `make gmid` and are drawn in doc/gmid.png, which `make doc/gmid.png`
 regenerates.
 
-### Heavy-load mode
-
-HEAVY is static, held by the hub's always-on registers, so the sequencer stays
-the only logic. With HEAVY low the amplifier is the first version, for 10 to
-30 pF. With HEAVY high, NMOS switches at n1 add Cmh of 15.1 pF to the Miller
-capacitor and Cph of 7.5 pF to the positive-feedback capacitor, so Cm rises to
-25.0 pF and Cp to 9.5 pF, for 30 to 100 pF. n1 sits near 0.23 V, so the
-switches have 0.6 V of gate drive at the slow corner and their series zero
-lies near 5 MHz. No bias current changes, so the power is the same in both
-modes.
-
-| Pin | Direction | Level | Mode |
-|---|---|---|---|
-| HEAVY | input, static | low (VSS) | normal, load 10 to 30 pF |
-| HEAVY | input, static | high (VDD) | heavy, load 30 to 100 pF |
-
-How the free plates are held while HEAVY is low, and how the benches set the mode: [Heavy-load mode](doc/heavy_mode.rst).
-
-### Offset trim
-
-TRIM0 to TRIM4 are static, held by the hub's always-on registers, and carry a
-sign and magnitude code with TRIM4 as the sign. A positive code sinks a
-current from n1 and a negative one from n1d. The current is a binary multiple
-(1, 2, 4 and 8 units) of a unit copied from a sixteenth of the core's master
-current, so the step follows the bias over the corners. Each side's switches
-sit at the sources of its sinks, in series with its sign switch, so no switch
-has a terminal on n1 or n1d. Code 00000, the registers' reset value, switches
-every sink off and leaves the amplifier untrimmed; every row of the first
-version runs at it. The step is near 0.24 mV at tt and the span at least
-3.06 mV either way at every corner. The step follows n UT, so a code found at
-27 C moves the offset about 19% more at 70 C.
-
-| Pin | Direction | Meaning |
-|---|---|---|
-| TRIM0 to TRIM3 | input, static | magnitude, TRIM0 the least significant bit |
-| TRIM4 | input, static | sign, high for a negative code (OUT moved down) |
-
-Every bench takes a deck parameter trim, the signed code from -15 to +15
-(default 0), which drives the five pins through 1 kOhm from VDD or VSS. The
-trim bench (`python -m trim.bench`, a command bench of signoff/scumble.toml)
-finds each mismatch sample's code by successive approximation on OUT minus
-VIN of the follower at 0.25 V, at 27 C with HEAVY low, compares it with the
-next larger magnitude and keeps the smaller error, and then holds the code at
-0 and 70 C and with HEAVY high at 27 and 70 C. The trim_range bench prints the
-step, the span of each sign, the HEAVY pin's current and the offset shift
-between the modes. The datasheet gives the tester's procedure.
-
 ## Results
 
 Figures are from the run `signoff run signoff/scumble.toml`, in which every
@@ -177,30 +130,6 @@ above n1; after the fall OUT never leaves the 1.5 mV band. The last whole run
 ended with SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built
 from its tables, with a stability table of every loopgain run in both modes.
 
-### Follower figures
-
-The follower bench steps VIN from 0.2 to 0.35 V at 20 us and back at 120 us,
-and `python -m measure follower` prints the figures below for each run. Every
-hold is 100 us, and a level or rest is OUT's mean over the last 5 us of its
-hold. The 0.1% and 0.02% figures are printed only; no row judges them.
-
-| Figure | Edge | Band | About |
-|---|---|---|---|
-| settle_rise_us, settle_fall_us, settle_us | rise, fall, worse | 1% of VIN's step | VIN's level |
-| error_high_mv, error_low_mv | 0.35 V hold, 0.2 V hold | | OUT's rest minus VIN |
-| settle_01_rise_us, settle_01_fall_us, settle_01_us | rise, fall, worse | 0.1% of OUT's step | OUT's rest |
-| settle_002_rise_us, settle_002_fall_us, settle_002_us | rise, fall, worse | 0.02% of OUT's step | OUT's rest |
-
-The finer bands are taken about OUT's own rest, not VIN, because the static
-offset (tens of microvolts, up to 0.1 mV in the heavy mode at fast) is as
-large as the 30 uV band of 0.02%. An edge whose OUT still spans more than a
-band over the last 5 us of its hold has not settled to it: the measurement
-leaves out that edge's figure and the worse-edge figure of that band, names
-them on stderr, and still prints the rest and exits 0. A 1% figure that is not
-reached fails the measurement as before. A drift slower than the hold that
-moves less than the band over those 5 us is not caught, and the figure is then
-the settling to OUT's level at the end of the hold.
-
 ## Set-up
 
 On a machine with the tools below, two commands do all set-up and run:
@@ -228,7 +157,7 @@ signoff/scumble.limits.toml.
 | make test | pytest on the model, the gm/ID tables, the measurements, the layout script, its rule and size scripts, the logic benches' parser and the flow's report parsing |
 | make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
 | make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
-| make model | settling_model and noise at tt, slow and fast and 200 offset samples, then the model's sensor record, into doc/model.rst and doc/model.png (`python -m model.record`) |
+| make model | settling_model and noise at tt, slow and fast, 200 offset samples and 200 trim samples, then the model's sensor record with the raw and the trimmed offset, into doc/model.rst and doc/model.png (`python -m model.record`) |
 | make datasheet | doc/datasheet.rst and its plots from the last `signoff run signoff/scumble.toml` of make check and the records in doc/, with idle runs at slow and fast (`python -m records.datasheet`) |
 
 The tools that the project needs are not installed by it:
@@ -243,6 +172,77 @@ The tools that the project needs are not installed by it:
 | IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE and Liberty, PCells |
 | OpenROAD-flow-scripts under FLOW_HOME, with its ihp-sg13g2 platform | make flow and the flow bench |
 | OpenROAD 26Q2, Yosys 0.69 with read_slang, KLayout 0.30 | the flow's tools |
+
+## Heavy-load mode
+
+HEAVY is static, held by the hub's always-on registers, so the sequencer stays
+the only logic. With HEAVY low the amplifier is the first version, for 10 to
+30 pF. With HEAVY high, NMOS switches at n1 add Cmh of 15.1 pF to the Miller
+capacitor and Cph of 7.5 pF to the positive-feedback capacitor, so Cm rises to
+25.0 pF and Cp to 9.5 pF, for 30 to 100 pF. n1 sits near 0.23 V, so the
+switches have 0.6 V of gate drive at the slow corner and their series zero
+lies near 5 MHz. No bias current changes, so the power is the same in both
+modes.
+
+| Pin | Direction | Level | Mode |
+|---|---|---|---|
+| HEAVY | input, static | low (VSS) | normal, load 10 to 30 pF |
+| HEAVY | input, static | high (VDD) | heavy, load 30 to 100 pF |
+
+How the free plates are held while HEAVY is low, and how the benches set the mode: [Heavy-load mode](doc/heavy_mode.rst).
+
+## Offset trim
+
+TRIM0 to TRIM4 are static, held by the hub's always-on registers, and carry a
+sign and magnitude code with TRIM4 as the sign. A positive code sinks a
+current from n1 and a negative one from n1d. The current is a binary multiple
+(1, 2, 4 and 8 units) of a unit copied from a sixteenth of the core's master
+current, so the step follows the bias over the corners. Each side's switches
+sit at the sources of its sinks, in series with its sign switch, so no switch
+has a terminal on n1 or n1d. Code 00000, the registers' reset value, switches
+every sink off and leaves the amplifier untrimmed; every row of the first
+version runs at it. The step is near 0.24 mV at tt and the span at least
+3.06 mV either way at every corner. The step follows n UT, so a code found at
+27 C moves the offset about 19% more at 70 C.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| TRIM0 to TRIM3 | input, static | magnitude, TRIM0 the least significant bit |
+| TRIM4 | input, static | sign, high for a negative code (OUT moved down) |
+
+Every bench takes a deck parameter trim, the signed code from -15 to +15
+(default 0), which drives the five pins through 1 kOhm from VDD or VSS. The
+trim bench (`python -m trim.bench`, a command bench of signoff/scumble.toml)
+finds each mismatch sample's code by successive approximation on OUT minus
+VIN of the follower at 0.25 V, at 27 C with HEAVY low, compares it with the
+next larger magnitude and keeps the smaller error, and then holds the code at
+0 and 70 C and with HEAVY high at 27 and 70 C. The trim_range bench prints the
+step, the span of each sign, the HEAVY pin's current and the offset shift
+between the modes. The datasheet gives the tester's procedure.
+
+## Follower figures
+
+The follower bench steps VIN from 0.2 to 0.35 V at 20 us and back at 120 us,
+and `python -m measure follower` prints the figures below for each run. Every
+hold is 100 us, and a level or rest is OUT's mean over the last 5 us of its
+hold. The 0.1% and 0.02% figures are printed only; no row judges them.
+
+| Figure | Edge | Band | About |
+|---|---|---|---|
+| settle_rise_us, settle_fall_us, settle_us | rise, fall, worse | 1% of VIN's step | VIN's level |
+| error_high_mv, error_low_mv | 0.35 V hold, 0.2 V hold | | OUT's rest minus VIN |
+| settle_01_rise_us, settle_01_fall_us, settle_01_us | rise, fall, worse | 0.1% of OUT's step | OUT's rest |
+| settle_002_rise_us, settle_002_fall_us, settle_002_us | rise, fall, worse | 0.02% of OUT's step | OUT's rest |
+
+The finer bands are taken about OUT's own rest, not VIN, because the static
+offset (tens of microvolts, up to 0.1 mV in the heavy mode at fast) is as
+large as the 30 uV band of 0.02%. An edge whose OUT still spans more than a
+band over the last 5 us of its hold has not settled to it: the measurement
+leaves out that edge's figure and the worse-edge figure of that band, names
+them on stderr, and still prints the rest and exits 0. A 1% figure that is not
+reached fails the measurement as before. A drift slower than the hold that
+moves less than the band over those 5 us is not caught, and the figure is then
+the settling to OUT's level at the end of the hold.
 
 ## Sign-off
 
@@ -261,7 +261,10 @@ cases selftest_enable_at_start and selftest_feedback_switch (PASS within 64
 cycles at every corner), gain_margin and ringing in the normal mode, and the
 heavy mode's rows (phase_margin_heavy, gain_margin_heavy, ringing_heavy,
 ugb_heavy, follower_heavy, power_heavy, heavy_change and
-model_agreement_heavy), whose limits are in the results tables above.
+model_agreement_heavy), and the trim's rows (offset_trimmed,
+offset_trimmed_cold, offset_trimmed_hot, offset_trimmed_heavy,
+offset_trimmed_heavy_hot, trim_span, noise_trim_full and power_trim_full),
+whose limits are in the results tables above.
 signoff/core.toml adds the core's area (at most 30,000 um2) and aspect (at
 most 2) to its DC gain.
 
@@ -273,6 +276,7 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | mirror_half | scumble | half of the n1-side mirror left out of the schematic and the layout; the amplifier settles about 24 mV low | offset_worst row |
 | miller_half_open | scumble | one of the two squares of Cm with both plates on n1; Cm halves, which moves the model's UGB and phase margin, and the 10 mV step rings 15.2% at fast with 30 pF | ringing row |
 | heavy_switch_inverted | scumble | the gate lines of the heavy Miller capacitor's switch and hold swapped, so the heavy mode keeps only the added Cph; the 10 mV step at 100 pF rings 47.5% at tt and 70.2% at fast | ringing_heavy row |
+| trim_bits_swapped | scumble | TRIM1 and TRIM2 exchanged on the core's instance, so the weights two and four reach the wrong sinks, the offset no longer moves in order of code and the search can stop on a code that leaves more than 0.2 mV | offset_trimmed row |
 | pass_last_reading | scumble | PASS taken from the sequencer's last reading alone | logic_bench row |
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
 
