@@ -253,3 +253,19 @@ Off trim switches that leaked into n1
    00000 by +0.15 mV (and by -0.16 mV at code 10000). Minimum-length
    switches carry 25 pA each there, and the offset at code 00000 at 70 C
    is 3 uV.
+
+Trimmed offset beyond 0.5 mV at 70 C in four of 200 samples
+   ``make model`` runs the trim bench over 200 mismatch samples at tt
+   (``signoff sim signoff/scumble.toml trim --corner tt --samples 200 -j 4
+   --out build/model/trim``). With each code held, four samples lie beyond
+   the 0.5 mV of offset_trimmed_hot at 70 C, the worst at 0.627 mV, and the
+   same four beyond offset_trimmed_heavy_hot, the worst at 0.640 mV; none
+   lies beyond the limits at 27 and 0 C. The rows judge the first 30
+   samples, whose worst at 70 C is 0.417 mV, so they are met. The cause is
+   the trim's step, which grows with the input pair's 1/(gm/ID), about 19%
+   from 27 to 70 C for the full-scale code: a code found at 27 C
+   over-corrects when hot, and in the worst sample (raw offset 2.12 mV,
+   code -9) the offset moved from -0.111 mV at 27 C to -0.627 mV at 70 C,
+   23% of the 2.23 mV trimmed. No fix is in this version. A sink current
+   that falls with temperature as gm/ID does, or a second code found hot,
+   would take the slope out; the model record gives the distribution.

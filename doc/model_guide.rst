@@ -115,7 +115,7 @@ Its last run, on the extracted core with the trim drawn, gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 17 11 10 10 18 24
+   :widths: 8 14 11 8 11 14 17 17
 
    * - Corner
      - Model 1% settling
@@ -124,27 +124,39 @@ Its last run, on the extracted core with the trim drawn, gave:
      - Model UGB
      - RMS error at 30 us
      - 99% of error with offset
+     - 99% of error with trimmed offset
    * - tt
-     - 10.44 us
+     - 10.45 us
      - 10.62 us
-     - 1.65%
+     - 1.63%
      - 115.5 kHz
-     - 47.9 uV
-     - 2.04 mV
+     - 49.3 uV
+     - 1.91 mV
+     - 0.199 mV
    * - slow
-     - 17.49 us
-     - 17.68 us
-     - 1.10%
+     - 17.48 us
+     - 17.67 us
+     - 1.09%
      - 67.6 kHz
-     - 111.8 uV
-     - 2.21 mV
+     - 112.3 uV
+     - 2.02 mV
+     - 0.331 mV
    * - fast
      - 5.81 us
-     - 5.91 us
-     - 1.62%
-     - 220.9 kHz
-     - 51.8 uV
-     - 2.21 mV
+     - 5.95 us
+     - 2.32%
+     - 221.4 kHz
+     - 67.4 uV
+     - 2.03 mV
+     - 0.227 mV
+
+The noise fit of each corner is the noisiest of the noise bench's runs, which
+now include the full-scale codes; at every corner that is a run at code -15.
+Over the 200 trim samples the trimmed offset has a sigma of 0.072 mV at 27 C,
+0.110 mV at 0 C and 0.203 mV at 70 C. Four of the 200 samples lie beyond the
+0.5 mV of offset_trimmed_hot at 70 C (worst 0.627 mV) and none beyond the
+limits at 27 and 0 C; the row judges the first 30 samples, whose worst at
+70 C in this run is 0.417 mV. The design failures give the cause.
 
 The RMS error at slow is twice that of the first version's core (55.1 uV).
 In a scratch evaluation of the slow corner's linear model (not kept), the

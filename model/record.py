@@ -58,6 +58,16 @@ def offsets(simulation):
 
 # the trim bench's signed figures (mV): at 27 C after the search, then with the code held
 TRIMMED = {27: "offset_trimmed_signed_mv", 0: "offset_trimmed_cold_signed_mv", 70: "offset_trimmed_hot_signed_mv"}
+# limits (V) of offset_trimmed, offset_trimmed_cold and offset_trimmed_hot
+TRIMMED_LIMIT = {27: 0.2e-3, 0: 0.5e-3, 70: 0.5e-3}
+
+
+def beyond(values, limit):
+    """How many offsets lie beyond plus or minus limit."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise RecordError("no offsets, or one that is not a number")
+    return int(np.sum(np.abs(values) > limit))
 
 
 def trimmed_offsets(simulation):
@@ -156,7 +166,7 @@ def plot(steps, errors, path):
 
 
 def noise_fit(simulation):
-    """The fit of the noisier of the bench's runs (one for each vcm of its row)."""
+    """The fit of the noisiest of the bench's runs (each vcm, at code 0 and at full scale)."""
     folders = simulation.folders()
     if not folders:
         raise RecordError(f"{simulation.command} left no run folder")
@@ -218,7 +228,8 @@ def write(by_name):
 
     lines += ["Noise and offset", "----------------", "",
               f"The input noise is S(f) = S_white + K / f, fitted from {noise.BAND[0]:g} Hz to {noise.BAND[1]:g} Hz "
-              "to the noise bench at each vcm of its row, and the noisier fit is kept.", ""]
+              "to each run of the noise bench (each vcm, at code 0 and at the full-scale codes +15 and -15), "
+              "and the noisiest fit is kept, so the sensor record is not flattered by an untrimmed part.", ""]
     rows = []
     for corner in corners:
         white, flicker = fits[corner]
@@ -235,14 +246,17 @@ def write(by_name):
         lines += ["Trimmed offset", "--------------", "",
                   f"The trim bench finds each sample's code at 27 C with HEAVY low and holds it at 0 and 70 C "
                   f"(``{by_name['trim'].command}``, {OFFSET_SAMPLES} samples, extracted core). "
-                  f"{out_of_range} of the samples lay beyond the full-scale code.", ""]
+                  f"{out_of_range} of the samples lay beyond the full-scale code. The bench judges the rows over "
+                  f"all {OFFSET_SAMPLES} samples here, where signoff run judges the first 30, and the run exited "
+                  f"{by_name['trim'].code}.", ""]
         rows = []
         for temp in (27, 0, 70):
             values = trimmed[temp]
             rows.append([f"{temp} C", f"{np.mean(values) * 1e3:.3f}", f"{np.std(values, ddof=1) * 1e3:.3f}",
-                         f"{np.percentile(np.abs(values), 99) * 1e3:.3f}", f"{np.max(np.abs(values)) * 1e3:.3f}"])
-        lines += rst_table(["Temperature", "Mean (mV)", "Sigma (mV)", "99% of magnitude (mV)", "Worst (mV)"],
-                           rows, [12, 10, 10, 14, 10])
+                         f"{np.percentile(np.abs(values), 99) * 1e3:.3f}", f"{np.max(np.abs(values)) * 1e3:.3f}",
+                         f"{TRIMMED_LIMIT[temp] * 1e3:.1f}", str(beyond(values, TRIMMED_LIMIT[temp]))])
+        lines += rst_table(["Temperature", "Mean (mV)", "Sigma (mV)", "99% of magnitude (mV)", "Worst (mV)",
+                            "Row's limit (mV)", "Samples beyond"], rows, [12, 10, 10, 14, 10, 12, 10])
 
     lines += ["Sensor record", "-------------", "",
               f"The sensor moves to a new level, drawn uniformly from {SENSOR[0]} to {SENSOR[1]} V (seed {SEED}), "

@@ -54,3 +54,16 @@ def test_trimmed_offsets_garbled_log_fails(tmp_path, monkeypatch):
     folders = samples(tmp_path, 2, lambda index: trim_log(index).replace("0.00", "0.0.0"))
     with pytest.raises(RecordError):
         record.trimmed_offsets(Run(folders))
+
+
+def test_beyond_counts_either_sign():
+    assert record.beyond([0.6e-3, -0.7e-3, 0.4e-3, -0.1e-3], 0.5e-3) == 2
+    assert record.beyond([-0.7e-3, 0.6e-3], 0.5e-3) == 2
+    assert record.beyond([0.25e-3, 0.1e-3], 0.2e-3) == 1
+
+
+def test_beyond_of_nothing_or_garbage_raises():
+    with pytest.raises(RecordError):
+        record.beyond([], 0.5e-3)
+    with pytest.raises(RecordError):
+        record.beyond([float("nan")], 0.5e-3)
