@@ -15,14 +15,14 @@ crossing.
      - Normal mode
      - Heavy mode
    * - Least phase margin
-     - 93.4 deg (ss, bcs passives, 30 pF)
-     - 88.1 deg (ss, bcs passives, 100 pF)
+     - 93.2 deg (ss, bcs passives, 30 pF)
+     - 87.9 deg (ss, bcs passives, 100 pF)
    * - Least gain margin
-     - 17.3 dB (ss, bcs passives, 30 pF)
-     - 19.9 dB (ss, bcs passives, 100 pF)
+     - 17.1 dB (ss, bcs passives, 30 pF)
+     - 19.7 dB (ss, bcs passives, 100 pF)
    * - Largest ringing of the 10 mV step
      - 0.36% (ff, wcs passives, 10 pF)
-     - 2.06% (ss, bcs passives, 100 pF)
+     - 2.16% (ss, bcs passives, 100 pF)
    * - Least DC gain
      - 91.7 dB (ff, 0.85 V, 70 C)
      - 91.6 dB (ff, 0.85 V, 70 C, 100 pF)
@@ -32,15 +32,21 @@ crossing.
    * - Longest follower 1% settling
      - 13.3 us (ff, wcs passives)
      - 36.5 us (ff, wcs passives, 100 pF)
+   * - Longest follower 0.1% and 0.02% settling (printed only)
+     - 24.2 and 35.9 us (ff, wcs passives)
+     - 56.4 and 69.7 us (ff, wcs passives, 100 pF)
    * - Largest input noise at 1 kHz
-     - 157.7 nV/rtHz (ff, 0.85 V, 70 C)
+     - 158.6 nV/rtHz (ff, 0.85 V, 70 C, code +15)
+     -
+   * - Least trim span, and the step
+     - 3.12 mV (ss, 1.0 V, 0 C); step 0.210 to 0.307 mV
      -
    * - Longest return within 1.5 mV after a change of HEAVY
      -
      - 7.4 us (ff, wcs passives)
 
 The three self-test cases passed in 35 cycles everywhere. The idle power
-reached 8.32 uW with ff transistors at 0.85 V and 70 C in both modes, over
+reached 8.34 uW with ff transistors at 0.85 V and 70 C in both modes, over
 the 8 uW that the specification states at typical alone. The heavy-mode
 runs of the openloop bench with ff transistors and wcs passives exit 1,
 because signoff also judges the normal mode's 60 kHz UGB row on them (52.2 kHz
