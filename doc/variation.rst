@@ -65,55 +65,57 @@ at 100 pF); the record leaves such a row out of the verdict.
      - Worst
    * - Input offset
      - 200
-     - -0.12 mV
-     - 0.85 mV
-     - 2.31 mV
+     - -0.06 mV
+     - 0.79 mV
+     - 2.23 mV
    * - Phase margin, 30 pF, vcm 0.15 V and 0.35 V
      - 30 each
-     - 95.1 and 95.4 deg
-     - 0.65 and 0.62 deg
-     - 93.8 deg
+     - 94.8 and 95.1 deg
+     - 0.44 and 0.42 deg
+     - 93.4 deg
    * - Gain margin, 30 pF, vcm 0.15 V and 0.35 V
      - 30 each
-     - 18.4 and 18.9 dB
-     - 0.24 and 0.25 dB
-     - 17.9 dB
+     - 18.2 and 18.7 dB
+     - 0.28 and 0.29 dB
+     - 17.4 dB
    * - Ringing, 30 pF, vcm 0.15 V and 0.35 V
      - 30 each
-     - 0.03% and 0.01%
+     - 0.03% and 0.02%
      -
      - 0.07%
    * - Phase margin, heavy mode, 100 pF, vcm 0.15 V and 0.35 V
      - 30 each
-     - 95.0 and 96.6 deg
-     - 1.9 and 1.7 deg
-     - 90.4 deg
+     - 94.6 and 96.2 deg
+     - 1.7 and 1.4 deg
+     - 89.9 deg
    * - Gain margin, heavy mode, 100 pF
      - 30 each
-     - 20.6 and 21.5 dB
-     - 0.31 and 0.30 dB
-     - 20.1 dB
+     - 20.4 and 21.3 dB
+     - 0.35 and 0.34 dB
+     - 19.5 dB
    * - Ringing, heavy mode, 100 pF
      - 30 each
-     - 0.30% and 0.13%
+     - 0.36% and 0.13%
      -
-     - 0.85%
+     - 1.71%
    * - Idle power, either mode
      - 30
-     - 6.47 uW
-     - 0.36 uW
-     - 7.04 uW
+     - 6.42 uW
+     - 0.44 uW
+     - 7.31 uW
    * - ABOVE trip point less its reference
      - 30
-     - -0.35 mV
-     - 4.45 mV
-     - 11.1 mV, 28.9 mV of the 40 mV half window left
+     - -0.20 mV
+     - 3.59 mV
+     - -7.2 mV, 32.8 mV of the 40 mV half window left
    * - BELOW trip point less its reference
      - 30
-     - -1.24 mV
-     - 3.1 mV
-     - 7.0 mV, 33.0 mV left
+     - -0.20 mV
+     - 3.43 mV
+     - 6.7 mV, 33.3 mV left
 
-The trip points are the same in both windows within 0.05 mV. Each set runs
+The trip points are the same in both windows within 0.05 mV. The samples
+draw every device of the netlist, so the trim's devices, added since the
+previous record, give each sample other draws than before. Each set runs
 on the same netlists as the rows, the core extracted. The idle power is the
 same in both modes, because HEAVY switches capacitors alone.
