@@ -428,7 +428,8 @@ names another run.
      - moderate
      - The trim search compares the code found with the next larger
        magnitude, the first that overshoots, and keeps the smaller error.
-       Over 30 samples the worst trimmed offset at 27 C is 0.138 mV.
+       Over 30 samples the worst trimmed offset at 27 C is 0.138 mV
+       (``signoff run signoff/scumble.toml``).
      - offset_trimmed row; tests/test_trim.py, the heavy and light
        eight-unit cells; fault trim_bits_swapped
    * - 21
@@ -445,8 +446,8 @@ names another run.
        untrimmed.
      - note
      - The noise bench also runs at the codes +15 and -15. The worst is
-       169.1 nV/rtHz (slow, +15, vcm 0.35 V) against 167.6 nV/rtHz
-       untrimmed.
+       169.0 nV/rtHz (slow, +15, vcm 0.35 V) against 167.6 nV/rtHz
+       untrimmed (``signoff run signoff/scumble.toml``).
      - noise_trim_full row
    * - 29
      - With HEAVY high the gate tunnelling current of the n1 switches flows
@@ -459,7 +460,7 @@ names another run.
        between the modes at code 0 is -9.9 uV at tt and -79.9 uV at fast,
        with 0.11 and 1.30 nA in the HEAVY pin (trim_range bench). With the
        code held and HEAVY high the worst of 30 samples is 0.150 mV at 27 C
-       and 0.431 mV at 70 C. The datasheet gives the shift and its cause.
+       and 0.431 mV at 70 C (``signoff run signoff/scumble.toml``). The datasheet gives the shift and its cause.
      - offset_trimmed_heavy and offset_trimmed_heavy_hot rows; trim_range
        bench
    * - 30
@@ -469,9 +470,11 @@ names another run.
      - moderate
      - The follower bench prints the 0.1% and 0.02% settling, about OUT's
        own rest, in both modes, and the datasheet gives them at every
-       corner. A weaker hold shortened the tail but left a plate tens of
-       millivolts off n1 for 100 us after a step, so the tail stays; the
-       design failures give the trial.
+       corner. In ``signoff run signoff/scumble.toml`` the normal mode at
+       slow is at 0.1% after 31.4 us and at 0.02% after 45.8 us, and the
+       heavy mode at 100 pF after 73.7 and 87.3 us. A weaker hold shortened
+       the tail but left a plate tens of millivolts off n1 for 100 us after
+       a step, so the tail stays; the design failures give the trial.
      - follower bench's printed figures; datasheet's settling table
    * - 31
      - The README was 703 lines, with its results table at line 200 and
@@ -479,5 +482,7 @@ names another run.
      - note
      - The README opens with the IP, its block diagram and the results of
        both modes and the trim, followed by the set-up; the model, layout,
-       logic, flow, heavy-mode and variation sections are in doc/.
+       logic, flow, heavy-mode and variation sections are in doc/. It is
+       now 346 lines, with its results at line 65 and the set-up commands
+       at line 160.
      - reading the README

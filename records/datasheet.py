@@ -401,7 +401,10 @@ def main():
              "low, by successive approximation from the sign down and a comparison with the next larger "
              "magnitude, and holds it under the other conditions. The trimmed offset drifts with temperature "
              "because the step follows n UT: fitted over the samples, a code found at 27 C moves the offset "
-             f"{shares[70] * 100:.1f}% more at 70 C and {-shares[0] * 100:.1f}% less at 0 C (``{RUN_COMMAND}``).", ""]
+             f"{shares[70] * 100:.1f}% more at 70 C and {-shares[0] * 100:.1f}% less at 0 C (``{RUN_COMMAND}``). "
+             "The rows judge the first 30 samples. The Model record, section Trimmed offset, gives the "
+             "distribution over 200 samples, in which some lie beyond the 0.5 mV of the hot rows at 70 C; the "
+             "Design failures give the cause.", ""]
     text += rst_table(["Held at", "Worst (mV)", "Mean (mV)", "Sigma (mV)", "Row"], hold_rows)
     text += ["A production tester finds the code with the IP's own pins and a meter on OUT. With TEST_EN low, "
              "HEAVY low, INN tied to OUT and VIN held at 0.25 V, it reads OUT less VIN at code 00000 and sets "

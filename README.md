@@ -73,33 +73,35 @@ drawn. signoff's table therefore marks every row "met on the schematic". The
 typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
 fast is ff, 1.0 V, 70 C with bcs passives.
 
-The first table is the normal mode (HEAVY low), in which every row of the
-first version keeps its limit. The second is the heavy mode (HEAVY high),
-whose rows are the project's own.
+The first table is the normal mode (HEAVY low) at trim code 0, in which
+every row of the first version keeps its limit. The second is the heavy mode
+(HEAVY high), and the third the offset trim; their rows are the project's
+own.
 
 | Figure | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
 | DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | core extracted | 97.4 dB, 99.0 dB | 91.4 dB (fast, 0.15 V) | at least 85 dB |
-| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 117 kHz, 115 kHz | 67.5 kHz (slow, 0.35 V) | at least 60 kHz |
-| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 97.1 deg | 95.9 deg (fast, 0.15 V) | at least 55 deg |
-| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 95.0 deg | 92.7 deg (fast, 0.15 V) | at least 55 deg |
-| Gain margin of the loop (own row) | 10 pF and 30 pF, both vcm | core extracted | 18.4 dB (30 pF) | 16.1 dB (fast, 30 pF, 0.15 V) | at least 10 dB |
-| Ringing of a 10 mV step, peak less the following valley (own row) | 10 pF and 30 pF, both vcm | core extracted | 0.22% (10 pF) | 0.59% (slow, 10 pF, 0.15 V) | at most 10% |
-| Least abs(1 + L) over 1 Hz to 100 MHz | 10 pF and 30 pF, both vcm | core extracted | 0.81 (30 pF) | 0.76 (fast, 30 pF, 0.15 V) | printed only |
-| Power, test path off | | core extracted | 6.47 uW | | at most 8 uW |
-| Input offset sigma | 30 mismatch samples | core extracted | 0.78 mV | | at most 4 mV |
-| Worst input offset magnitude (own row) | 30 mismatch samples | core extracted | 1.77 mV | | at most 12 mV |
-| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | core extracted | 155 nV/rtHz | 167.6 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
+| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 116.8 kHz, 115.6 kHz | 67.5 kHz (slow, 0.35 V) | at least 60 kHz |
+| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 97.0 deg, 97.1 deg | 95.7 deg (fast, 0.15 V) | at least 55 deg |
+| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 94.9 deg, 95.2 deg | 92.5 deg (fast, 0.15 V) | at least 55 deg |
+| Gain margin of the loop (own row) | 10 pF and 30 pF, both vcm | core extracted | 18.1 dB (30 pF, 0.15 V) | 15.9 dB (fast, 30 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step, peak less the following valley (own row) | 10 pF and 30 pF, both vcm | core extracted | 0.23% (10 pF, 0.15 V) | 0.58% (slow, 10 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 10 pF and 30 pF, both vcm | core extracted | 0.81 (30 pF, 0.15 V) | 0.76 (fast, 30 pF, 0.15 V) | printed only |
+| Power, test path off | | core extracted | 6.48 uW | | at most 8 uW |
+| Input offset sigma, untrimmed | 30 mismatch samples | core extracted | 0.76 mV | | at most 4 mV |
+| Worst input offset magnitude, untrimmed (own row) | 30 mismatch samples | core extracted | 1.91 mV | | at most 12 mV |
+| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | core extracted | 155.2 nV/rtHz, 155.1 nV/rtHz | 167.6 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.6 us | 17.7 us (slow) | at most 100 us |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | below 0.001 mV | -0.024 mV (fast, 0.35 V) | printed only |
-| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 10.8 us, 0 us | 10.8 us (tt, 1 us) | at most 200 us |
+| Follower 0.1% and 0.02% settling about OUT's rest | 20 pF | core extracted | 19.6 us, 30.8 us | 31.4 us, 45.8 us (slow) | printed only |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | 0.001 mV, 0.002 mV | 0.026 mV (fast, 0.2 V) | printed only |
+| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 10.7 us, 0 us | 10.7 us (tt, 1 us) | at most 200 us |
 | Self-test PASS | whole circuit with the sequencer | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
-| PSRR at DC | | core extracted | 98.0 dB | 79.7 dB (fast) | at least 50 dB (stretch) |
+| PSRR at DC | | core extracted | 98.9 dB | 81.6 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
 | Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 94.4 deg or more | | at least 60 deg |
-| Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and core extracted | 1.65% | 1.65% (tt) | at most 15% |
+| Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and core extracted | 1.63% | 2.32% (fast) | at most 15% |
 | Sequencer self-checking bench, failed checks | eight cases, follower from the model at tt | RTL | 0 | | at most 0 |
 | Sequencer reset test, unknown outputs | three clears | RTL | 0 | | at most 0 |
 | Sequencer routed, router violations | kit's OpenROAD flow | routed sequencer | 0 | | at most 0 |
@@ -108,27 +110,52 @@ whose rows are the project's own.
 
 | Heavy-mode figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase margin as a follower | 30 pF and 100 pF, both vcm | core extracted | 94.7 deg (100 pF) | 84.0 deg (fast, 100 pF, 0.15 V) | at least 55 deg |
-| Gain margin of the loop | 30 pF and 100 pF, both vcm | core extracted | 20.6 dB (100 pF) | 18.4 dB (fast, 100 pF, 0.15 V) | at least 10 dB |
-| Ringing of a 10 mV step | 30 pF and 100 pF, both vcm | core extracted | 0.51% (30 pF) | 4.05% (fast, 100 pF, 0.15 V) | at most 10% |
-| Least abs(1 + L) over 1 Hz to 100 MHz | 30 pF and 100 pF, both vcm | core extracted | 0.77 (100 pF) | 0.72 (fast, 100 pF, 0.15 V) | printed only |
-| Unity-gain bandwidth | 100 pF, both vcm | core extracted | 72.5 kHz, 68.9 kHz | 37.1 kHz (slow, 0.35 V) | at least 30 kHz |
+| Phase margin as a follower | 30 pF and 100 pF, both vcm | core extracted | 94.6 deg (100 pF, 0.15 V) | 83.8 deg (fast, 100 pF, 0.15 V) | at least 55 deg |
+| Gain margin of the loop | 30 pF and 100 pF, both vcm | core extracted | 20.4 dB (100 pF, 0.15 V) | 18.2 dB (fast, 100 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step | 30 pF and 100 pF, both vcm | core extracted | 0.51% (30 pF, 0.15 V) | 4.19% (fast, 100 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 30 pF and 100 pF, both vcm | core extracted | 0.77 (100 pF, 0.15 V) | 0.72 (fast, 100 pF, 0.15 V) | printed only |
+| Unity-gain bandwidth | 100 pF, both vcm | core extracted | 72.6 kHz, 69.0 kHz | 37.2 kHz (slow, 0.35 V) | at least 30 kHz |
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 100 pF | core extracted | 29.9 us | 49.2 us (slow) | at most 100 us |
-| Power, test path off | | core extracted | 6.47 uW | | at most 8 uW |
-| OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | core extracted | 3.66 us | 3.71 us (fast) | at most 100 us |
-| Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | core extracted | -1.89 mV | -2.96 mV (fast) | printed only |
-| Model against transistors, follower 1% settling | settling_model bench, 100 pF | model and core extracted | 2.33% | 2.33% (tt) | at most 15% |
+| Follower 0.1% and 0.02% settling about OUT's rest | 100 pF | core extracted | 46.1 us, 57.5 us | 73.7 us, 87.3 us (slow) | printed only |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V, 100 pF | core extracted | -0.009 mV, -0.008 mV | -0.065 mV (fast, 0.35 V) | printed only |
+| Power, test path off | | core extracted | 6.48 uW | | at most 8 uW |
+| OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | core extracted | 3.67 us | 3.73 us (fast) | at most 100 us |
+| Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | core extracted | -1.85 mV | -2.89 mV (fast) | printed only |
+| Model against transistors, follower 1% settling | settling_model bench, 100 pF | model and core extracted | 2.35% | 2.35% (tt) | at most 15% |
+
+| Trim figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
+|---|---|---|---|---|---|
+| Offset after the trim search | 27 C, HEAVY low, each of 30 mismatch samples | core extracted | 0.138 mV (worst sample) | | at most 0.2 mV |
+| Offset with the code held | 0 C, HEAVY low, each of 30 samples | core extracted | 0.253 mV (worst sample) | | at most 0.5 mV |
+| Offset with the code held | 70 C, HEAVY low, each of 30 samples | core extracted | 0.417 mV (worst sample) | | at most 0.5 mV |
+| Offset with the code held | 27 C, HEAVY high, each of 30 samples | core extracted | 0.150 mV (worst sample) | | at most 0.2 mV |
+| Offset with the code held | 70 C, HEAVY high, each of 30 samples | core extracted | 0.431 mV (worst sample) | | at most 0.5 mV |
+| Span, offset moved by the full-scale code, smaller sign | codes +15 and -15 | core extracted | 3.56 mV | 3.06 mV (slow) | at least 3 mV |
+| Step, offset moved by code +1 | trim_range bench | core extracted | 0.239 mV | 0.206 to 0.307 mV (slow, fast) | printed only |
+| Input noise at 1 kHz with the full-scale code | codes +15 and -15, both vcm | core extracted | 156.1 nV/rtHz | 169.0 nV/rtHz (slow, +15, 0.35 V) | at most 300 nV/rtHz |
+| Power with the full-scale code | codes +15 and -15 | core extracted | 6.40 uW, 6.39 uW | | at most 8 uW |
+| Current into the HEAVY pin, held high | code 0 | core extracted | 0.11 nA | 1.30 nA (fast) | printed only |
+| Offset shift with HEAVY high | code 0 | core extracted | -0.010 mV | -0.080 mV (fast) | printed only |
 
 The offset rows run 30 fixed-seed mismatch samples at typical on the same
 netlists as the other rows, so the core's devices carry their extracted
-wiring, which does not bear on a DC offset. The start-up figure at the 1 ms
-ramp is zero because the reference and the follower have settled before the supply reaches 90% of its final value.
-The follower and start-up figures settle to the input's level, so an offset
-of more than 1% of the step fails them. The largest excursion after a change
-of HEAVY follows the rise, when the switches close onto plates held 2 to 6 mV
-above n1; after the fall OUT never leaves the 1.5 mV band. The last whole run
-ended with SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built
-from its tables, with a stability table of every loopgain run in both modes.
+wiring, which does not bear on a DC offset. The trim rows find each sample's
+code at 27 C with HEAVY low and hold it; a code found at 27 C moves the
+offset 22.2% more at 70 C and 11.5% less at 0 C, fitted over the 30 samples.
+Over 200 samples (`make model`, [Model record](doc/model.rst)) four lie
+beyond 0.5 mV at 70 C, the worst at 0.627 mV; the design failures give the
+cause. The start-up figure at the 1 ms ramp is zero because the reference
+and the follower have settled before the supply reaches 90% of its final
+value. The follower and start-up figures settle to the input's level, so an
+offset of more than 1% of the step fails them. The 0.1% and 0.02% figures
+are taken about OUT's own rest and are not judged; the held plates of the
+heavy mode leave the tail that sets them (design failures). The largest
+excursion after a change of HEAVY follows the rise, when the switches close
+onto plates held 2 to 6 mV above n1; after the fall OUT never leaves the
+1.5 mV band. This run of `signoff run signoff/scumble.toml` ended with
+SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built from its
+tables, with every corner of the settling and trim figures and a stability
+table of every loopgain run in both modes.
 
 ## Set-up
 
@@ -196,14 +223,21 @@ How the free plates are held while HEAVY is low, and how the benches set the mod
 TRIM0 to TRIM4 are static, held by the hub's always-on registers, and carry a
 sign and magnitude code with TRIM4 as the sign. A positive code sinks a
 current from n1 and a negative one from n1d. The current is a binary multiple
-(1, 2, 4 and 8 units) of a unit copied from a sixteenth of the core's master
-current, so the step follows the bias over the corners. Each side's switches
+(1, 2, 4 and 8 units) of a unit, a tenth of a reference copied from a
+sixteenth of the core's master current, so the step follows the bias over
+the corners. Each side's switches
 sit at the sources of its sinks, in series with its sign switch, so no switch
 has a terminal on n1 or n1d. Code 00000, the registers' reset value, switches
 every sink off and leaves the amplifier untrimmed; every row of the first
-version runs at it. The step is near 0.24 mV at tt and the span at least
-3.06 mV either way at every corner. The step follows n UT, so a code found at
-27 C moves the offset about 19% more at 70 C.
+version runs at it. In the run of the results above the step is 0.239 mV at tt and
+the span at least 3.06 mV either way at every corner. The step follows
+n UT, so a code found at 27 C moves the offset 22.2% more at 70 C (fitted
+over the trim bench's 30 samples in that run). The reference draws a sixteenth of the master current at
+every code (near 14 nA at tt) and the sinks take up to one and a half times
+that from n1 or n1d, current that the core's mirror carried before; with the
+master current near 340 nA at fast the two come to near 53 nA, under the
+budget of 0.3 uA. The supply current does not rise with the code: the idle power is 6.40 and 6.39 uW at codes +15 and -15
+against 6.48 uW at code 0 (row power_trim_full).
 
 | Pin | Direction | Meaning |
 |---|---|---|
