@@ -483,6 +483,6 @@ names another run.
      - The README opens with the IP, its block diagram and the results of
        both modes and the trim, followed by the set-up; the model, layout,
        logic, flow, heavy-mode and variation sections are in doc/. It is
-       now 346 lines, with its results at line 65 and the set-up commands
+       now 348 lines, with its results at line 65 and the set-up commands
        at line 160.
      - reading the README
