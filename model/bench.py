@@ -82,13 +82,18 @@ def with_params(lines, values):
     """The deck with the named parameters of its .param line set, as signoff sets a row's conditions."""
     found = [index for index, line in enumerate(lines) if line.lower().startswith(".param")]
     if len(found) != 1:
-        raise extract.BenchError(f"the follower deck holds {len(found)} .param lines where one was expected")
+        raise extract.BenchError(f"the deck holds {len(found)} .param lines where one was expected")
     line = lines[found[0]]
     for name, value in values.items():
         line, count = re.subn(rf"(?i)(?<=\s){name}=\S+", f"{name}={value}", line)
         if count != 1:
-            raise extract.BenchError(f"the follower deck's .param line does not set {name} once: {lines[found[0]]}")
+            raise extract.BenchError(f"the deck's .param line does not set {name} once: {lines[found[0]]}")
     return lines[:found[0]] + [line] + lines[found[0] + 1:]
+
+
+def rooted(lines):
+    """The deck's lines with its project-relative .include paths made absolute, for a run in another folder."""
+    return [re.sub(r"^\.include (?!/)", f".include {ROOT}/", line) for line in lines]
 
 
 def transistor_follower(folder, header, netlist, heavy=False):
@@ -99,8 +104,7 @@ def transistor_follower(folder, header, netlist, heavy=False):
     folder = Path(folder) / "heavy" if heavy else Path(folder)
     folder.mkdir(exist_ok=True)
     deck = with_params(FOLLOWER_DECK.read_text().splitlines(), FOLLOWER_PARAMS[heavy])
-    body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in deck[1:]]
-    lines = [deck[0], f".include {header}", f".include {netlist}"] + body
+    lines = [deck[0], f".include {header}", f".include {netlist}"] + rooted(deck[1:])
     path = folder / "follower.sp"
     path.write_text("\n".join(lines) + "\n")
     extract.run(path, folder)

@@ -164,6 +164,13 @@ def test_follower_params_missing_name_fails():
         bench.with_params(["title", ".param cload=20p", ".param heavy=0"], {"heavy": "1"})
 
 
+def test_rooted_makes_relative_includes_absolute():
+    lines = bench.rooted(["title", ".include spice/scumble.spice", ".include benches/trim_code.inc",
+                          ".include /abs/header.spice", "* .include spice/not_a_line.spice"])
+    assert lines == ["title", f".include {bench.ROOT}/spice/scumble.spice", f".include {bench.ROOT}/benches/trim_code.inc",
+                     ".include /abs/header.spice", "* .include spice/not_a_line.spice"]
+
+
 def test_error_pct_is_a_share_of_the_transistors_figure():
     assert bench.error_pct(11e-6, 10e-6) == pytest.approx(10.0)
     assert bench.error_pct(9e-6, 10e-6) == pytest.approx(10.0)

@@ -30,9 +30,8 @@ def offset_deck(header, netlist, code, heavy, temp):
     """benches/offset.sp's circuit with the code and mode set, as an operating point at temp."""
     deck = model_bench.with_params(OFFSET_DECK.read_text().splitlines(), {"heavy": heavy, "trim": code})
     control = deck.index(".control")
-    body = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in deck[1:control]]
     # the header's .temp is the corner's; option temp sets the analysis' own
-    return [deck[0], f".include {header}", f".include {netlist}"] + body + [
+    return [deck[0], f".include {header}", f".include {netlist}"] + model_bench.rooted(deck[1:control]) + [
         ".control", f"option temp={temp}", "op",
         "let vos_mv = (v(out) - v(vin))*1e3", "let ready = v(ready)", "let supply = v(vdd)",
         "print vos_mv ready supply", ".endc", ".end"]
