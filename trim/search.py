@@ -10,7 +10,6 @@ whole step short.
 from dataclasses import dataclass, field
 
 BITS = 4
-FULL_SCALE = 2 ** BITS - 1
 
 
 class SearchError(RuntimeError):
