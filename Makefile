@@ -80,7 +80,7 @@ datasheet: $(PY)
 
 # the kit's PCells are made by KLayout's Python, $PYTHON_EXE
 layout: $(PY)
-	$(PY) layout/core.py
+	$(PY) -m layout.core
 	signoff extract signoff/core.toml scumble_core
 
 $(CORE_GDS):

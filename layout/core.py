@@ -4,21 +4,18 @@ Device sizes are read from the core's subcircuits, so a resize is redrawn by run
 The kit's PCells are made one at a time by KLayout under $PYTHON_EXE.
 """
 
-import json
-import os
-import re
-import subprocess
 import sys
-import tempfile
 from collections import namedtuple
 
 import gdstk
 import numpy as np
 
+from layout import kit
+from layout.kit import LAYERS, TEXT, VIA, flatten, outline, pcell, read_schematic, spice_value, um
+
 SCHEMATIC = ["spice/core.spice", "spice/input_stage.spice", "spice/gain_n.spice",
              "spice/gain_p.spice", "spice/output_stage.spice", "spice/heavy.spice", "spice/trim.spice"]
 TOP = "scumble_core"
-BUILD = "build/layout"
 PNG = "doc/core.png"
 PORTS = ["INP", "INN", "OUT", "IB", "HEAVY", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS"]
 
@@ -86,12 +83,6 @@ FIRST_TRACKS = ["N1", "OUT"]
 # nets whose trunks choose their columns first
 TRUNKS_FIRST = ["N1", "N3", "N2", "N1D", "OUT"]
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-          "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
-          "NWell": (31, 0)}
-TEXT = {"Metal4": (50, 25)}
-VIA = 0.19
 SLOT = 0.8          # pitch of a device's drops
 GAP = 2.0           # between devices in a group
 LEAD = 1.6          # from a group's tap end to its first device
@@ -110,106 +101,14 @@ UP_CLEAR = 0.65     # from a line up into the channel above to a drop of the ban
 BUS_PITCH = 1.6     # the trim's drain buses, apart for less n1 to n1d coupling
 
 
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    number = re.match(r"([-+0-9.e]+)([a-z]?)", text.lower())
-    return float(number.group(1)) * scale.get(number.group(2), 1.0)
-
-
-def read_schematic(files):
-    subckts, name = {}, None
-    for path in files:
-        for line in open(path):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                subckts[name] = {"ports": words[2:], "lines": []}
-            elif words[0].lower() == ".ends":
-                name = None
-            elif words[0].lower().startswith("x") and name:
-                subckts[name]["lines"].append(words)
-            else:
-                raise ValueError(f"{path}: unparsed line: {line.strip()}")
-    return subckts
-
-
-def flatten(subckts, name, prefix="", nets=None):
-    """Devices as {path: (model, nets, params)}, inner nets named PATH.NET."""
-    ports = subckts[name]["ports"]
-    nets = nets or dict(zip(ports, ports))
-    devices = {}
-    for words in subckts[name]["lines"]:
-        params = dict(w.split("=") for w in words[1:] if "=" in w)
-        plain = [w for w in words[1:] if "=" not in w]
-        model, pins = plain[-1], plain[:-1]
-        local = [nets.get(p, prefix + p) for p in pins]
-        path = prefix + words[0]
-        if model in subckts:
-            devices.update(flatten(subckts, model, path + ".", dict(zip(subckts[model]["ports"], local))))
-        else:
-            devices[path] = (model, local, {k: int(v) if k == "ng" else spice_value(v) for k, v in params.items()})
-    return devices
-
-
-def um(value):
-    return f"{round(value * 1e6, 3):g}u"
-
-
-def pcell(name, params):
-    """One kit PCell, made by KLayout in a process of its own, as a gdstk cell without labels."""
-    key = name + "_" + "_".join(str(params[k]).replace(".", "p") for k in sorted(params))
-    path = os.path.join(BUILD, "pcells", key + ".gds")
-    if key in pcell.made:
-        return pcell.made[key]
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    code = (
-        "import json, os, sys\n"
-        "root = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'\n"
-        "sys.path[:0] = [root, root + '/pycell4klayout-api/source/python']\n"
-        "import pya, sg13g2_pycell_lib\n"
-        "name, params, path = json.loads(sys.argv[1])\n"
-        "layout = pya.Layout()\n"
-        "layout.dbu = 0.001\n"
-        "layout.create_cell(name, 'SG13_dev', params).write(path)\n")
-    # The kit's library writes and removes a fixed file in the temp folder, so two
-    # layout runs at once (planted faults) collide; each PCell gets its own.
-    with tempfile.TemporaryDirectory() as scratch:
-        made = subprocess.run([os.environ["PYTHON_EXE"], "-c", code, json.dumps([name, params, path])],
-                              capture_output=True, text=True, env=dict(os.environ, TMPDIR=scratch))
-    if made.returncode:
-        raise RuntimeError(f"PCell {key}: {made.stderr.strip()}")
-    library = gdstk.read_gds(path)
-    cell = library.top_level()[0].flatten()
-    pcell.made[key] = gdstk.Cell(key).add(*cell.polygons)
-    return pcell.made[key]
-
-
-pcell.made = {}
-
-
-class Drawing:
+class Drawing(kit.Drawing):
     def __init__(self):
-        self.top = gdstk.Cell(TOP)
-        self.cells = []
+        super().__init__(TOP)
         self.drops = []
         self.ups = []
         self.via3 = []
         self.spans = {}
         self.pads = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        grid = lambda v: round(v / 0.005) * 0.005
-        self.top.add(gdstk.rectangle((grid(x0), grid(y0)), (grid(x1), grid(y1)), *LAYERS[layer]))
-
-    def box(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def place(self, cell, x, y):
-        if cell not in self.cells:
-            self.cells.append(cell)
-        self.top.add(gdstk.Reference(cell, (x, y)))
 
     def drop(self, net, x, bars):
         """Vias up to Metal3 on bars [(layer, y)] of net at x; the channel draws the Metal3 down to its track."""
@@ -219,12 +118,6 @@ class Drawing:
                 self.rect("Metal2", x - 0.2, y - 0.24, x + 0.2, y + 0.16)
             self.box("Via2", x, y, VIA)
         self.drops.append((net, x, max(y for _, y in bars) + 0.2))
-
-    def vias(self, x, y, top, pad=0.4):
-        """Vias from Metal1 at (x, y) up to the metal top, a square pad on each metal above Metal1."""
-        for k in range(1, int(top[-1])):
-            self.box(f"Via{k}", x, y, VIA)
-            self.box(f"Metal{k + 1}", x, y, pad)
 
 
 def mos(d, model, nets, w, l, ng, x, y, slots, span=3):
@@ -323,17 +216,6 @@ def pair(d, devices, entries, dummies, x0, y):
     d.drop(well, x0 + LEAD / 2, strips)
     d.rect("NWell", x0 - 0.4, y - 3.0, right + 0.5, row_y + 0.5)
     return right, y - 3.0, row_y + 0.5
-
-
-def outline(cell):
-    """A one-finger PCell's strip centres, its gate's left and right edges and its active's width and height."""
-    strips = sorted({round(p.bounding_box()[0][0] + 0.08, 3) for p in cell.polygons
-                     if (p.layer, p.datatype) == LAYERS["Metal1"]})
-    (g0, _), (g1, _) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["GatPoly"])
-    _, (width, height) = max((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Activ"]),
-                             key=lambda box: box[1][0] * box[1][1])
-    assert len(strips) == 2, "one finger"
-    return strips, (g0, g1), width, height
 
 
 def free_x(targets, above, taken, span=1.0):
@@ -900,48 +782,12 @@ def quiet(d, square):
                 f"{ref.cell.name} at ({a0:.1f}, {b0:.1f}) lies under {name}"
 
 
-def plot(cell, path):
-    """A drawing of the main layers, for the documents; the squares as outlines over the devices."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    shown = [("NWell", "#e8e0c8"), ("Activ", "#3c9a3c"), ("GatPoly", "#c83232"), ("Metal1", "#3264c8"),
-             ("Metal2", "#8c50c8"), ("Metal3", "#c8a032"), ("Metal4", "#32a0a0"), ("Metal5", "#a0a0a0"),
-             ("TopMetal1", "#505050")]
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.4), dpi=110)
-    for layer, colour in shown:
-        polygons = cell.get_polygons(layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
-        if layer in ("Metal5", "TopMetal1"):
-            axes.add_collection(PolyCollection([p.points for p in polygons], edgecolor=colour, linewidth=0.6,
-                                               facecolor=colour if layer == "Metal5" else "none",
-                                               alpha=0.12 if layer == "Metal5" else 0.6))
-        else:
-            axes.add_collection(PolyCollection([p.points for p in polygons], facecolor=colour, edgecolor="none",
-                                               alpha=0.7))
-    for label in cell.labels:
-        axes.annotate(label.text, label.origin, fontsize=6)
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(f"{TOP}, {x1 - x0:.0f} x {y1 - y0:.0f} um (make layout)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main():
     devices = flatten(read_schematic(SCHEMATIC), TOP)
     d = draw(devices)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.top, *d.cells)
-    os.makedirs(BUILD, exist_ok=True)
-    library.write_gds(os.path.join(BUILD, TOP + ".gds"))
-    (x0, y0), (x1, y1) = d.top.bounding_box()
-    plot(d.top, PNG)
-    print(f"{TOP}: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    width, height = d.write()
+    kit.plot(d.top, PNG)
+    print(f"{TOP}: {width:.1f} um x {height:.1f} um, {width * height:.0f} um2")
 
 
 if __name__ == "__main__":
