@@ -4,7 +4,8 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/scumble.toml
 CORNER ?= tt
 SIM_BENCHES := openloop loopgain noise follower startup
-CORE_GDS := build/layout/scumble_core.gds
+CELLS := scumble_core scumble_bias scumble_testpath
+GDS := $(CELLS:%=build/layout/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
@@ -34,19 +35,19 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-sim: $(PY) $(CORE_GDS)
+sim: $(PY) $(GDS)
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # records for doc/, outside CI; two simulations at a time
-mc: $(PY) $(CORE_GDS)
+mc: $(PY) $(GDS)
 	$(PY) -m records.mismatch
 
-crossings: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
+crossings: $(PY) $(GDS) build/rtl/sequencer.vvp
 	$(PY) -m records.crossings
 
-selftest: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
+selftest: $(PY) $(GDS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # Icarus benches of the sequencer, behavioural test path
@@ -58,20 +59,22 @@ logic: $(PY)
 flow: $(PY)
 	$(PY) -m flow.bench build/flow
 
-selftest-ramp: $(PY) $(CORE_GDS) build/rtl/sequencer.vvp
+selftest-ramp: $(PY) $(GDS) build/rtl/sequencer.vvp
 	$(PY) -m records.selftest_ramp
 
 # each run in a copy under build/coverage with its own sequencer build
 coverage: $(PY)
 	$(PY) -m records.coverage
 
-# LU.b and wide-metal spacing on the drawn core, apart from signoff's DRC
-# the core is wired up to Metal5 and has no TopMetal2
+# LU.b and wide-metal spacing on each drawn cell, apart from signoff's DRC; each names the metals
+# that it is wired in, none above Metal5
 rules: $(PY)
-	$(PY) -m layout.rules $(CORE_GDS) --cell scumble_core --metals Metal1,Metal2,Metal3,Metal4,Metal5
+	$(PY) -m layout.rules build/layout/scumble_core.gds --cell scumble_core --metals Metal1,Metal2,Metal3,Metal4,Metal5
+	$(PY) -m layout.rules build/layout/scumble_bias.gds --cell scumble_bias --metals Metal1,Metal2
+	$(PY) -m layout.rules build/layout/scumble_testpath.gds --cell scumble_testpath --metals Metal1,Metal2,Metal3
 
 # the model's sensor record at each corner, into doc/model.rst and doc/model.png
-model: $(PY) $(CORE_GDS)
+model: $(PY) $(GDS)
 	$(PY) -m model.record
 
 # doc/datasheet.rst and its plots, from the last signoff run of scumble (make check) and the records in doc/
@@ -81,9 +84,13 @@ datasheet: $(PY)
 # the kit's PCells are made by KLayout's Python, $PYTHON_EXE
 layout: $(PY)
 	$(PY) -m layout.core
+	$(PY) -m layout.bias
+	$(PY) -m layout.testpath
 	signoff extract signoff/core.toml scumble_core
+	signoff extract signoff/bias.toml scumble_bias
+	signoff extract signoff/testpath.toml scumble_testpath
 
-$(CORE_GDS):
+$(GDS):
 	$(MAKE) layout
 
 test: $(PY)

@@ -428,7 +428,7 @@ names another run.
      - moderate
      - The trim search compares the code found with the next larger
        magnitude, the first that overshoots, and keeps the smaller error.
-       Over 30 samples the worst trimmed offset at 27 C is 0.138 mV
+       Over 30 samples the worst trimmed offset at 27 C is 0.114 mV
        (``signoff run signoff/scumble.toml``).
      - offset_trimmed row; tests/test_trim.py, the heavy and light
        eight-unit cells; fault trim_bits_swapped
@@ -446,7 +446,7 @@ names another run.
        untrimmed.
      - note
      - The noise bench also runs at the codes +15 and -15. The worst is
-       169.0 nV/rtHz (slow, +15, vcm 0.35 V) against 167.6 nV/rtHz
+       168.9 nV/rtHz (slow, +15, vcm 0.35 V) against 167.5 nV/rtHz
        untrimmed (``signoff run signoff/scumble.toml``).
      - noise_trim_full row
    * - 29
@@ -459,8 +459,8 @@ names another run.
        with the sign switch, and have no terminal on n1 or n1d. The shift
        between the modes at code 0 is -9.9 uV at tt and -79.9 uV at fast,
        with 0.11 and 1.30 nA in the HEAVY pin (trim_range bench). With the
-       code held and HEAVY high the worst of 30 samples is 0.150 mV at 27 C
-       and 0.431 mV at 70 C (``signoff run signoff/scumble.toml``). The datasheet gives the shift and its cause.
+       code held and HEAVY high the worst of 30 samples is 0.119 mV at 27 C
+       and 0.446 mV at 70 C (``signoff run signoff/scumble.toml``). The datasheet gives the shift and its cause.
      - offset_trimmed_heavy and offset_trimmed_heavy_hot rows; trim_range
        bench
    * - 30
@@ -471,8 +471,8 @@ names another run.
      - The follower bench prints the 0.1% and 0.02% settling, about OUT's
        own rest, in both modes, and the datasheet gives them at every
        corner. In ``signoff run signoff/scumble.toml`` the normal mode at
-       slow is at 0.1% after 31.4 us and at 0.02% after 45.8 us, and the
-       heavy mode at 100 pF after 73.7 and 87.3 us. A weaker hold shortened
+       slow is at 0.1% after 31.3 us and at 0.02% after 45.7 us, and the
+       heavy mode at 100 pF after 73.6 and 87.2 us. A weaker hold shortened
        the tail but left a plate tens of millivolts off n1 for 100 us after
        a step, so the tail stays; the design failures give the trial.
      - follower bench's printed figures; datasheet's settling table
@@ -486,3 +486,36 @@ names another run.
        now 348 lines, with its results at line 65 and the set-up commands
        at line 160.
      - reading the README
+
+Review of the drawn blocks
+--------------------------
+
+Finding 28 concerns the bias and the test path, which the first version
+left undrawn. Figures are from ``signoff run signoff/bias.toml``,
+``signoff run signoff/testpath.toml`` and ``signoff run
+signoff/scumble.toml`` on the three drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The bias and the test path are not drawn, so signoff marks every
+       row of the amplifier "met on the schematic", and an integrator has
+       no layout of either block.
+     - moderate
+     - Both are drawn (layout/bias.py, 202.0 um x 13.3 um; layout/testpath.py,
+       86.0 um x 37.7 um), each signed off alone with DRC, LVS, C-only
+       extraction and a row of its own at three corners: IBCORE 125.2 to
+       427.8 nA (110 to 480 nA) and READY high, and each comparator's trip
+       point within 1.1 mV of its reference (10 mV). In signoff/scumble.toml
+       all 40 rows are met on the extracted core, bias and test path, and
+       none on a schematic; the self-test rows also take the sequencer's
+       kit buffers from the kit's drawing.
+     - signoff/bias.toml and signoff/testpath.toml; fault
+       ladder_taps_swapped (LVS); every row of signoff/scumble.toml

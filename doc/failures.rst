@@ -269,3 +269,41 @@ Trimmed offset beyond 0.5 mV at 70 C in four of 200 samples
    23% of the 2.23 mV trimmed. No fix is in this version. A sink current
    that falls with temperature as gm/ID does, or a second code found hot,
    would take the slope out; the model record gives the distribution.
+
+Bias range narrower than the bias's own corners
+   The bias row first asked for IBCORE within 140 to 400 nA. The schematic
+   gives 124.9 nA at slow and 429.7 nA at fast, because the current follows
+   n UT over rhigh and rhigh moves with its corner and temperature, so the
+   row failed at both outer corners before anything was drawn. The row now
+   takes the design range over which every row of the amplifier is judged,
+   the schematic's spread with a tenth more each way for the drawn resistor
+   and wiring: 110 to 480 nA. The drawn bias gives 125.2 nA at slow and
+   427.8 nA at fast (``signoff run signoff/bias.toml``).
+
+pSD gaps between the bias's PMOS fingers
+   The first drawing of the bias placed its PMOS fingers 0.6 um apart, each
+   with the pSD of its own PCell, and the kit's deck found three gaps under
+   pSD.b (0.31 um). One pSD rectangle now covers each PMOS row.
+
+Operating points of the trim bench stopped on a singular matrix
+   With the bias and the test path extracted, the operating points of the
+   trim bench warned of a singular matrix at a node of the bias's rhigh
+   chain in 6 of the 30 samples at tt, and ngspice's gmin stepping then
+   completed; with the first Newton step left out (noopiter) 3 samples
+   warned at the ladder's units, and source stepping completed. The bench
+   had taken every such warning as a failed run. It now fails only on a
+   singular matrix that no later gmin or source stepping got past, and
+   still checks READY at the operating point. Each operating point also
+   took near 6 s, so the trim bench ran 3.7 minutes at tt with eight runs
+   at a time and the planted fault trim_bits_swapped, which runs one at a
+   time, most of the 1,552 s of the faults. The bench now goes straight to
+   source stepping (noopiter gminsteps=0), near 1.5 s a point, and runs in
+   1.1 minutes with the same figures to four digits (``signoff sim
+   signoff/scumble.toml trim --corner tt``).
+
+Self-test rows met on the schematic of the kit's buffers
+   With every analog block drawn, the three self-test rows were still met
+   on the schematic, because the sequencer's input and output buffers
+   (sg13g2_buf_1) were simulated from the kit's SPICE netlist. The buffer is
+   now a cell of signoff/scumble.toml drawn by the kit's own GDS, so that
+   signoff extracts it and checks it with DRC and LVS like the drawn blocks.

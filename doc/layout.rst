@@ -1,8 +1,24 @@
-Layout of the core
-==================
+Layout of the analog blocks
+===========================
 
-``make layout`` draws scumble_core with layout/core.py, a gdstk script that
-places the kit's PCells and wires them, and writes the drawing doc/core.png.
+``make layout`` draws the three analog cells, scumble_core, scumble_bias and
+scumble_testpath, each with a short gdstk script of its own (layout/core.py,
+layout/bias.py and layout/testpath.py), and extracts each with ``signoff
+extract``. The rule constants, the schematic reader, the kit's PCells and
+standard cells and the plot are in one module, layout/kit.py, which the three
+scripts import. Each script reads its devices' sizes from the block's
+subcircuits and writes its drawing into doc/ (core.png, bias.png,
+testpath.png). Each block is signed off in a configuration of its own
+(signoff/core.toml, signoff/bias.toml, signoff/testpath.toml) with the kit's
+DRC deck, LVS against its schematic, C-only extraction and a row of its own
+at the tt, slow and fast corners, and signoff/scumble.toml simulates all three
+from their extracted netlists.
+
+Core
+----
+
+layout/core.py places the kit's PCells and wires them, and writes the drawing
+doc/core.png.
 The script reads every device's size from the core's subcircuits, so a resize
 is redrawn by running it again; the position of each device is set in the
 script (FLOORPLAN for the MIM squares, BANDS for the transistors).
@@ -134,3 +150,135 @@ each and fails on a violation. On this layout it gives:
    * - TopMetal2
      - not used by the core
      -
+
+Bias
+----
+
+layout/bias.py draws scumble_bias as one band of devices between the
+substrate rail (VSS, Metal1 on a ptap strip) and a band under the supply
+rail (VDD, Metal1 on an ntap strip), with one Metal2 track a net over the
+devices. The cell is 202.0 um x 13.3 um; its width is set by the start-up
+pull-up, one 0.15 um x 200 um PMOS finger, so it fits along the core's
+195.5 um edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Part
+     - Placement
+   * - beta multiplier and its copies
+     - one row of 2 um x 4 um NMOS fingers, D O T S A B U C D D C U B A S T O D: the unit (U) among the four wide devices (A to D), the core's and the test's copies (O, T) and the start-up's pull-down (S) outside them, mirrored about the middle, a dummy at each end tied to VSS
+   * - test switch, kick, READY's NMOS
+     - beside the matched row, each with its gate contact beside it
+   * - PMOS mirror and READY's PMOS
+     - one row in an n-well on VDD, the mirror's two devices side by side between two dummies, under one pSD rectangle
+   * - rhigh degeneration
+     - twelve series segments of 0.5 um x 7.035 um, drawn as one array of straight strips 1.35 um apart, joined head to head at the top and the bottom in turn, with a dummy strip at each end on VSS
+   * - start-up pull-up
+     - one 0.15 um x 200 um PMOS finger under the supply rail, its gate on a poly tab down to VSS
+   * - wiring
+     - drains, sources and gates in Metal1 up to nine Metal2 tracks (RS, NG, PG, TS, IBCORE, IBTEST, TEST, READY, SU)
+   * - ports
+     - IBCORE, IBTEST, TEST and READY labelled on their Metal2 tracks at the left edge, VDD and VSS on their Metal1 rails
+
+The degeneration was one 85.5 um strip in the schematic. It is now twelve
+segments in the schematic too, each 7.035 um long, so that the twelve heads
+keep 277 kOhm at tt, and LVS matches them one by one.
+
+``signoff run signoff/bias.toml`` runs the bias alone after a 1 us supply
+ramp into a diode sized as the core's master (benches/bias.sp) and reads
+IBCORE and READY 100 us later. Its last line is SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 47 53
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - 27 devices and 6 ports match
+   * - Size
+     - 202.0 um x 13.3 um, 2,680 um2
+   * - Wiring capacitance, extracted
+     - 219 fF
+   * - IBCORE, 100 us after a 1 us ramp (110 to 480 nA)
+     - 214.1 nA at tt, 125.2 nA at slow, 427.8 nA at fast
+   * - READY over VDD (at least 0.9)
+     - 0.9999 at fast, the least
+   * - ``make rules``
+     - LU.b 1.90 um at worst (at most 20 um); Metal1 0.37 um beside a line wider than 0.3 um (at least 0.22 um); no Metal2 line wider than 0.39 um
+
+Test path
+---------
+
+layout/testpath.py draws scumble_testpath, with the ladder and both
+comparators, as one leaf cell of 86.0 um x 37.7 um. From the foot up it is
+the ladder's rppd array, the substrate rail, the NMOS band, a channel of
+Metal2 tracks, and the PMOS band with the kit inverters, mirrored under the
+supply rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Part
+     - Placement
+   * - rppd ladder
+     - 89 identical units of 0.5 um x 9.575 um (near 5 kOhm at tt), one array of straight strips 0.86 um apart in series order from VSS, joined head to head at the bottom and the top in turn, with a dummy strip at each end on VSS; each tap rises from the head where it lies
+   * - switches
+     - the input, feedback, level and window NMOS switches side by side at the left of the NMOS band
+   * - comparator input pairs
+     - each pair as two fingers a device, dummy A B B A dummy, in an n-well of its own on TAIL with an ntap strip at each end, in the NMOS band beside its comparator's NMOS loads and second stage
+   * - PMOS mirror
+     - the IB diode between the two tails and the two second-stage sources, a dummy at each end, in the PMOS band
+   * - PMOS switches
+     - the ladder's header, the tail and second-stage switches, the clamps and the output PMOS, in the PMOS band beside the mirror
+   * - kit inverters
+     - the nine sg13g2_inv_1 of the control lines and enables, placed from the kit's GDS at the left of the PMOS band, their VDD rail on the band's rail
+   * - wiring
+     - the NMOS band rises to the Metal2 tracks in Metal1; the PMOS band and the ladder's taps drop or rise to them in Metal3, the taps on the lowest tracks
+   * - ports
+     - the ten signal ports and the inner nets LOW and HIGH labelled on their Metal2 tracks, VDD and VSS on their Metal1 rails
+
+The ladder had sections of one strip each (16, 4, 4, 7, 4, 4 and 51
+ninetieths less the header). It is now a string of identical units, each
+its own device in the schematic, so that LVS matches them one by one and the
+tap ratios rest on equal strips. The top section is 50 units: the header's
+2.6 kOhm is about half a unit, so the taps sit 0.5% over their ninetieths,
+where 51 units would put them 0.6% under. The comparator's pair is now two
+fingers a device in the schematic too.
+
+The kit's ntap1 PCell draws nBuLay around its active. Under the kit
+inverters it made a pnpMPA of their PMOS in the extraction, so the supply
+rail's ntap strip starts beyond the inverters, whose own rail ties their
+well.
+
+``signoff run signoff/testpath.toml`` runs the test path alone with TEST
+high, 200 nA sunk from IB and OUT ramped slowly through both references
+(benches/comparators.sp), and takes each comparator's trip point less its
+reference, LOW for ABOVE and HIGH for BELOW, in both windows. Its last line
+is SIGNOFF PASS, with the planted fault ladder_taps_swapped caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 47 53
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - 143 devices and 12 ports match
+   * - Size
+     - 86.0 um x 37.7 um, 3,245 um2
+   * - Wiring capacitance, extracted
+     - 400 fF
+   * - ABOVE's trip less LOW, windows 0 and 1 (within 10 mV)
+     - -0.30 and -0.28 mV at tt, -0.12 and -0.10 mV at slow, -0.92 and -0.89 mV at fast
+   * - BELOW's trip less HIGH, windows 0 and 1 (within 10 mV)
+     - 0.44 and 0.46 mV at tt, 0.42 and 0.26 mV at slow, 1.08 and 1.08 mV at fast
+   * - ``make rules``
+     - LU.b 4.90 um at worst (at most 20 um); Metal1 0.37 um beside a line wider than 0.3 um (at least 0.22 um); no Metal2 pair over a run above 1 um, no Metal3 line wider than 0.39 um

@@ -4,14 +4,13 @@ Device sizes are read from the core's subcircuits, so a resize is redrawn by run
 The kit's PCells are made one at a time by KLayout under $PYTHON_EXE.
 """
 
-import sys
 from collections import namedtuple
 
 import gdstk
 import numpy as np
 
 from layout import kit
-from layout.kit import LAYERS, TEXT, VIA, flatten, outline, pcell, read_schematic, spice_value, um
+from layout.kit import LAYERS, TEXT, VIA, outline, pcell, um
 
 SCHEMATIC = ["spice/core.spice", "spice/input_stage.spice", "spice/gain_n.spice",
              "spice/gain_p.spice", "spice/output_stage.spice", "spice/heavy.spice", "spice/trim.spice"]
@@ -782,13 +781,5 @@ def quiet(d, square):
                 f"{ref.cell.name} at ({a0:.1f}, {b0:.1f}) lies under {name}"
 
 
-def main():
-    devices = flatten(read_schematic(SCHEMATIC), TOP)
-    d = draw(devices)
-    width, height = d.write()
-    kit.plot(d.top, PNG)
-    print(f"{TOP}: {width:.1f} um x {height:.1f} um, {width * height:.0f} um2")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    kit.build(TOP, SCHEMATIC, PNG, draw)

@@ -116,6 +116,24 @@ stdcell.made = {}
 stdcell.library = None
 
 
+def count(rows):
+    """Fingers drawn of each device, over rows of (device, ...) entries."""
+    drawn = {}
+    for entries in rows:
+        for name, *_ in entries:
+            drawn[name] = drawn.get(name, 0) + 1
+    return drawn
+
+
+def build(top, schematic, png, draw):
+    """Draws the block from its schematic's devices, writes its GDS and its drawing, and prints its size."""
+    devices = flatten(read_schematic(schematic), top)
+    d = draw(devices)
+    width, height = d.write()
+    plot(d.top, png)
+    print(f"{top}: {width:.1f} um x {height:.1f} um, {width * height:.0f} um2")
+
+
 def outline(cell):
     """A one-finger PCell's strip centres, its gate's left and right edges and its active's width and height."""
     strips = sorted({round(p.bounding_box()[0][0] + 0.08, 3) for p in cell.polygons
@@ -125,6 +143,25 @@ def outline(cell):
                              key=lambda box: box[1][0] * box[1][1])
     assert len(strips) == 2, "one finger"
     return strips, (g0, g1), width, height
+
+
+def tie_dummy(d, x0, y_row, cell):
+    """A dummy finger's gate, drain and source on one Metal1 bar under its active."""
+    (left, right), (g0, g1), _, _ = outline(cell)
+    d.rect("GatPoly", x0 + g0, y_row - 0.64, x0 + g1, y_row - 0.18)
+    d.box("Cont", x0 + (g0 + g1) / 2, y_row - 0.41, 0.16)
+    d.rect("Metal1", x0 + left - 0.08, y_row - 0.56, x0 + right + 0.08, y_row - 0.26)
+    for xs in (x0 + left, x0 + right):
+        d.rect("Metal1", xs - 0.08, y_row - 0.56, xs + 0.08, y_row + 0.2)
+
+
+def gate_bar(d, g0, g1, xc, y_row):
+    """A poly bar under a row's gates from g0 to g1, with one contact and its Metal1 pad at xc; gives the pad's
+    height."""
+    d.rect("GatPoly", g0, y_row - 0.64, g1, y_row - 0.18)
+    d.box("Cont", xc, y_row - 0.41, 0.16)
+    d.box("Metal1", xc, y_row - 0.41, 0.26)
+    return y_row - 0.41
 
 
 class Drawing:

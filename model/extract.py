@@ -62,11 +62,22 @@ def run(deck, folder):
     (Path(folder) / (Path(deck).stem + ".log")).write_text(output)
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped on {deck} with exit {result.returncode}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered:
-            raise BenchError(f"ngspice on {deck}: {line.strip()}")
+    check_output(output, deck)
     return output
+
+
+def check_output(output, deck):
+    """Raise on an ngspice error, and on a singular matrix that no later gmin or source stepping got past.
+
+    ngspice falls back from the direct operating point to gmin stepping and then to source stepping, and
+    warns of a singular matrix on the way; an operating point that one of them completed stands.
+    """
+    lines = [line.strip() for line in output.splitlines()]
+    for k, line in enumerate(lines):
+        lowered = line.lower()
+        recovered = any(re.search(r"stepping completed", later, re.I) for later in lines[k + 1:])
+        if lowered.startswith("error") or "fatal" in lowered or ("singular matrix" in lowered and not recovered):
+            raise BenchError(f"ngspice on {deck}: {line}")
 
 
 def printed_values(output, names):

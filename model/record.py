@@ -239,13 +239,13 @@ def write(by_name):
                        rows, [8, 12, 12, 12, 12, 34])
     if offset is not None:
         sigma = float(np.std(offset, ddof=1))
-        lines += [f"The input offset sigma over {offset.size} mismatch samples at tt (the offset bench, extracted core) is "
+        lines += [f"The input offset sigma over {offset.size} mismatch samples at tt (the offset bench, extracted blocks) is "
                   f"{sigma * 1e3:.2f} mV (``{by_name['offset'].command}``).", ""]
 
     if trimmed is not None:
         lines += ["Trimmed offset", "--------------", "",
                   f"The trim bench finds each sample's code at 27 C with HEAVY low and holds it at 0 and 70 C "
-                  f"(``{by_name['trim'].command}``, {OFFSET_SAMPLES} samples, extracted core). "
+                  f"(``{by_name['trim'].command}``, {OFFSET_SAMPLES} samples, extracted blocks). "
                   f"{out_of_range} of the samples lay beyond the full-scale code. The bench judges the rows over "
                   f"all {OFFSET_SAMPLES} samples here, where signoff run judges the first 30, and the run exited "
                   f"{by_name['trim'].code}.", ""]

@@ -22,14 +22,20 @@ CORNER_TEXT = {"tt": "tt, 0.9 V, 27 C", "slow": "ss, 0.85 V, 0 C, wcs passives",
 
 # what each row's bench simulates
 SOURCE = {
-    "model_agreement": "model and extracted core",
+    "model_agreement": "model and extracted blocks",
+    "model_agreement_heavy": "model and extracted blocks",
     "logic_bench": "RTL in Icarus, follower from the model at tt",
     "logic_reset": "RTL in Icarus",
     "flow_violations": "routed sequencer",
     "setup_slack": "routed sequencer, slow and fast Liberty",
     "hold_slack": "routed sequencer, slow and fast Liberty",
 }
-EXTRACTED = "extracted core, schematic bias and test path"
+EXTRACTED = "extracted core, bias and test path"
+
+# the drawn blocks: configuration, cell, drawing
+DRAWN = [("core", "scumble_core", "core.png"), ("bias", "scumble_bias", "bias.png"),
+         ("testpath", "scumble_testpath", "testpath.png")]
+SIGNOFF = Path("build/signoff")
 
 RECORDS = [
     ("doc/model.rst", "make model", "the model's sensor record, noise fit and offset at each corner"),
@@ -79,6 +85,44 @@ def verdict(run=RUN):
     return report["verdict"]
 
 
+def check_text(report, check, cell):
+    """signoff's status and text of one cell's item of a check, as 'pass: text'."""
+    try:
+        found = [item for item in report["checks"][check]["items"] if item["name"] == cell]
+    except (KeyError, TypeError) as error:
+        raise RecordError(f"report of {report.get('name')} has no {check} check") from error
+    if len(found) != 1:
+        raise RecordError(f"report of {report.get('name')} has no {check} item for {cell}")
+    return f"{found[0]['status']}: {found[0]['text']}"
+
+
+def schematic_sentence(table):
+    """What the run's table says of rows met on the schematic."""
+    found = [entry["Row"] for entry in table if "schematic" in entry["Status"]]
+    if not found:
+        return "in this run no row is."
+    counted = "1 row is" if len(found) == 1 else f"{len(found)} rows are"
+    return f"in this run {counted}: " + "; ".join(found) + "."
+
+
+def drawn_rows(signoff=SIGNOFF):
+    """Each drawn block's size, DRC, LVS and wiring from the last signoff run of its own configuration."""
+    rows = []
+    for config, cell, _ in DRAWN:
+        path = signoff / config / "report.json"
+        try:
+            report = json.loads(path.read_text())
+            figures = report["figures"]
+            area, wiring = figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"]
+        except (OSError, ValueError) as error:
+            raise RecordError(f"cannot read {path}: {error}") from error
+        except KeyError as error:
+            raise RecordError(f"{path} holds no figure {error.args[0]}") from error
+        rows.append([cell, f"{area:,.0f}", check_text(report, "drc", cell), check_text(report, "lvs", cell),
+                     f"{wiring:,.0f}", f"``signoff run signoff/{config}.toml`` ({report['verdict']})"])
+    return rows
+
+
 def plot_openloop(run, path):
     import matplotlib.pyplot as plt
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
@@ -91,7 +135,7 @@ def plot_openloop(run, path):
     gain_axes.set_ylabel("gain (dB)")
     gain_axes.axhline(0, color="grey", linewidth=0.5)
     gain_axes.legend(fontsize=7)
-    gain_axes.set_title("open-loop gain, 20 pF, vcm 0.15 V, extracted core")
+    gain_axes.set_title("open-loop gain, 20 pF, vcm 0.15 V, extracted blocks")
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")
     save(figure, path)
@@ -107,7 +151,7 @@ def plot_follower(run, path):
     axes.plot(table["time"] * 1e6, table["v(vin)"], "k:", linewidth=0.8, label="VIN")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("OUT (V)")
-    axes.set_title("follower, 0.2 to 0.35 V and back, 20 pF, extracted core")
+    axes.set_title("follower, 0.2 to 0.35 V and back, 20 pF, extracted blocks")
     axes.legend(fontsize=7)
     save(figure, path)
 
@@ -121,7 +165,7 @@ def plot_noise(run, path):
         axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=CORNER_TEXT[corner])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("input-referred noise, vcm 0.15 V, extracted core")
+    axes.set_title("input-referred noise, vcm 0.15 V, extracted blocks")
     axes.legend(fontsize=7)
     save(figure, path)
 
@@ -139,7 +183,7 @@ def plot_offset(values, path):
     axes.hist(values, bins=12, color="#4070a0")
     axes.set_xlabel("input offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"input offset, {values.size} mismatch samples at tt, extracted core")
+    axes.set_title(f"input offset, {values.size} mismatch samples at tt, extracted blocks")
     save(figure, path)
 
 
@@ -320,8 +364,8 @@ def main():
     text += ["", "Results", "-------", "",
              f"Every figure below is from ``{RUN_COMMAND}``, whose last verdict was {overall}. The worst is taken over "
              "the corners and conditions that the row names. signoff marks a row met on the schematic when any "
-             "block of its bench is simulated from its schematic; the Simulated column says what each bench "
-             "simulates.", ""]
+             "block of its bench is simulated from its schematic; "
+             f"{schematic_sentence(table)} The Simulated column says what each bench simulates.", ""]
     names = {row.get("about"): name for name, row in spec_rows(CONFIG).items()}
     rows = []
     for entry in table:
@@ -420,7 +464,13 @@ def main():
              ".. image:: datasheet_noise.png", "", ".. image:: datasheet_offset.png", "",
              f"The offset histogram holds the {offset.size} samples of the offset_sigma row (sigma "
              f"{np.std(offset, ddof=1):.2f} mV).", "",
-             "Layout", "------", "", ".. image:: core.png", ""]
+             "Layout", "------", "",
+             "Each analog block is drawn and signed off in a configuration of its own, with the kit's DRC deck, "
+             "LVS against its schematic and C-only extraction. The area is the bounding box from LVS; the wiring "
+             "is the capacitance that extraction adds.", ""]
+    text += rst_table(["Cell", "Area (um2)", "DRC", "LVS", "Wiring (fF)", "Run"], drawn_rows())
+    for _, cell, png in DRAWN:
+        text += [f".. image:: {png}", ""]
     tail = Path("records/datasheet_tail.rst").read_text().rstrip().splitlines()
     text += tail + ["", "Records", "-------", ""]
     text += rst_table(["Record", "Made by", "Content"],

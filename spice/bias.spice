@@ -6,8 +6,20 @@ xwide_a PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_b PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_c PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
 xwide_d PG NG RS VSS sg13_lv_nmos w=2u l=4u ng=2
-* 171 squares of rhigh, 277 kOhm at tt with its heads
-xdegen RS VSS VSS rhigh w=0.5u l=85.5u b=0
+* 12 series segments of rhigh, drawn as one array of straight strips;
+* 7.035 um each keeps 277 kOhm at tt with the segments' heads, as one 85.5 um strip had
+xdegen_1 RS R1 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_2 R1 R2 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_3 R2 R3 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_4 R3 R4 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_5 R4 R5 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_6 R5 R6 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_7 R6 R7 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_8 R7 R8 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_9 R8 R9 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_10 R9 R10 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_11 R10 R11 VSS rhigh w=0.5u l=7.035u b=0
+xdegen_12 R11 VSS VSS rhigh w=0.5u l=7.035u b=0
 xmirror_n NG PG VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xmirror_p PG PG VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
@@ -27,9 +39,4 @@ xout_core IBCORE NG VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 * test bias, one unit, gated by test
 xout_test IBTEST NG TS VSS sg13_lv_nmos w=2u l=4u ng=2
 xtest_switch TS TEST VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-
-* wire loads
-cw_ng NG VSS 10f
-cw_pg PG VSS 10f
-cw_su SU VSS 5f
 .ends

@@ -10,8 +10,9 @@ xtail TAIL IB TAIL_S VDD sg13_lv_pmos w=2u l=4u ng=1
 * 8u/1u keeps 100 nA in weak inversion
 * The trip point moves by about 4 mV sigma, mostly from the load and the second stage,
 * which leaves at least 28 mV of the 40 mV half window over 30 samples (make mc).
-xpair_p D1 INP TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1
-xpair_n D2 INN TAIL TAIL sg13_lv_pmos w=8u l=1u ng=1
+* two fingers each, drawn A B B A in one well on tail
+xpair_p D1 INP TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2
+xpair_n D2 INN TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2
 * 1u/2u, weak inversion at 100 nA, d1 near 0.21 V leaves the pair its vsd at 0.16 V in
 xload_d D1 D1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xload_o D2 D1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
@@ -29,11 +30,4 @@ xclamp OUT_N EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 * output inverter to the rails, drives one kit buffer
 xout_p OUTP OUT_N VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xout_n OUTP OUT_N VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* wire loads
-cw_tail TAIL VSS 2f
-cw_d1 D1 VSS 2f
-cw_d2 D2 VSS 2f
-cw_out_n OUT_N VSS 2f
-cw_outp OUTP VSS 5f
 .ends

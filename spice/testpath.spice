@@ -33,12 +33,4 @@ xladder TEST_P T1 T2 T3 T4 T5 T6 VDD VSS scumble_ladder
 xbias_diode IB IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xabove OUT LOW ABOVE TEST_P IB VDD VSS scumble_comparator
 xbelow HIGH OUT BELOW TEST_P IB VDD VSS scumble_comparator
-
-* wire loads
-cw_inp INP VSS 20f
-cw_low LOW VSS 5f
-cw_high HIGH VSS 5f
-cw_lt2 LT2 VSS 2f
-cw_lt5 LT5 VSS 2f
-cw_ib IB VSS 5f
 .ends

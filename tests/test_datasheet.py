@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -172,3 +173,40 @@ def test_settling_rows_unknown_folder_fails(tmp_path):
     follower_run(tmp_path, "tt_vcm", "settle_us = 10.6\n")
     with pytest.raises(RecordError, match="names no corner"):
         datasheet.settling_rows(tmp_path)
+
+
+def drawn_report(folder, config, cell, lvs=True):
+    items = {"drc": [{"name": cell, "status": "pass", "text": "no violation"}],
+             "lvs": [{"name": cell, "status": "pass", "text": "12 devices and 6 ports match"}] if lvs else []}
+    report = {"name": config, "verdict": "PASS", "figures": {f"{cell}.area_um2": 1234.5, f"{cell}.wiring_fF": 56.7},
+              "checks": {check: {"items": found} for check, found in items.items()}}
+    (folder / config).mkdir(parents=True)
+    (folder / config / "report.json").write_text(json.dumps(report))
+
+
+def test_drawn_rows_read_each_block(tmp_path):
+    for config, cell, _ in datasheet.DRAWN:
+        drawn_report(tmp_path, config, cell)
+    rows = datasheet.drawn_rows(tmp_path)
+    assert [row[0] for row in rows] == ["scumble_core", "scumble_bias", "scumble_testpath"]
+    assert rows[1][1:5] == ["1,234", "pass: no violation", "pass: 12 devices and 6 ports match", "57"]
+    assert rows[2][5] == "``signoff run signoff/testpath.toml`` (PASS)"
+
+
+def test_drawn_rows_without_lvs_item_fail(tmp_path):
+    for config, cell, _ in datasheet.DRAWN:
+        drawn_report(tmp_path, config, cell, lvs=config != "bias")
+    with pytest.raises(RecordError, match="no lvs item for scumble_bias"):
+        datasheet.drawn_rows(tmp_path)
+
+
+def test_drawn_rows_without_report_fail(tmp_path):
+    drawn_report(tmp_path, "core", "scumble_core")
+    with pytest.raises(RecordError, match="cannot read"):
+        datasheet.drawn_rows(tmp_path)
+
+
+def test_schematic_sentence_names_each_row():
+    table = [{"Row": "gain", "Status": "met"}, {"Row": "power", "Status": "met on the schematic"}]
+    assert datasheet.schematic_sentence(table) == "in this run 1 row is: power."
+    assert datasheet.schematic_sentence(table[:1]) == "in this run no row is."

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from layout import core
+from layout import core, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -12,14 +12,14 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture
 def devices(monkeypatch):
     monkeypatch.chdir(ROOT)
-    return core.flatten(core.read_schematic(core.SCHEMATIC), core.TOP)
+    return kit.flatten(kit.read_schematic(core.SCHEMATIC), core.TOP)
 
 
 def test_values():
-    assert core.spice_value("55.6u") == pytest.approx(55.6e-6)
-    assert core.spice_value("0.5u") == pytest.approx(0.5e-6)
-    assert core.spice_value("2.9p") == pytest.approx(2.9e-12)
-    assert core.spice_value("4") == 4.0
+    assert kit.spice_value("55.6u") == pytest.approx(55.6e-6)
+    assert kit.spice_value("0.5u") == pytest.approx(0.5e-6)
+    assert kit.spice_value("2.9p") == pytest.approx(2.9e-12)
+    assert kit.spice_value("4") == 4.0
 
 
 def test_flattened_core(devices):
@@ -73,7 +73,7 @@ def test_free_x_keeps_clear():
 
 def test_unparsed_line_fails():
     with pytest.raises(ValueError, match="unparsed line"):
-        core.read_schematic([CASES / "layout_garbled.spice"])
+        kit.read_schematic([CASES / "layout_garbled.spice"])
 
 
 def test_unplaced_device_fails(devices):

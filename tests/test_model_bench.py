@@ -38,6 +38,29 @@ def test_ngspice_error_fails(tmp_path):
         extract.run(deck, tmp_path)
 
 
+def test_singular_matrix_that_gmin_stepping_got_past_stands():
+    output = ("Warning: singular matrix:  check node xdut.xbias.net_1\nNote: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\nvos_mv = 1e-2\n")
+    extract.check_output(output, "deck.sp")
+    # gmin stepping failed, source stepping got past it
+    extract.check_output("Warning: singular matrix:  check nodes a and b\nWarning: True gmin stepping failed\n"
+                         "Note: Starting source stepping\nNote: Source stepping completed\n", "deck.sp")
+
+
+def test_singular_matrix_left_standing_fails():
+    with pytest.raises(extract.BenchError, match="singular"):
+        extract.check_output("Warning: singular matrix:  check node a\nWarning: source stepping failed\n", "deck.sp")
+    # a completion before the warning does not cover it
+    with pytest.raises(extract.BenchError, match="singular"):
+        extract.check_output("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node a\n",
+                             "deck.sp")
+
+
+def test_error_line_fails_even_after_stepping():
+    with pytest.raises(extract.BenchError, match="Error"):
+        extract.check_output("Note: Source stepping completed\nError: no such vector\n", "deck.sp")
+
+
 def schematic(tmp_path):
     """The core's schematic with its heavy-mode cell, as one netlist."""
     path = tmp_path / "core.spice"

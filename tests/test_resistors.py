@@ -10,10 +10,10 @@ import pytest
 BOLTZMANN = 1.380649e-23
 # rhigh's first-order coefficient in the process specification
 RHIGH_TC_PPM = -2300
-# the sizes of the bias degeneration and of a ladder segment
+# a segment of the bias degeneration and a ladder unit, as drawn
 DEVICES = {
-    "rhigh": "w=0.5u l=85.5u b=0",
-    "rppd": "w=0.5u l=39.12u b=0",
+    "rhigh": "w=0.5u l=7.035u b=0",
+    "rppd": "w=0.5u l=9.575u b=0",
 }
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -69,8 +69,8 @@ def simulate(folder, device, temp):
 def test_thermal_noise_is_4ktr(tmp_path, device):
     run = simulate(tmp_path, device, 27)
     resistance, density = run["impedance"], run["density"]
-    # about 170 kOhm and 20 kOhm as drawn
-    assert 1e4 < resistance < 1e6
+    # about 23 kOhm and 5 kOhm as drawn
+    assert 1e3 < resistance < 1e5
     expected = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * resistance)
     assert density == pytest.approx(expected, rel=0.2)
 

@@ -91,7 +91,7 @@ def test_deck_sets_code_mode_and_temperature():
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert "trim=-6" in text and "heavy=1" in text
     control = lines.index(".control")
-    assert lines[control + 1:control + 3] == ["option temp=70", "op"]
+    assert lines[control + 1:control + 3] == ["option temp=70 noopiter gminsteps=0", "op"]
     assert str(bench.ROOT / "spice" / "scumble.spice") in text
     assert "tran" not in text and "print vos_mv ready supply" in text
 

@@ -30,9 +30,11 @@ def offset_deck(header, netlist, code, heavy, temp):
     """benches/offset.sp's circuit with the code and mode set, as an operating point at temp."""
     deck = model_bench.with_params(OFFSET_DECK.read_text().splitlines(), {"heavy": heavy, "trim": code})
     control = deck.index(".control")
-    # the header's .temp is the corner's; option temp sets the analysis' own
+    # The header's .temp is the corner's; option temp sets the analysis' own. On the extracted bias and test
+    # path the direct operating point and gmin stepping took near 6 s and often failed over to source
+    # stepping, which alone (noopiter gminsteps=0) takes near 1.5 s and gives the same offset.
     return [deck[0], f".include {header}", f".include {netlist}"] + model_bench.rooted(deck[1:control]) + [
-        ".control", f"option temp={temp}", "op",
+        ".control", f"option temp={temp} noopiter gminsteps=0", "op",
         "let vos_mv = (v(out) - v(vin))*1e3", "let ready = v(ready)", "let supply = v(vdd)",
         "print vos_mv ready supply", ".endc", ".end"]
 

@@ -52,6 +52,26 @@ is SystemVerilog under rtl/.
 | scumble_comparator | spice/comparator.spice | INP INN OUTP EN IB VDD VSS |
 | scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS |
 
+## Pins
+
+The IP is scumble and the sequencer side by side; the hub wires the pins
+below. TEST, LEVEL, WINDOW, ABOVE, BELOW and READY join scumble to the
+sequencer and are not the hub's.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | input, analog | 0.15 to 0.35 V | sensor input, passed to the amplifier's non-inverting input outside test |
+| INN | input, analog | 0.15 to 0.35 V | inverting input, tied to OUT as a follower |
+| OUT | output, analog | 0.15 to 0.35 V | amplifier output, 10 to 30 pF with HEAVY low, 30 to 100 pF with HEAVY high |
+| HEAVY | input, static | VDD or VSS | low for the normal mode, high for the heavy-load mode; held by a register |
+| TRIM0 to TRIM3 | input, static | VDD or VSS | offset trim magnitude, TRIM0 the least significant bit; held by a register |
+| TRIM4 | input, static | VDD or VSS | offset trim sign, high for a negative code; 00000 leaves the amplifier untrimmed |
+| TEST_EN | input, digital | VDD or VSS | self-test enable; low clears the sequencer at once |
+| CLK | input, digital | VDD or VSS | 32.768 kHz tester clock, needed only in the self-test |
+| DONE | output, digital | VDD or VSS | high when the self-test has finished, held until TEST_EN falls |
+| PASS | output, digital | VDD or VSS | self-test result, valid while DONE is high |
+| VDD, VSS | supply | 0.85 to 1.0 V | one supply for the amplifier, the bias, the test path and the sequencer |
+
 Cm is 9.9 pF and Cp is 2.0 pF. They were chosen before the layout on a
 four-node model with the schematic's operating point and the pair's gm spread
 over the corners as the transistors give it (0.66 to 1.66 of typical). One of
@@ -66,11 +86,11 @@ regenerates.
 
 Figures are from the run `signoff run signoff/scumble.toml`, in which every
 bench instantiates the whole circuit with the core biased by scumble_bias.
-The core (scumble_core) is simulated from its extracted layout, with the
-wiring capacitance that Magic finds; the bias, the test path and the
-sequencer's gates are simulated from their schematics, since they are not
-drawn. signoff's table therefore marks every row "met on the schematic". The
-typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
+The three analog blocks, scumble_core, scumble_bias and scumble_testpath, are
+simulated from their extracted layouts, with the wiring capacitance that
+Magic finds, in both modes and with the trim. In the self-test rows the
+sequencer runs as its RTL in d_cosim between kit buffers (sg13g2_buf_1),
+which are extracted from the kit's own drawing. The typical corner is tt, 0.9 V, 27 C; slow is ss, 0.85 V, 0 C with wcs passives;
 fast is ff, 1.0 V, 70 C with bcs passives.
 
 The first table is the normal mode (HEAVY low) at trim code 0, in which
@@ -80,28 +100,28 @@ own.
 
 | Figure | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
-| DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | core extracted | 97.4 dB, 99.0 dB | 91.4 dB (fast, 0.15 V) | at least 85 dB |
-| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | core extracted | 116.8 kHz, 115.6 kHz | 67.5 kHz (slow, 0.35 V) | at least 60 kHz |
-| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | core extracted | 97.0 deg, 97.1 deg | 95.7 deg (fast, 0.15 V) | at least 55 deg |
-| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | core extracted | 94.9 deg, 95.2 deg | 92.5 deg (fast, 0.15 V) | at least 55 deg |
-| Gain margin of the loop (own row) | 10 pF and 30 pF, both vcm | core extracted | 18.1 dB (30 pF, 0.15 V) | 15.9 dB (fast, 30 pF, 0.15 V) | at least 10 dB |
-| Ringing of a 10 mV step, peak less the following valley (own row) | 10 pF and 30 pF, both vcm | core extracted | 0.23% (10 pF, 0.15 V) | 0.58% (slow, 10 pF, 0.15 V) | at most 10% |
-| Least abs(1 + L) over 1 Hz to 100 MHz | 10 pF and 30 pF, both vcm | core extracted | 0.81 (30 pF, 0.15 V) | 0.76 (fast, 30 pF, 0.15 V) | printed only |
-| Power, test path off | | core extracted | 6.48 uW | | at most 8 uW |
-| Input offset sigma, untrimmed | 30 mismatch samples | core extracted | 0.76 mV | | at most 4 mV |
-| Worst input offset magnitude, untrimmed (own row) | 30 mismatch samples | core extracted | 1.91 mV | | at most 12 mV |
-| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | core extracted | 155.2 nV/rtHz, 155.1 nV/rtHz | 167.6 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
-| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | core extracted | 10.6 us | 17.7 us (slow) | at most 100 us |
-| Follower 0.1% and 0.02% settling about OUT's rest | 20 pF | core extracted | 19.6 us, 30.8 us | 31.4 us, 45.8 us (slow) | printed only |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | core extracted | 0.001 mV, 0.002 mV | 0.026 mV (fast, 0.2 V) | printed only |
-| Settled to the input after the supply ramp | 1 us, 1 ms ramp | core extracted | 10.7 us, 0 us | 10.7 us (tt, 1 us) | at most 200 us |
-| Self-test PASS | whole circuit with the sequencer | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
-| Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
-| Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | core extracted | 35 cycles | 35 cycles | at most 64 cycles |
-| PSRR at DC | | core extracted | 98.9 dB | 81.6 dB (fast) | at least 50 dB (stretch) |
-| Follower 1% settling at slow | 20 pF | core extracted | | 17.7 us | at most 30 us (stretch) |
-| Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | core extracted | 94.4 deg or more | | at least 60 deg |
-| Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and core extracted | 1.63% | 2.32% (fast) | at most 15% |
+| DC open-loop gain, extracted core | vcm 0.15 V, 0.35 V | extracted blocks | 97.4 dB, 99.0 dB | 91.4 dB (fast, 0.15 V) | at least 85 dB |
+| Unity-gain bandwidth, extracted core | vcm 0.15 V, 0.35 V | extracted blocks | 116.8 kHz, 115.6 kHz | 67.7 kHz (slow, 0.35 V) | at least 60 kHz |
+| Phase margin as a follower | 10 pF, vcm 0.15 V and 0.35 V | extracted blocks | 97.0 deg, 97.1 deg | 95.7 deg (fast, 0.15 V) | at least 55 deg |
+| Phase margin as a follower | 30 pF, vcm 0.15 V and 0.35 V | extracted blocks | 94.9 deg, 95.2 deg | 92.5 deg (fast, 0.15 V) | at least 55 deg |
+| Gain margin of the loop (own row) | 10 pF and 30 pF, both vcm | extracted blocks | 18.1 dB (30 pF, 0.15 V) | 15.9 dB (fast, 30 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step, peak less the following valley (own row) | 10 pF and 30 pF, both vcm | extracted blocks | 0.23% (10 pF, 0.15 V) | 0.59% (slow, 10 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 10 pF and 30 pF, both vcm | extracted blocks | 0.81 (30 pF, 0.15 V) | 0.76 (fast, 30 pF, 0.15 V) | printed only |
+| Power, test path off | | extracted blocks | 6.48 uW | | at most 8 uW |
+| Input offset sigma, untrimmed | 30 mismatch samples | extracted blocks | 0.99 mV | | at most 4 mV |
+| Worst input offset magnitude, untrimmed (own row) | 30 mismatch samples | extracted blocks | 1.98 mV | | at most 12 mV |
+| Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | extracted blocks | 155.2 nV/rtHz, 155.1 nV/rtHz | 167.5 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | extracted blocks | 10.6 us | 17.6 us (slow) | at most 100 us |
+| Follower 0.1% and 0.02% settling about OUT's rest | 20 pF | extracted blocks | 19.6 us, 30.8 us | 31.3 us, 45.7 us (slow) | printed only |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | extracted blocks | 0.001 mV, 0.002 mV | 0.026 mV (fast, 0.2 V) | printed only |
+| Settled to the input after the supply ramp | 1 us, 1 ms ramp | extracted blocks | 10.9 us, 0 us | 10.9 us (tt, 1 us) | at most 200 us |
+| Self-test PASS | whole circuit with the sequencer | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
+| Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
+| Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
+| PSRR at DC | | extracted blocks | 98.9 dB | 81.6 dB (fast) | at least 50 dB (stretch) |
+| Follower 1% settling at slow | 20 pF | extracted blocks | | 17.6 us | at most 30 us (stretch) |
+| Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | extracted blocks | 93.9 deg or more | | at least 60 deg |
+| Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and extracted blocks | 1.64% | 2.34% (fast) | at most 15% |
 | Sequencer self-checking bench, failed checks | eight cases, follower from the model at tt | RTL | 0 | | at most 0 |
 | Sequencer reset test, unknown outputs | three clears | RTL | 0 | | at most 0 |
 | Sequencer routed, router violations | kit's OpenROAD flow | routed sequencer | 0 | | at most 0 |
@@ -110,38 +130,40 @@ own.
 
 | Heavy-mode figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase margin as a follower | 30 pF and 100 pF, both vcm | core extracted | 94.6 deg (100 pF, 0.15 V) | 83.8 deg (fast, 100 pF, 0.15 V) | at least 55 deg |
-| Gain margin of the loop | 30 pF and 100 pF, both vcm | core extracted | 20.4 dB (100 pF, 0.15 V) | 18.2 dB (fast, 100 pF, 0.15 V) | at least 10 dB |
-| Ringing of a 10 mV step | 30 pF and 100 pF, both vcm | core extracted | 0.51% (30 pF, 0.15 V) | 4.19% (fast, 100 pF, 0.15 V) | at most 10% |
-| Least abs(1 + L) over 1 Hz to 100 MHz | 30 pF and 100 pF, both vcm | core extracted | 0.77 (100 pF, 0.15 V) | 0.72 (fast, 100 pF, 0.15 V) | printed only |
-| Unity-gain bandwidth | 100 pF, both vcm | core extracted | 72.6 kHz, 69.0 kHz | 37.2 kHz (slow, 0.35 V) | at least 30 kHz |
-| Follower 1% settling to the input, 0.2 to 0.35 V and back | 100 pF | core extracted | 29.9 us | 49.2 us (slow) | at most 100 us |
-| Follower 0.1% and 0.02% settling about OUT's rest | 100 pF | core extracted | 46.1 us, 57.5 us | 73.7 us, 87.3 us (slow) | printed only |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V, 100 pF | core extracted | -0.009 mV, -0.008 mV | -0.065 mV (fast, 0.35 V) | printed only |
-| Power, test path off | | core extracted | 6.48 uW | | at most 8 uW |
-| OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | core extracted | 3.67 us | 3.73 us (fast) | at most 100 us |
-| Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | core extracted | -1.85 mV | -2.89 mV (fast) | printed only |
-| Model against transistors, follower 1% settling | settling_model bench, 100 pF | model and core extracted | 2.35% | 2.35% (tt) | at most 15% |
+| Phase margin as a follower | 30 pF and 100 pF, both vcm | extracted blocks | 94.6 deg (100 pF, 0.15 V) | 83.8 deg (fast, 100 pF, 0.15 V) | at least 55 deg |
+| Gain margin of the loop | 30 pF and 100 pF, both vcm | extracted blocks | 20.4 dB (100 pF, 0.15 V) | 18.2 dB (fast, 100 pF, 0.15 V) | at least 10 dB |
+| Ringing of a 10 mV step | 30 pF and 100 pF, both vcm | extracted blocks | 0.51% (30 pF, 0.15 V) | 4.18% (fast, 100 pF, 0.15 V) | at most 10% |
+| Least abs(1 + L) over 1 Hz to 100 MHz | 30 pF and 100 pF, both vcm | extracted blocks | 0.77 (100 pF, 0.15 V) | 0.72 (fast, 100 pF, 0.15 V) | printed only |
+| Unity-gain bandwidth | 100 pF, both vcm | extracted blocks | 72.6 kHz, 69.0 kHz | 37.3 kHz (slow, 0.35 V) | at least 30 kHz |
+| Follower 1% settling to the input, 0.2 to 0.35 V and back | 100 pF | extracted blocks | 29.9 us | 49.2 us (slow) | at most 100 us |
+| Follower 0.1% and 0.02% settling about OUT's rest | 100 pF | extracted blocks | 46.1 us, 57.5 us | 73.6 us, 87.2 us (slow) | printed only |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V, 100 pF | extracted blocks | -0.009 mV, -0.008 mV | -0.065 mV (fast, 0.35 V) | printed only |
+| Power, test path off | | extracted blocks | 6.48 uW | | at most 8 uW |
+| OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | extracted blocks | 3.67 us | 3.75 us (fast) | at most 100 us |
+| Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | extracted blocks | -1.85 mV | -2.89 mV (fast) | printed only |
+| Model against transistors, follower 1% settling | settling_model bench, 100 pF | model and extracted blocks | 2.37% | 2.37% (tt) | at most 15% |
 
 | Trim figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
-| Offset after the trim search | 27 C, HEAVY low, each of 30 mismatch samples | core extracted | 0.138 mV (worst sample) | | at most 0.2 mV |
-| Offset with the code held | 0 C, HEAVY low, each of 30 samples | core extracted | 0.253 mV (worst sample) | | at most 0.5 mV |
-| Offset with the code held | 70 C, HEAVY low, each of 30 samples | core extracted | 0.417 mV (worst sample) | | at most 0.5 mV |
-| Offset with the code held | 27 C, HEAVY high, each of 30 samples | core extracted | 0.150 mV (worst sample) | | at most 0.2 mV |
-| Offset with the code held | 70 C, HEAVY high, each of 30 samples | core extracted | 0.431 mV (worst sample) | | at most 0.5 mV |
-| Span, offset moved by the full-scale code, smaller sign | codes +15 and -15 | core extracted | 3.56 mV | 3.06 mV (slow) | at least 3 mV |
-| Step, offset moved by code +1 | trim_range bench | core extracted | 0.239 mV | 0.206 to 0.307 mV (slow, fast) | printed only |
-| Input noise at 1 kHz with the full-scale code | codes +15 and -15, both vcm | core extracted | 156.1 nV/rtHz | 169.0 nV/rtHz (slow, +15, 0.35 V) | at most 300 nV/rtHz |
-| Power with the full-scale code | codes +15 and -15 | core extracted | 6.40 uW, 6.39 uW | | at most 8 uW |
-| Current into the HEAVY pin, held high | code 0 | core extracted | 0.11 nA | 1.30 nA (fast) | printed only |
-| Offset shift with HEAVY high | code 0 | core extracted | -0.010 mV | -0.080 mV (fast) | printed only |
+| Offset after the trim search | 27 C, HEAVY low, each of 30 mismatch samples | extracted blocks | 0.114 mV (worst sample) | | at most 0.2 mV |
+| Offset with the code held | 0 C, HEAVY low, each of 30 samples | extracted blocks | 0.300 mV (worst sample) | | at most 0.5 mV |
+| Offset with the code held | 70 C, HEAVY low, each of 30 samples | extracted blocks | 0.432 mV (worst sample) | | at most 0.5 mV |
+| Offset with the code held | 27 C, HEAVY high, each of 30 samples | extracted blocks | 0.119 mV (worst sample) | | at most 0.2 mV |
+| Offset with the code held | 70 C, HEAVY high, each of 30 samples | extracted blocks | 0.446 mV (worst sample) | | at most 0.5 mV |
+| Span, offset moved by the full-scale code, smaller sign | codes +15 and -15 | extracted blocks | 3.56 mV | 3.06 mV (slow) | at least 3 mV |
+| Step, offset moved by code +1 | trim_range bench | extracted blocks | 0.239 mV | 0.206 to 0.307 mV (slow, fast) | printed only |
+| Input noise at 1 kHz with the full-scale code | codes +15 and -15, both vcm | extracted blocks | 156.1 nV/rtHz | 168.9 nV/rtHz (slow, +15, 0.35 V) | at most 300 nV/rtHz |
+| Power with the full-scale code | codes +15 and -15 | extracted blocks | 6.40 uW, 6.39 uW | | at most 8 uW |
+| Current into the HEAVY pin, held high | code 0 | extracted blocks | 0.11 nA | 1.30 nA (fast) | printed only |
+| Offset shift with HEAVY high | code 0 | extracted blocks | -0.010 mV | -0.080 mV (fast) | printed only |
 
 The offset rows run 30 fixed-seed mismatch samples at typical on the same
-netlists as the other rows, so the core's devices carry their extracted
-wiring, which does not bear on a DC offset. The trim rows find each sample's
+netlists as the other rows, so the devices carry their extracted wiring,
+which does not bear on a DC offset. Drawing the bias and the test path added
+devices to the netlist, so the same seeds now draw other mismatch for the
+core, and the 30 samples' sigma moved from 0.76 to 0.99 mV. The trim rows find each sample's
 code at 27 C with HEAVY low and hold it; a code found at 27 C moves the
-offset 22.2% more at 70 C and 11.5% less at 0 C, fitted over the 30 samples.
+offset 22.3% more at 70 C and 11.5% less at 0 C, fitted over the 30 samples.
 Over 200 samples (`make model`, [Model record](doc/model.rst)) four lie
 beyond 0.5 mV at 70 C, the worst at 0.627 mV; the design failures give the
 cause. The start-up figure at the 1 ms ramp is zero because the reference
@@ -156,6 +178,20 @@ onto plates held 2 to 6 mV above n1; after the fall OUT never leaves the
 SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built from its
 tables, with every corner of the settling and trim figures and a stability
 table of every loopgain run in both modes.
+
+## Layout
+
+Each analog block is drawn by a short gdstk script under layout/ and signed
+off alone by `signoff run signoff/NAME.toml`, each of which ended with
+SIGNOFF PASS. The sizes are the bounding boxes; DRC is the kit's deck without
+its density and antenna rules. The placement of each block, its matching and
+its rule figures are in [Layout of the analog blocks](doc/layout.rst).
+
+| Cell | Configuration | Size | Area | DRC | LVS | Wiring | Drawing |
+|---|---|---|---|---|---|---|---|
+| scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
+| scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
+| scumble_testpath | testpath | 86.0 um x 37.7 um | 3,245 um2 | no violation | 143 devices and 12 ports match | 400 fF | [testpath.png](doc/testpath.png) |
 
 ## Set-up
 
@@ -180,10 +216,10 @@ signoff/scumble.limits.toml.
 | make coverage | the openloop, follower and selftest benches at tt with Cm and Cp 1, 3, 10 and 30 times larger, each scale in a copy of the project under build/coverage, into doc/selftest_coverage.rst |
 | make logic | the sequencer's self-checking bench and reset test in Icarus, into build/logic/ |
 | make flow | the sequencer through the stock OpenROAD flow into build/flow/, timed at slow and fast (`python -m flow.bench`) |
-| make rules | LU.b and the wide-metal spacing rules measured on build/layout/scumble_core.gds by `python -m layout.rules` |
-| make test | pytest on the model, the gm/ID tables, the measurements, the layout script, its rule and size scripts, the logic benches' parser and the flow's report parsing |
-| make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml and scumble.toml) |
-| make layout | draws the core into build/layout/scumble_core.gds and doc/core.png (layout/core.py), then extracts it with `signoff extract` |
+| make rules | LU.b and the wide-metal spacing rules measured on each drawn cell in build/layout/ by `python -m layout.rules` |
+| make test | pytest on the model, the gm/ID tables, the measurements, the layout scripts, the rule and size scripts, the logic benches' parser and the flow's report parsing |
+| make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml, bias.toml, testpath.toml and scumble.toml) |
+| make layout | draws the core, the bias and the test path into build/layout/ and doc/core.png, doc/bias.png and doc/testpath.png (layout/core.py, layout/bias.py, layout/testpath.py), then extracts each with `signoff extract` |
 | make model | settling_model and noise at tt, slow and fast, 200 offset samples and 200 trim samples, then the model's sensor record with the raw and the trimmed offset, into doc/model.rst and doc/model.png (`python -m model.record`) |
 | make datasheet | doc/datasheet.rst and its plots from the last `signoff run signoff/scumble.toml` of make check and the records in doc/, with idle runs at slow and fast (`python -m records.datasheet`) |
 
@@ -231,7 +267,7 @@ has a terminal on n1 or n1d. Code 00000, the registers' reset value, switches
 every sink off and leaves the amplifier untrimmed; every row of the first
 version runs at it. In the run of the results above the step is 0.239 mV at tt and
 the span at least 3.06 mV either way at every corner. The step follows
-n UT, so a code found at 27 C moves the offset 22.2% more at 70 C (fitted
+n UT, so a code found at 27 C moves the offset 22.3% more at 70 C (fitted
 over the trim bench's 30 samples in that run). The reference draws a sixteenth of the master current at
 every code (near 14 nA at tt) and the sinks take up to one and a half times
 that from n1 or n1d, current that the core's mirror carried before; with the
@@ -281,8 +317,10 @@ the settling to OUT's level at the end of the hold.
 ## Sign-off
 
 `signoff run signoff/scumble.toml` judges every row of the specification at
-the tt, slow and fast corners, and `signoff run signoff/core.toml` signs off
-the drawn core with DRC, LVS and its own rows. Only a last line of SIGNOFF PASS
+the tt, slow and fast corners on the extracted netlists of the three analog
+blocks. `signoff run signoff/core.toml`, `signoff/bias.toml` and
+`signoff/testpath.toml` sign off each drawn block with the kit's DRC deck,
+LVS against its schematic, C-only extraction and its own rows. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which lists each row not yet met and each part of the
 specification not yet built, with its reason, and which CI prints. It is
@@ -300,7 +338,10 @@ offset_trimmed_cold, offset_trimmed_hot, offset_trimmed_heavy,
 offset_trimmed_heavy_hot, trim_span, noise_trim_full and power_trim_full),
 whose limits are in the results tables above.
 signoff/core.toml adds the core's area (at most 30,000 um2) and aspect (at
-most 2) to its DC gain.
+most 2) to its DC gain. signoff/bias.toml judges IBCORE into a diode sized
+as the core's master, within the design range of 110 to 480 nA, and READY
+above 0.9 VDD, 100 us after a 1 us supply ramp. signoff/testpath.toml judges
+each comparator's trip point within 10 mV of its reference in both windows.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
 of the project, rebuilds and reruns the named check on, at every corner:
@@ -313,6 +354,7 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | trim_bits_swapped | scumble | TRIM1 and TRIM2 exchanged on the core's instance, so the weights two and four reach the wrong sinks, the offset no longer moves in order of code and the search can stop on a code that leaves more than 0.2 mV | offset_trimmed row |
 | pass_last_reading | scumble | PASS taken from the sequencer's last reading alone | logic_bench row |
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
+| ladder_taps_swapped | testpath | the ladder's taps T2 and T3 wired to each other's tracks in the layout, so the level select reads 24/90 of VDD and the upper window 20/90 | LVS |
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty
@@ -329,7 +371,7 @@ was not applicable there; in the project's own tree it passed.
 - The nodal model, its extraction, its agreement with the transistors and the sizing rule: [Model of the core](doc/model_guide.rst).
 - The selftest bench's parameters, the open-INN case, the slow supply ramp and what the self-test catches: [Self-test cases](doc/selftest.rst).
 - The crossings that the locked corners leave out and the mismatch sets: [Crossings and mismatch](doc/variation.rst).
-- Placement, wiring, the drawn core's sign-off and the project's rule script: [Layout of the core](doc/layout.rst).
+- Placement, wiring, each drawn block's sign-off and the project's rule script: [Layout of the analog blocks](doc/layout.rst).
 - The sequencer's phases, its self-checking bench and its reset test: [Logic](doc/logic.rst).
 - The sequencer's OpenROAD flow, its constraints and its timing: [Flow of the sequencer](doc/flow.rst).
 
@@ -337,12 +379,16 @@ was not applicable there; in the project's own tree it passed.
 
 - [Design review](doc/design_review.rst): the review findings, their fixes and the tests that cover them.
 - [Design failures](doc/failures.rst): the design failures met so far, with cause and fix.
-- [Heavy-load mode](doc/heavy_mode.rst), [Model of the core](doc/model_guide.rst), [Self-test cases](doc/selftest.rst), [Crossings and mismatch](doc/variation.rst), [Layout of the core](doc/layout.rst), [Logic](doc/logic.rst), [Flow of the sequencer](doc/flow.rst): the design sections above.
+- [Heavy-load mode](doc/heavy_mode.rst), [Model of the core](doc/model_guide.rst), [Self-test cases](doc/selftest.rst), [Crossings and mismatch](doc/variation.rst), [Layout of the analog blocks](doc/layout.rst), [Logic](doc/logic.rst), [Flow of the sequencer](doc/flow.rst): the design sections above.
 - [Crossing runs](doc/crossings.rst): the crossing runs, generated by `make crossings`.
 - [Mismatch runs](doc/mismatch.rst): the mismatch runs, generated by `make mc`.
 - [Self-test on a slow supply ramp](doc/selftest_ramp.rst): generated by `make selftest-ramp`.
 - [Self-test coverage of a slow amplifier](doc/selftest_coverage.rst): the self-test of an amplifier made slow by larger Cm and Cp, generated by `make coverage`.
 - [Model record](doc/model.rst) and its [figure](doc/model.png): the model against the transistors, the noise fit, the offset and the sensor record, generated by `make model`.
-- [Datasheet](doc/datasheet.rst): the datasheet with its plots ([open loop](doc/datasheet_openloop.png), [follower](doc/datasheet_follower.png), [noise](doc/datasheet_noise.png), [offset](doc/datasheet_offset.png)), the model figure and the core drawing, generated by `make datasheet`.
-- [Core drawing](doc/core.png): written by `make layout`.
+- [Datasheet](doc/datasheet.rst): the datasheet with its plots ([open loop](doc/datasheet_openloop.png), [follower](doc/datasheet_follower.png), [noise](doc/datasheet_noise.png), [offset](doc/datasheet_offset.png)), the model figure and the drawings, generated by `make datasheet`.
+- Drawings of the [core](doc/core.png), the [bias](doc/bias.png) and the [test path](doc/testpath.png): written by `make layout`.
 - [gm/ID curves](doc/gmid.png): regenerated by `make doc/gmid.png`.
+
+The crossing, mismatch, slow-ramp and model records were last made before
+the bias and the test path were drawn, and each says what it simulated
+from a schematic; they were not made again on the extracted blocks.
