@@ -299,7 +299,8 @@ Operating points of the trim bench stopped on a singular matrix
    time, most of the 1,552 s of the faults. The bench now goes straight to
    source stepping (noopiter gminsteps=0), near 1.5 s a point, and runs in
    1.1 minutes with the same figures to four digits (``signoff sim
-   signoff/scumble.toml trim --corner tt``).
+   signoff/scumble.toml trim --corner tt``); in the clean-clone CI run that
+   followed, the five faults took 587 s.
 
 Self-test rows met on the schematic of the kit's buffers
    With every analog block drawn, the three self-test rows were still met

@@ -358,11 +358,15 @@ of the project, rebuilds and reruns the named check on, at every corner:
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty
-HOME, `.ci/run` took 1041 s of wall time on this machine (8 cores) and ended
-with SIGNOFF PASS for signoff/core.toml and for signoff/scumble.toml. In the
-scumble configuration the rows took 280 s and the five planted faults 634 s.
-signoff prints only the faults' total; trim_bits_swapped is the one fault
-that reruns the trim bench, which searches 30 samples at each corner.
+HOME, `.ci/run` took 1515 s of wall time on this machine (8 cores) and ended
+with SIGNOFF PASS for signoff/bias.toml, signoff/core.toml,
+signoff/scumble.toml and signoff/testpath.toml. In the scumble configuration
+the rows took 714 s and the five planted faults 587 s, against 280 s and
+634 s before the bias and the test path were extracted. Their extracted
+netlists hold 253 nets against the core's 50, most of them the ladder's
+units and the test path's tracks, so every bench solves about three times
+the nodes. signoff prints only the faults' total; trim_bits_swapped is the one
+fault that reruns the trim bench, which searches 30 samples at tt.
 In that clone no shared lock lay beside the project, so signoff's lock check
 was not applicable there; in the project's own tree it passed.
 
