@@ -102,17 +102,10 @@ def row(d, devices, entries, x):
     gate contact. Strips on the bulk go to the rail (VSS down, VDD up), the rest up to their tracks. Gives
     the right edge."""
     items = fingers(devices, entries)
-    groups, placed = [], []
+    placed = []
     for k, (name, model, nets, w, l, flip) in enumerate(items):
-        joins = k and name != "dummy" and items[k - 1][0] != "dummy" and items[k - 1][2][1] == nets[1]
         if k:
-            lone = name != "dummy" and not joins and not (k + 1 < len(items) and items[k + 1][0] != "dummy"
-                                                         and items[k + 1][2][1] == nets[1])
-            x += LONE_GAP if lone else GAP
-        if joins:
-            groups[-1].append(k)
-        elif name != "dummy":
-            groups.append([k])
+            x += LONE_GAP if kit.lone(items, k) else GAP
         cell = pcell("pmos" if "pmos" in model else "nmos", {"w": um(w), "l": um(l), "ng": 1})
         d.place(cell, x, Y_ROW)
         placed.append((x, cell))
@@ -137,16 +130,8 @@ def row(d, devices, entries, x):
         # one implant over the row, as the gaps between fingers are under pSD.b
         d.rect("pSD", min(i[0] for i in implants), Y_ROW + min(i[1] for i in implants),
                max(i[2] for i in implants), Y_ROW + max(i[3] for i in implants))
-    for group in groups:
-        first, last = placed[group[0]], placed[group[-1]]
-        g0 = first[0] + outline(first[1])[1][0]
-        g1 = last[0] + outline(last[1])[1][1]
-        if len(group) > 1:
-            k = group[len(group) // 2]
-            xc = (placed[k - 1][0] + outline(placed[k - 1][1])[2] + placed[k][0]) / 2
-        else:
-            xc = first[0] - 0.45
-            g0 = xc - 0.15
+    for group in kit.gate_groups(items):
+        g0, g1, xc = kit.gate_span(placed, group)
         d.up(items[group[0]][2][1], xc, kit.gate_bar(d, g0, g1, xc, Y_ROW))
     return x
 

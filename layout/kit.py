@@ -155,6 +155,45 @@ def tie_dummy(d, x0, y_row, cell):
         d.rect("Metal1", xs - 0.08, y_row - 0.56, xs + 0.08, y_row + 0.2)
 
 
+def joined(items, k):
+    """Finger k of a row of (device, model, nets, ...) shares a gate bar with finger k - 1."""
+    return k > 0 and "dummy" not in (items[k][0], items[k - 1][0]) and items[k][2][1] == items[k - 1][2][1]
+
+
+def lone(items, k):
+    """Finger k has a gate bar of its own, with its contact beside it."""
+    return items[k][0] != "dummy" and not joined(items, k) and not (k + 1 < len(items) and joined(items, k + 1))
+
+
+def gate_groups(items):
+    """The fingers of a row that share one gate bar, as lists of indices; dummies in none."""
+    groups = []
+    for k in range(len(items)):
+        if joined(items, k):
+            groups[-1].append(k)
+        elif items[k][0] != "dummy":
+            groups.append([k])
+    return groups
+
+
+def gate_span(placed, group, side="left"):
+    """A group's gate bar from g0 to g1 and its contact at xc, over placed [(x, cell)]: in the middle gap of a
+    group of several fingers, beside a lone finger on its side."""
+    first, last = placed[group[0]], placed[group[-1]]
+    g0 = first[0] + outline(first[1])[1][0]
+    g1 = last[0] + outline(last[1])[1][1]
+    if len(group) > 1:
+        k = group[len(group) // 2]
+        xc = (placed[k - 1][0] + outline(placed[k - 1][1])[2] + placed[k][0]) / 2
+    elif side == "right":
+        xc = first[0] + outline(first[1])[2] + 0.45
+        g1 = xc + 0.15
+    else:
+        xc = first[0] - 0.45
+        g0 = xc - 0.15
+    return g0, g1, xc
+
+
 def gate_bar(d, g0, g1, xc, y_row):
     """A poly bar under a row's gates from g0 to g1, with one contact and its Metal1 pad at xc; gives the pad's
     height."""

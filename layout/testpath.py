@@ -118,15 +118,6 @@ class Band(kit.Drawing):
         self.rises.append((net, x, ys, "stack"))
 
 
-def joined(items, k):
-    """Finger k shares a gate bar with finger k - 1."""
-    return k > 0 and "dummy" not in (items[k][0], items[k - 1][0]) and items[k][2][1] == items[k - 1][2][1]
-
-
-def lone(items, k):
-    return items[k][0] != "dummy" and not joined(items, k) and not (k + 1 < len(items) and joined(items, k + 1))
-
-
 def row(b, devices, entries, x):
     """A row of single fingers on Y_ROW: adjacent fingers on one gate net share a poly bar under them with one
     contact in a middle gap, a lone gate has its contact beside it; dummies are tied through their own gate
@@ -135,7 +126,8 @@ def row(b, devices, entries, x):
     placed = []
     for k, (name, model, nets, w, l, flip, side) in enumerate(items):
         if k:
-            contacts = (lone(items, k) and side == "left") + (lone(items, k - 1) and items[k - 1][6] == "right")
+            contacts = ((kit.lone(items, k) and side == "left")
+                        + (kit.lone(items, k - 1) and items[k - 1][6] == "right"))
             x += LONE_GAP * contacts if contacts else GAP
         cell = pcell("pmos" if "pmos" in model else "nmos", {"w": um(w), "l": um(l), "ng": 1})
         b.place(cell, x, Y_ROW)
@@ -153,30 +145,13 @@ def row(b, devices, entries, x):
                 b.up(net, xs, Y_ROW + height - 0.2, "strip")
         if name == "dummy":
             kit.tie_dummy(b, x0, Y_ROW, cell)
-    groups = []
-    for k in range(len(items)):
-        if joined(items, k):
-            groups[-1].append(k)
-        elif items[k][0] != "dummy":
-            groups.append([k])
-    for group in groups:
-        first, last = placed[group[0]], placed[group[-1]]
-        g0 = first[0] + outline(first[1])[1][0]
-        g1 = last[0] + outline(last[1])[1][1]
-        if len(group) > 1:
-            k = group[len(group) // 2]
-            xc = (placed[k - 1][0] + outline(placed[k - 1][1])[2] + placed[k][0]) / 2
-        elif items[group[0]][6] == "right":
-            xc = first[0] + outline(first[1])[2] + 0.45
-            g1 = xc + 0.15
-        else:
-            xc = first[0] - 0.45
-            g0 = xc - 0.15
+    for group in kit.gate_groups(items):
+        g0, g1, xc = kit.gate_span(placed, group, items[group[0]][6])
         b.up(items[group[0]][2][1], xc, kit.gate_bar(b, g0, g1, xc, Y_ROW), "gate")
     if "pmos" in items[0][1]:
         # one implant over the row, as the fingers' own leave gaps under pSD.b
         b.rect("pSD", placed[0][0] - 0.18, Y_ROW - 0.3, x + 0.18, Y_ROW + max(f[3] for f in items) * 1e6 + 0.3)
-    if items[-1][6] == "right" and lone(items, len(items) - 1):
+    if items[-1][6] == "right" and kit.lone(items, len(items) - 1):
         x += 0.6
     return x
 

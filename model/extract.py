@@ -73,9 +73,10 @@ def check_output(output, deck):
     warns of a singular matrix on the way; an operating point that one of them completed stands.
     """
     lines = [line.strip() for line in output.splitlines()]
+    completed = [k for k, line in enumerate(lines) if "stepping completed" in line.lower()]
     for k, line in enumerate(lines):
         lowered = line.lower()
-        recovered = any(re.search(r"stepping completed", later, re.I) for later in lines[k + 1:])
+        recovered = bool(completed) and k < completed[-1]
         if lowered.startswith("error") or "fatal" in lowered or ("singular matrix" in lowered and not recovered):
             raise BenchError(f"ngspice on {deck}: {line}")
 
