@@ -4,12 +4,13 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/scumble.toml
 CORNER ?= tt
 SIM_BENCHES := openloop loopgain noise follower startup
-CELLS := scumble_core scumble_bias scumble_testpath
+CELLS := scumble_core scumble_bias scumble_testpath scumble_macro
 GDS := $(CELLS:%=build/layout/%.gds)
+LEF := build/layout/scumble_macro.lef
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest selftest-ramp coverage logic flow rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules layout lef model datasheet test check clean
 
 all: sim
 
@@ -89,14 +90,26 @@ model: $(PY) $(GDS)
 datasheet: $(PY)
 	$(PY) -m records.datasheet
 
-# the kit's PCells are made by KLayout's Python, $PYTHON_EXE
-layout: $(PY)
+# the kit's PCells are made by KLayout's Python, $PYTHON_EXE; the macro places the blocks and the flow's
+# routed sequencer
+layout: $(PY) $(SEQUENCER_CDL)
 	$(PY) -m layout.core
 	$(PY) -m layout.bias
 	$(PY) -m layout.testpath
+	$(PY) -m layout.macro
 	signoff extract signoff/core.toml scumble_core
 	signoff extract signoff/bias.toml scumble_bias
 	signoff extract signoff/testpath.toml scumble_testpath
+	signoff extract signoff/macro.toml scumble_macro
+	$(MAKE) lef
+
+# the macro's abstract, written by Magic from its GDS
+lef:
+	mkdir -p build/lef
+	cd build/lef && LEF_GDS=../../build/layout/scumble_macro.gds LEF_CELL=scumble_macro LEF_OUT=../../$(LEF) \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+	test -s $(LEF)
 
 $(GDS):
 	$(MAKE) layout

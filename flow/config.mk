@@ -25,6 +25,9 @@ export DIE_AREA = 0 0 141 145
 export CORE_AREA = 20.16 22.68 120.48 124.74
 export PLACE_DENSITY = 0.5
 
+# pin sides for the macro's floorplan
+export IO_CONSTRAINTS = $(SCUMBLE_ROOT)/flow/pins.tcl
+
 # fanout limit of 8 on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

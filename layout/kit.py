@@ -12,7 +12,8 @@ import gdstk
 BUILD = "build/layout"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-          "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
+          "TopMetal2": (134, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+          "TopVia1": (125, 0), "TopVia2": (133, 0),
           "NWell": (31, 0), "pSD": (14, 0)}
 # text purpose, which the kit's Magic reads as a port label inside a leaf cell
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
@@ -241,7 +242,7 @@ class Drawing:
         return x1 - x0, y1 - y0
 
 
-def plot(cell, path, outlined=("Metal5", "TopMetal1")):
+def plot(cell, path, outlined=("Metal5", "TopMetal1", "TopMetal2")):
     """A drawing of the main layers, for the documents; the layers outlined as outlines over the devices."""
     import matplotlib
     matplotlib.use("Agg")
@@ -250,7 +251,7 @@ def plot(cell, path, outlined=("Metal5", "TopMetal1")):
 
     shown = [("NWell", "#e8e0c8"), ("Activ", "#3c9a3c"), ("GatPoly", "#c83232"), ("Metal1", "#3264c8"),
              ("Metal2", "#8c50c8"), ("Metal3", "#c8a032"), ("Metal4", "#32a0a0"), ("Metal5", "#a0a0a0"),
-             ("TopMetal1", "#505050")]
+             ("TopMetal1", "#505050"), ("TopMetal2", "#c85020")]
     (x0, y0), (x1, y1) = cell.bounding_box()
     figure, axes = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.4), dpi=110)
     for layer, colour in shown:

@@ -17,6 +17,9 @@ PNG = "doc/testpath.png"
 PORTS = ["VIN", "INP", "INN", "OUT", "TEST", "LEVEL", "WINDOW", "ABOVE", "BELOW", "IB", "VDD", "VSS"]
 # inner nets that the benches probe
 PROBED = ["LOW", "HIGH"]
+# ports that the macro reaches at the block's edges: the amplifier's nets on the left, the sequencer's on the right
+LEFT_PORTS = ["VIN", "INP", "INN", "OUT"]
+RIGHT_PORTS = ["TEST", "LEVEL", "WINDOW", "ABOVE", "BELOW", "IB"]
 INVERTER = "sg13g2_inv_1"
 LADDER_TOP = "xladder.TOP"
 
@@ -191,14 +194,16 @@ def inverters(b, devices, names, x):
     return x + len(names) * INV_PITCH
 
 
-def channel(reach, first, ladder_nets):
+def channel(reach, first, ladder_nets, width):
     """Rows of the channel from y first for the nets reached at [(net, x)]: the ladder's taps lowest, its top
-    above them, every other net above that; nets whose tracks keep apart share a row. Gives
-    {net: (y, x0, x1)} and the row count."""
+    above them, every other net above that; nets whose tracks keep apart share a row. The ports' tracks run out
+    to the block's edge, left or right. Gives {net: (y, x0, x1)} and the row count."""
     spans = {}
     for net, x in reach:
         spans.setdefault(net, []).append(x)
     spans = {net: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) - 0.2 + TRACK_MIN)) for net, xs in spans.items()}
+    spans.update({net: (0.0, spans[net][1]) for net in LEFT_PORTS if net in spans})
+    spans.update({net: (spans[net][0], width) for net in RIGHT_PORTS if net in spans})
     taps = [n for n in ladder_nets if n != LADDER_TOP]
     others = [n for n in spans if n not in ladder_nets]
     placed, base = {}, 0
@@ -338,7 +343,7 @@ def draw(devices):
     # channel; the pmos band turns about y_p, above the top row
     y_first = y_n + Y_ROW + height(devices, NMOS_BAND) + 0.9
     reach = [(r[0], r[1]) for r in d.rises + nmos.rises + pmos.rises]
-    tracks, rows = channel(reach, y_first, ladder_nets)
+    tracks, rows = channel(reach, y_first, ladder_nets, width)
     y_p = y_first + (rows - 1) * PITCH + 0.6 + pmos.edge + STAGGER
     d.rises += [(net, x, y_n + y, kind) for net, x, y, kind in nmos.rises]
     d.rises += [(net, x, y_p - y, kind) for net, x, y, kind in pmos.rises]
@@ -349,8 +354,8 @@ def draw(devices):
 
     # ports on their tracks, supplies on patches of the rails
     for net in PORTS[:-2] + PROBED:
-        y, x0, _ = tracks[net]
-        d.label(net, x0 + 0.2, y, "Metal2")
+        y, x0, x1 = tracks[net]
+        d.label(net, x1 - 0.2 if net in RIGHT_PORTS else x0 + 0.2, y, "Metal2")
     d.rect("Metal1", 0.3, y_n + 0.2, 1.0, y_n + 0.8)
     d.label("VSS", 0.65, y_n + 0.5, "Metal1")
     d.rect("Metal1", width - 1.4, y_p - 0.8, width - 0.7, y_p - 0.2)

@@ -93,11 +93,21 @@ def test_pair_in_common_centroid(drawing):
 
 def test_taps_take_the_lowest_rows():
     reach = [("A", 0.0), ("T1", 0.0), ("T1", 5.0), ("T2", 10.0), ("xladder.TOP", 1.0), ("B", 3.0)]
-    tracks, rows = testpath.channel(reach, 10.0, ["T1", "T2", "xladder.TOP"])
+    tracks, rows = testpath.channel(reach, 10.0, ["T1", "T2", "xladder.TOP"], 20.0)
     assert rows == 3
     # taps apart share the lowest row, the ladder's top above them, A and B apart share the next
     assert {net: y for net, (y, _, _) in tracks.items()} == pytest.approx(
         {"T1": 10.0, "T2": 10.0, "xladder.TOP": 10.6, "A": 11.2, "B": 11.2})
+
+
+def test_ports_run_to_their_edge():
+    reach = [("VIN", 5.0), ("A", 1.0), ("LEVEL", 12.0), ("B", 14.0), ("xladder.TOP", 3.0)]
+    tracks, rows = testpath.channel(reach, 10.0, ["xladder.TOP"], 20.0)
+    assert tracks["VIN"][1:] == pytest.approx((0.0, 6.0))
+    assert tracks["LEVEL"][1:] == pytest.approx((11.8, 20.0))
+    # A lies under VIN's way out, and B under LEVEL's, so neither shares their rows
+    assert rows == 3
+    assert tracks["A"][0] != tracks["VIN"][0] and tracks["B"][0] != tracks["LEVEL"][0]
 
 
 def test_undrawn_device_fails(devices):
