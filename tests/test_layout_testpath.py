@@ -103,7 +103,7 @@ def test_taps_take_the_lowest_rows():
 def test_ports_run_to_their_edge():
     reach = [("VIN", 5.0), ("A", 1.0), ("LEVEL", 12.0), ("B", 14.0), ("xladder.TOP", 3.0)]
     tracks, rows = testpath.channel(reach, 10.0, ["xladder.TOP"], 20.0)
-    assert tracks["VIN"][1:] == pytest.approx((0.0, 6.0))
+    assert tracks["VIN"][1:] == pytest.approx((0.0, 5.8))
     assert tracks["LEVEL"][1:] == pytest.approx((11.8, 20.0))
     # A lies under VIN's way out, and B under LEVEL's, so neither shares their rows
     assert rows == 3
