@@ -13,6 +13,9 @@ BAND_MV = 1.5
 # follower bands finer than 1%, printed only; the static offset exceeds them,
 # so they are taken about OUT's own rest rather than the input
 FINE_BANDS = (("01", 1e-3), ("002", 2e-4))
+# span after a clock edge in which OUT's disturbance is sought, a third of
+# the 32 kHz half period; OUT is back within 1 uV some 2 us after an edge
+CLOCK_WINDOW_S = 5e-6
 
 
 def openloop(folder):
@@ -70,24 +73,58 @@ def idle(folder):
 
 def follower(folder):
     table = read_table(os.path.join(folder, "follower.txt"), ["time", "v(out)", "v(vin)", "edges"], lengths={"edges": 3})
+    figures = step_settling(table)
+    edges = table["edges"]
+    for name, tolerance in FINE_BANDS:
+        figures.update(fine_settling(table["time"], table["v(out)"], edges, name, tolerance))
+    return figures
+
+
+def follower_macro(folder):
+    """The follower's 1% figures, and OUT's largest disturbance at a clock edge in the settled half of each hold.
+
+    The fine bands are left out: the clock's edges in the last 5% of a hold
+    would set them.
+    """
+    columns = ["time", "v(out)", "v(vin)", "v(clk)", "v(vdd)", "edges"]
+    table = read_table(os.path.join(folder, "follower_macro.txt"), columns, lengths={"edges": 3})
+    figures = step_settling(table)
+    time, out = table["time"], table["v(out)"]
+    half = 0.5 * table["v(vdd)"][-1]
+    clock = np.sort(np.concatenate([waves.crossings(time, table["v(clk)"], half, rising) for rising in (True, False)]))
+    bounds = table["edges"]
+    peaks = []
+    for start, end in zip(bounds, bounds[1:]):
+        try:
+            peaks.append(waves.edge_disturbance(time, out, clock, 0.5 * (start + end), end, CLOCK_WINDOW_S))
+        except MeasureError as error:
+            raise MeasureError(f"CLK: {error} in the settled half of the hold from {start * 1e6:.4g} us") from error
+    figures["clock_disturbance_uv"] = max(peaks, key=abs) * 1e6
+    return figures
+
+
+def step_settling(table):
+    """1% settling of each edge of the follower's step to the input, and the settled error at each level."""
     time, out, vin = table["time"], table["v(out)"], table["v(vin)"]
     rise_start, fall_start, end = table["edges"]
-    high = waves.tail_mean(time, vin, rise_start, fall_start)
-    low = waves.tail_mean(time, vin, fall_start, end)
-    error_high = waves.tail_mean(time, out, rise_start, fall_start) - high
-    error_low = waves.tail_mean(time, out, fall_start, end) - low
+
+    def rest(value, start, stop):
+        # over time, since a clock edge in the tail crowds the simulator's steps about its spike
+        return waves.time_mean(time, value, stop - 0.05 * (stop - start), stop)
+
+    high = rest(vin, rise_start, fall_start)
+    low = rest(vin, fall_start, end)
+    error_high = rest(out, rise_start, fall_start) - high
+    error_low = rest(out, fall_start, end) - low
     rising = waves.settling_time(time, out, rise_start, fall_start, target=high)
     falling = waves.settling_time(time, out, fall_start, end, target=low)
-    figures = {
+    return {
         "settle_rise_us": rising * 1e6,
         "settle_fall_us": falling * 1e6,
         "settle_us": max(rising, falling) * 1e6,
         "error_high_mv": error_high * 1e3,
         "error_low_mv": error_low * 1e3,
     }
-    for name, tolerance in FINE_BANDS:
-        figures.update(fine_settling(time, out, (rise_start, fall_start, end), name, tolerance))
-    return figures
 
 
 def fine_settling(time, out, edges, name, tolerance):
@@ -233,6 +270,7 @@ BENCHES = {
     "noise": noise,
     "idle": idle,
     "follower": follower,
+    "follower_macro": follower_macro,
     "startup": startup,
     "selftest": selftest,
     "psrr": psrr,

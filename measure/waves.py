@@ -157,6 +157,41 @@ def peak_excursion(time, value, start, end, level):
     return float(v[np.argmax(np.abs(v))])
 
 
+def time_mean(time, value, start, end):
+    """Mean of value over time from start to end, with the ends interpolated.
+
+    Weighted by time, since the simulator crowds its steps around every edge.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("window lies outside the record")
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]])
+    return float(np.trapezoid(v, t) / (end - start))
+
+
+def edge_disturbance(time, value, edges, start, end, window):
+    """Largest departure of value within window after each edge, from its level before that edge, with its sign.
+
+    The edges counted are those from start to end less window, so that each one's
+    window lies in the span. The level is value's time mean over the window
+    before the edge, which a slow drift across the span leaves out. Raises where
+    no edge counts.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("window lies outside the record")
+    counted = [at for at in edges if start <= at <= end - window]
+    if not counted:
+        raise MeasureError(f"no edge between {start * 1e6:.4g} and {(end - window) * 1e6:.4g} us")
+    peaks = []
+    for at in counted:
+        if at - window < time[0]:
+            raise MeasureError(f"the record holds no level before the edge at {at * 1e6:.4g} us")
+        level = time_mean(time, value, at - window, at)
+        peaks.append(peak_excursion(time, value, at, at + window, level))
+    return max(peaks, key=abs)
+
+
 def tail_mean(time, value, start, end, tail=0.05):
     """Mean of value over the last share `tail` of a window."""
     if not time[0] <= start < end <= time[-1]:

@@ -167,6 +167,39 @@ def selftest_record(folder, done_at=17.7e-6, pass_at=12.7e-6, glitch_at=None, vd
     write_table(folder / "selftest.txt", names, [data[name] for name in names])
 
 
+# follower_macro's clock: 32 kHz from 10 us, so edges 4 to 6 fall in the settled half of the
+# rising hold and 11 to 13 in that of the falling one; edge 7, at 116.8 us, leaves no full window
+CLOCK_AT = 10e-6
+CLOCK_HALF = 0.5 / 32768
+
+
+def macro_record(folder, spikes, rise_tau=2e-6, fall_tau=3e-6, clock_stops=None, columns=None, vdd=0.9):
+    """follower_record's step with the clock running; OUT jumps by spikes[k] from 10 to 30 ns after clock edge k.
+
+    The record crowds 1 ns steps about each edge, as the simulator does.
+    """
+    count = round((220e-6 - CLOCK_AT) / CLOCK_HALF) + 1
+    at = CLOCK_AT + np.arange(count) * CLOCK_HALF
+    dense = (at[:, None] + np.arange(-50, 51)[None, :] * 1e-9).ravel()
+    t = np.unique(np.round(np.concatenate([np.arange(0, 220e-6 + 1e-12, 0.1e-6), dense[dense <= 220e-6]]), 13))
+    high = first_order(t, 20e-6, 0.2, 0.35, rise_tau)
+    out = np.where(t <= 120e-6, high, first_order(t, 120e-6, np.interp(120e-6, t, high), 0.2, fall_tau))
+    vin = np.where((t > 20e-6) & (t <= 120e-6), 0.35, 0.2)
+    for k, size in spikes.items():
+        out = out + np.where((t >= at[k] + 9.5e-9) & (t <= at[k] + 30.5e-9), size, 0.0)
+    phase = np.mod(t - CLOCK_AT, 2 * CLOCK_HALF)
+    clock = vdd * np.clip(np.minimum(phase / 1e-9 + 0.5, (CLOCK_HALF - phase) / 1e-9 + 0.5), 0, 1)
+    clock[t < CLOCK_AT - 1e-9] = 0
+    if clock_stops:
+        clock[t > clock_stops] = 0
+    edges = np.zeros(t.size)
+    edges[:3] = [20e-6, 120e-6, 220e-6]
+    names = ["time", "v(out)", "v(vin)", "v(clk)", "v(vdd)", "edges"]
+    data = dict(zip(names, [t, out, vin, clock, np.full(t.size, vdd), edges]))
+    names = columns or names
+    write_table(folder / "follower_macro.txt", names, [data[name] for name in names])
+
+
 # reading tables
 
 def test_table_reads_columns_and_ignores_padding_of_short_vectors():
@@ -377,6 +410,47 @@ def test_overshoot_window_outside_record_raises():
     t = np.arange(0, 80e-6, 20e-9)
     with pytest.raises(MeasureError, match="too few points"):
         waves.overshoot_pct(t, np.full(t.size, 0.25), 100e-6, 120e-6)
+
+
+def test_time_mean_weights_by_time_not_by_sample():
+    # a ramp whose samples crowd near 0.7; the mean over 0.25 to 0.75 is its midpoint
+    t = np.unique(np.concatenate([np.linspace(0, 1, 11), np.linspace(0.69, 0.71, 201)]))
+    assert waves.time_mean(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0, rel=1e-12)
+    assert waves.time_mean(t, 2 * t, 0.65, 0.7) == pytest.approx(1.35, rel=1e-12)
+
+
+def edge_record(first_uv, second_uv):
+    """A 1 uV/us drift with spikes 100 ns after edges at 20 and 50 us, and a larger one at 80 us."""
+    t = np.round(np.arange(0, 100e-6 + 1e-12, 10e-9), 13)
+    value = 0.35 + t
+    for at, size in ((20e-6, first_uv), (50e-6, second_uv), (80e-6, 500.0)):
+        value = value + np.where(np.isclose(t, at + 100e-9, rtol=0, atol=1e-12), size * 1e-6, 0.0)
+    return t, value
+
+
+@pytest.mark.parametrize("first_uv, second_uv, expected_uv", [(50, -80, -74.9), (80, -50, 85.1)])
+def test_edge_disturbance_from_level_before_each_edge(first_uv, second_uv, expected_uv):
+    # each spike stands on the drift of 5.1 uV since the middle of the 10 us before its edge;
+    # the edge at 80 us leaves no full window before 85 us, and its spike is not counted
+    t, value = edge_record(first_uv, second_uv)
+    peak = waves.edge_disturbance(t, value, [20e-6, 50e-6, 80e-6], 10e-6, 85e-6, 10e-6)
+    assert peak * 1e6 == pytest.approx(expected_uv, rel=1e-4)
+
+
+def test_edge_disturbance_counts_no_edge_before_start():
+    t, value = edge_record(50, -80)
+    peak = waves.edge_disturbance(t, value, [20e-6, 50e-6], 30e-6, 85e-6, 10e-6)
+    assert peak * 1e6 == pytest.approx(-74.9, rel=1e-4)
+
+
+def test_edge_disturbance_without_edge_in_span_raises():
+    t, value = edge_record(50, -80)
+    with pytest.raises(MeasureError, match="no edge between"):
+        waves.edge_disturbance(t, value, [20e-6, 50e-6, 80e-6], 55e-6, 85e-6, 10e-6)
+    with pytest.raises(MeasureError, match="no level before"):
+        waves.edge_disturbance(t, value, [5e-6], 2e-6, 85e-6, 10e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        waves.edge_disturbance(t, value, [20e-6], 10e-6, 120e-6, 10e-6)
 
 
 # frequency figures
@@ -688,6 +762,58 @@ def test_follower_that_has_not_settled_raises(tmp_path):
     follower_record(tmp_path, 2e-6, 100e-6)
     with pytest.raises(MeasureError, match="not settled"):
         benches.follower(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "spikes, expected_uv",
+    [
+        ({5: 120e-6, 12: -80e-6}, 120.0),
+        ({5: 80e-6, 12: -120e-6}, -120.0),
+        ({4: 50e-6, 6: -90e-6, 11: 30e-6, 13: 70e-6}, -90.0),
+        ({4: -90e-6, 6: 50e-6, 11: 70e-6, 13: 30e-6}, -90.0),
+        ({4: 30e-6, 11: 70e-6, 13: -50e-6}, 70.0),
+    ],
+)
+def test_follower_macro_takes_largest_disturbance_of_both_holds(tmp_path, spikes, expected_uv):
+    macro_record(tmp_path, spikes)
+    figures = benches.follower_macro(tmp_path)
+    assert figures["clock_disturbance_uv"] == pytest.approx(expected_uv, rel=1e-3)
+    assert figures["settle_rise_us"] == pytest.approx(CASE_RISE_US, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+
+
+def test_follower_macro_counts_only_edges_of_the_settled_halves(tmp_path):
+    # 1 mV at the edge before the step, in each hold's first half, and at 116.8 us, whose window the fall cuts
+    macro_record(tmp_path, {0: 1e-3, 2: 1e-3, 7: 1e-3, 9: -1e-3, 5: 40e-6, 12: -60e-6})
+    assert benches.follower_macro(tmp_path)["clock_disturbance_uv"] == pytest.approx(-60.0, rel=1e-3)
+
+
+def test_follower_macro_error_is_not_raised_by_a_spike_in_the_tail(tmp_path):
+    # the spike at 116.8 us lies in the last 5 us of the rising hold on 1 ns steps:
+    # a mean over samples reads it as 0.14 mV of error, a mean over time as 4 uV
+    macro_record(tmp_path, {7: 1e-3, 12: 10e-6})
+    figures = benches.follower_macro(tmp_path)
+    assert figures["error_high_mv"] == pytest.approx(0.004, abs=1e-3)
+    assert figures["error_low_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_follower_macro_prints_no_fine_bands(tmp_path):
+    macro_record(tmp_path, {5: 40e-6})
+    assert list(benches.follower_macro(tmp_path)) == [
+        "settle_rise_us", "settle_fall_us", "settle_us", "error_high_mv", "error_low_mv", "clock_disturbance_uv",
+    ]
+
+
+def test_follower_macro_with_clock_stopped_raises(tmp_path):
+    macro_record(tmp_path, {5: 40e-6}, clock_stops=150e-6)
+    with pytest.raises(MeasureError, match="CLK: no edge .* hold from 120 us"):
+        benches.follower_macro(tmp_path)
+
+
+def test_follower_macro_without_clock_column_raises(tmp_path):
+    macro_record(tmp_path, {5: 40e-6}, columns=["time", "v(out)", "v(vin)", "v(vdd)", "edges"])
+    with pytest.raises(MeasureError, match=r"no column v\(clk\)"):
+        benches.follower_macro(tmp_path)
 
 
 def test_heavy_change_of_exponential_recoveries(tmp_path):
@@ -1035,6 +1161,28 @@ def test_command_fails_on_broken_input(tmp_path, name):
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr.startswith("follower: ")
+
+
+def test_command_prints_follower_macro(tmp_path):
+    macro_record(tmp_path, {5: -40e-6, 12: 25e-6})
+    run = run_measure(["follower_macro"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run.stdout)
+    assert figures["clock_disturbance_uv"] == pytest.approx(-40.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(CASE_FALL_US, rel=2e-3)
+
+
+@pytest.mark.parametrize("garble", ["text", "ragged", None])
+def test_command_fails_on_broken_follower_macro(tmp_path, garble):
+    if garble:
+        macro_record(tmp_path, {5: 40e-6})
+        lines = (tmp_path / "follower_macro.txt").read_text().splitlines()
+        lines[500] = lines[500].replace("e-0", "x-0", 1) if garble == "text" else lines[500].rsplit(" ", 2)[0]
+        (tmp_path / "follower_macro.txt").write_text("\n".join(lines) + "\n")
+    run = run_measure(["follower_macro"], cwd=ROOT, folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("follower_macro: ")
 
 
 def test_command_prints_no_gain_margin_without_crossing(tmp_path):
