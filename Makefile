@@ -63,7 +63,7 @@ flow: $(PY)
 # the routed sequencer for the macro, in build/flow since a bench's run folder is emptied on every run
 SEQUENCER_CDL := build/flow/sequencer.cdl
 STDCELL_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-$(SEQUENCER_CDL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc | $(PY)
+$(SEQUENCER_CDL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/pins.tcl | $(PY)
 	$(MAKE) flow
 	CDL_ODB=build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb CDL_MASTERS=$(STDCELL_CDL) CDL_OUT=$@ \
 		openroad -no_init -no_splash -exit -threads 1 flow/write_cdl.tcl > build/flow/write_cdl.log 2>&1

@@ -308,3 +308,42 @@ Self-test rows met on the schematic of the kit's buffers
    (sg13g2_buf_1) were simulated from the kit's SPICE netlist. The buffer is
    now a cell of signoff/scumble.toml drawn by the kit's own GDS, so that
    signoff extracts it and checks it with DRC and LVS like the drawn blocks.
+
+The two grounds of the macro joined through the substrate
+   The first drawing of scumble_macro failed LVS with VSSD's port lacking
+   every NMOS body and source of the sequencer, which sat on VSS instead.
+   The sequencer's cells tap the one p-substrate as the amplifier's do, so
+   Magic's extraction joined VSS and VSSD through it, and the VSSD strap
+   had also been drawn beside the sequencer's inner ground ring without
+   touching it. The sequencer now lies under the kit's digital boundary
+   layer (DigiBnd, 16/0), which Magic's rules take as a substrate of its
+   own, and the VSSD strap is drawn from the ring's own shape, which the
+   script finds under the ring's label. LVS then matched with VSS and VSSD
+   apart (``signoff run signoff/macro.toml``).
+
+Test path ports that the macro could not reach
+   The test path labelled each port on its Metal2 track in the middle of
+   its channel. INN's track was 1 um long, reached from Metal1 below, with
+   another net's Metal3 line over it, so no via from above could land on
+   it. The ports' tracks now run to the block's edges, the amplifier's
+   nets to the left and the sequencer's to the right, where the macro joins
+   them in Metal2.
+
+A comparator that switched three times after the channel was packed anew
+   With the ports' tracks run to the edges, the channel's rows were packed
+   anew, and at fast the BELOW comparator switched down, up and down again
+   on the bench's slow ramp in both windows, which the comparators bench
+   refuses. BELOW's track then ran between the tracks of its own first
+   stage's drains, 1.7 fF to one and 1.0 fF to the other in the extracted
+   netlist, so its edge kicked the stage that drives it. The ports now take
+   the channel's top rows, above every inner net, and at fast ABOVE trips
+   -0.93 and -0.89 mV and BELOW 1.03 and 1.01 mV from their references
+   (``signoff sim signoff/testpath.toml comparators --corner fast``).
+
+A LEF with no pin directions
+   Magic's first LEF of the macro held the 17 pins with no DIRECTION and
+   no USE, and the power pins VDDD and VSSD were not marked as power. In
+   batch mode Magic's port commands act only within a box, and the first
+   script set the ports' class and use before it had one, which Magic
+   took without a message. The script now selects the top cell first and
+   fails if a port has no direction in its table.

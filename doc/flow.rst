@@ -7,7 +7,14 @@ the project's flow/config.mk and flow/sequencer.sdc, from its own Makefile.
 Every output lands in build/flow/; the routed design is
 build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb and 6_final.gds.
 The target calls ``python -m flow.bench build/flow``, and signoff runs the same
-module as the command bench flow in $SIGNOFF_DIR.
+module as the command bench flow in $SIGNOFF_DIR. The macro's netlist and
+layout read the routed design from build/flow, since a bench's run folder is
+emptied on every run: ``make layout`` first makes build/flow/sequencer.cdl,
+which runs the flow and then OpenROAD's ``write_cdl`` on 6_final.odb with the
+kit's standard-cell CDL (flow/write_cdl.tcl). flow/pins.tcl puts the pins that
+join the analog blocks (ready, test, level, window, above and below) on the
+die's left edge and the hub's pins (clk, test_en, done and pass) on its right
+edge, as the macro's floorplan places them.
 
 After the flow, the module times 6_final.odb in one openroad session for each
 corner, with that corner's Liberty alone, the committed SDC with propagated
@@ -40,8 +47,12 @@ The kit's standard-cell Liberty starts at 1.08 V, so the flow times the logic
 only at 1.08 and 1.32 V. At the rated 0.85 to 1.0 V the logic is covered only
 by the self-test (the selftest row at each corner), a transistor-level run of
 the whole circuit in which the sequencer's input and output gates are kit
-transistors and its logic runs as RTL in Icarus through d_cosim. No row
-therefore times the sequencer's own gates at the rated supply.
+transistors and its logic runs as RTL in Icarus through d_cosim, and by the
+macro's follower row (signoff/macro.toml), which runs the routed gates as
+transistors at each corner's supply with the clock running and the
+sequencer held in reset. No row times the sequencer's own gates at the
+rated supply; the self-test on the routed gates is the record of ``make
+selftest-gates``.
 
 .. list-table::
    :header-rows: 1

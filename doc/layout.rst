@@ -3,8 +3,9 @@ Layout of the analog blocks
 
 ``make layout`` draws the three analog cells, scumble_core, scumble_bias and
 scumble_testpath, each with a short gdstk script of its own (layout/core.py,
-layout/bias.py and layout/testpath.py), and extracts each with ``signoff
-extract``. The rule constants, the schematic reader, the kit's PCells and
+layout/bias.py and layout/testpath.py), places them with the flow's routed
+sequencer in the macro, scumble_macro (layout/macro.py, section Macro), and
+extracts each with ``signoff extract``. The rule constants, the schematic reader, the kit's PCells and
 standard cells and the plot are in one module, layout/kit.py, which the three
 scripts import. Each script reads its devices' sizes from the block's
 subcircuits and writes its drawing into doc/ (core.png, bias.png,
@@ -215,7 +216,7 @@ Test path
 ---------
 
 layout/testpath.py draws scumble_testpath, with the ladder and both
-comparators, as one leaf cell of 86.0 um x 37.7 um. From the foot up it is
+comparators, as one leaf cell of 86.0 um x 40.7 um. From the foot up it is
 the ladder's rppd array, the substrate rail, the NMOS band, a channel of
 Metal2 tracks, and the PMOS band with the kit inverters, mirrored under the
 supply rail.
@@ -239,9 +240,9 @@ supply rail.
    * - kit inverters
      - the nine sg13g2_inv_1 of the control lines and enables, placed from the kit's GDS at the left of the PMOS band, their VDD rail on the band's rail
    * - wiring
-     - the NMOS band rises to the Metal2 tracks in Metal1; the PMOS band and the ladder's taps drop or rise to them in Metal3, the taps on the lowest tracks
+     - the NMOS band rises to the Metal2 tracks in Metal1; the PMOS band and the ladder's taps drop or rise to them in Metal3, the taps on the lowest tracks and the ports on the top ones
    * - ports
-     - the ten signal ports and the inner nets LOW and HIGH labelled on their Metal2 tracks, VDD and VSS on their Metal1 rails
+     - the ten signal ports and the inner nets LOW and HIGH labelled on their Metal2 tracks, VDD and VSS on their Metal1 rails; the tracks of VIN, INP, INN and OUT run out to the left edge and those of TEST, LEVEL, WINDOW, ABOVE, BELOW and IB to the right edge, where the macro joins them
 
 The ladder had sections of one strip each (16, 4, 4, 7, 4, 4 and 51
 ninetieths less the header). It is now a string of identical units, each
@@ -273,12 +274,12 @@ is SIGNOFF PASS, with the planted fault ladder_taps_swapped caught by LVS.
    * - LVS
      - 143 devices and 12 ports match
    * - Size
-     - 86.0 um x 37.7 um, 3,245 um2
+     - 86.0 um x 40.7 um, 3,503 um2
    * - Wiring capacitance, extracted
-     - 400 fF
+     - 461 fF
    * - ABOVE's trip less LOW, windows 0 and 1 (within 10 mV)
-     - -0.30 and -0.28 mV at tt, -0.12 and -0.10 mV at slow, -0.92 and -0.89 mV at fast
+     - -0.31 and -0.28 mV at tt, -0.12 and -0.10 mV at slow, -0.93 and -0.89 mV at fast
    * - BELOW's trip less HIGH, windows 0 and 1 (within 10 mV)
-     - 0.44 and 0.46 mV at tt, 0.42 and 0.26 mV at slow, 1.08 and 1.08 mV at fast
+     - 0.46 and 0.44 mV at tt, 0.26 and 0.24 mV at slow, 1.03 and 1.01 mV at fast
    * - ``make rules``
      - LU.b 4.90 um at worst (at most 20 um); Metal1 0.37 um beside a line wider than 0.3 um (at least 0.22 um); no Metal2 pair over a run above 1 um, no Metal3 line wider than 0.39 um

@@ -196,8 +196,8 @@ def inverters(b, devices, names, x):
 
 def channel(reach, first, ladder_nets, width):
     """Rows of the channel from y first for the nets reached at [(net, x)]: the ladder's taps lowest, its top
-    above them, every other net above that; nets whose tracks keep apart share a row. The ports' tracks run out
-    to the block's edge, left or right. Gives {net: (y, x0, x1)} and the row count."""
+    above them, the inner nets above that and the ports on top; nets whose tracks keep apart share a row. The
+    ports' tracks run out to the block's edge, left or right. Gives {net: (y, x0, x1)} and the row count."""
     spans = {}
     for net, x in reach:
         spans.setdefault(net, []).append(x)
@@ -205,9 +205,11 @@ def channel(reach, first, ladder_nets, width):
     spans.update({net: (0.0, spans[net][1]) for net in LEFT_PORTS if net in spans})
     spans.update({net: (spans[net][0], width) for net in RIGHT_PORTS if net in spans})
     taps = [n for n in ladder_nets if n != LADDER_TOP]
-    others = [n for n in spans if n not in ladder_nets]
+    ports = [n for n in spans if n in LEFT_PORTS + RIGHT_PORTS]
+    others = [n for n in spans if n not in ladder_nets and n not in ports]
     placed, base = {}, 0
-    for nets in (taps, [LADDER_TOP], others):
+    # the ports on the top rows, so that no comparator output runs between its own stage's inner tracks
+    for nets in (taps, [LADDER_TOP], others, ports):
         ends = []
         for net in sorted(nets, key=lambda n: spans[n][0]):
             row = next((k for k, end in enumerate(ends) if spans[net][0] >= end + TRACK_SPACE), len(ends))

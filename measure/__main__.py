@@ -16,6 +16,8 @@ FINE_BANDS = (("01", 1e-3), ("002", 2e-4))
 # span after a clock edge in which OUT's disturbance is sought, a third of
 # the 32 kHz half period; OUT is back within 1 uV some 2 us after an edge
 CLOCK_WINDOW_S = 5e-6
+# the 0.02% band of the follower's 150 mV step, which a 12-bit sampling load needs
+CLOCK_BAND_V = 30e-6
 
 
 def openloop(folder):
@@ -81,7 +83,8 @@ def follower(folder):
 
 
 def follower_macro(folder):
-    """The follower's 1% figures, and OUT's largest disturbance at a clock edge in the settled half of each hold.
+    """The follower's 1% figures, OUT's largest disturbance at a clock edge in the settled half of each hold, and
+    the longest time after such an edge until OUT is back within CLOCK_BAND_V of its level.
 
     The fine bands are left out: the clock's edges in the last 5% of a hold
     would set them.
@@ -93,13 +96,16 @@ def follower_macro(folder):
     half = 0.5 * table["v(vdd)"][-1]
     clock = np.sort(np.concatenate([waves.crossings(time, table["v(clk)"], half, rising) for rising in (True, False)]))
     bounds = table["edges"]
-    peaks = []
+    peaks, recoveries = [], []
     for start, end in zip(bounds, bounds[1:]):
+        span = (0.5 * (start + end), end, CLOCK_WINDOW_S)
         try:
-            peaks.append(waves.edge_disturbance(time, out, clock, 0.5 * (start + end), end, CLOCK_WINDOW_S))
+            peaks.append(waves.edge_disturbance(time, out, clock, *span))
+            recoveries.append(waves.edge_recovery(time, out, clock, *span, CLOCK_BAND_V))
         except MeasureError as error:
             raise MeasureError(f"CLK: {error} in the settled half of the hold from {start * 1e6:.4g} us") from error
     figures["clock_disturbance_uv"] = max(peaks, key=abs) * 1e6
+    figures["clock_recovery_ns"] = max(recoveries) * 1e9
     return figures
 
 

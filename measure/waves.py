@@ -170,6 +170,21 @@ def time_mean(time, value, start, end):
     return float(np.trapezoid(v, t) / (end - start))
 
 
+def _edge_levels(time, value, edges, start, end, window):
+    """(edge, level before it) for each edge from start to end less window; raises where none counts."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("window lies outside the record")
+    counted = [at for at in edges if start <= at <= end - window]
+    if not counted:
+        raise MeasureError(f"no edge between {start * 1e6:.4g} and {(end - window) * 1e6:.4g} us")
+    levels = []
+    for at in counted:
+        if at - window < time[0]:
+            raise MeasureError(f"the record holds no level before the edge at {at * 1e6:.4g} us")
+        levels.append((at, time_mean(time, value, at - window, at)))
+    return levels
+
+
 def edge_disturbance(time, value, edges, start, end, window):
     """Largest departure of value within window after each edge, from its level before that edge, with its sign.
 
@@ -178,18 +193,21 @@ def edge_disturbance(time, value, edges, start, end, window):
     before the edge, which a slow drift across the span leaves out. Raises where
     no edge counts.
     """
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError("window lies outside the record")
-    counted = [at for at in edges if start <= at <= end - window]
-    if not counted:
-        raise MeasureError(f"no edge between {start * 1e6:.4g} and {(end - window) * 1e6:.4g} us")
-    peaks = []
-    for at in counted:
-        if at - window < time[0]:
-            raise MeasureError(f"the record holds no level before the edge at {at * 1e6:.4g} us")
-        level = time_mean(time, value, at - window, at)
-        peaks.append(peak_excursion(time, value, at, at + window, level))
+    peaks = [peak_excursion(time, value, at, at + window, level)
+             for at, level in _edge_levels(time, value, edges, start, end, window)]
     return max(peaks, key=abs)
+
+
+def edge_recovery(time, value, edges, start, end, window, band):
+    """Longest time after a counted edge (as edge_disturbance counts them) until value last lies outside
+    level plus or minus band within the window; 0 for an edge that never leaves the band."""
+    longest = 0.0
+    for at, level in _edge_levels(time, value, edges, start, end, window):
+        inside = (time > at) & (time <= at + window)
+        out = time[inside][np.abs(value[inside] - level) > band]
+        if out.size:
+            longest = max(longest, float(out[-1] - at))
+    return longest
 
 
 def tail_mean(time, value, start, end, tail=0.05):

@@ -453,6 +453,35 @@ def test_edge_disturbance_without_edge_in_span_raises():
         waves.edge_disturbance(t, value, [20e-6], 10e-6, 120e-6, 10e-6)
 
 
+def decay_record(first, second):
+    """A level of 0.35 V with a decaying spike after edges at 20 and 50 us, each (size in uV, time constant in ns)."""
+    t = np.round(np.arange(0, 80e-6 + 1e-12, 0.5e-9), 13)
+    value = np.full(t.size, 0.35)
+    for at, (size, tau) in ((20e-6, first), (50e-6, second)):
+        after = t > at
+        value[after] += size * 1e-6 * np.exp(-(t[after] - at) / (tau * 1e-9))
+    return t, value
+
+
+@pytest.mark.parametrize("first, second", [((200, 10), (-100, 40)), ((-100, 40), (200, 10))])
+def test_edge_recovery_is_the_longest_return_to_the_band(first, second):
+    # 40 ns ln(100 / 30) = 48.2 ns against 10 ns ln(200 / 30) = 19.0 ns, in either order and of either sign
+    t, value = decay_record(first, second)
+    longest = waves.edge_recovery(t, value, [20e-6, 50e-6], 10e-6, 70e-6, 5e-6, 30e-6)
+    assert longest * 1e9 == pytest.approx(40 * math.log(100 / 30), abs=1.0)
+
+
+def test_edge_recovery_inside_the_band_is_zero():
+    t, value = decay_record((20, 10), (-25, 40))
+    assert waves.edge_recovery(t, value, [20e-6, 50e-6], 10e-6, 70e-6, 5e-6, 30e-6) == 0.0
+
+
+def test_edge_recovery_without_edge_raises():
+    t, value = decay_record((200, 10), (100, 40))
+    with pytest.raises(MeasureError, match="no edge between"):
+        waves.edge_recovery(t, value, [20e-6, 50e-6], 55e-6, 70e-6, 5e-6, 30e-6)
+
+
 # frequency figures
 
 def test_one_pole_gain_and_unity_crossing():
@@ -801,6 +830,7 @@ def test_follower_macro_prints_no_fine_bands(tmp_path):
     macro_record(tmp_path, {5: 40e-6})
     assert list(benches.follower_macro(tmp_path)) == [
         "settle_rise_us", "settle_fall_us", "settle_us", "error_high_mv", "error_low_mv", "clock_disturbance_uv",
+        "clock_recovery_ns",
     ]
 
 

@@ -38,6 +38,8 @@ is SystemVerilog under rtl/.
 
 | Subcircuit | File | Ports |
 |---|---|---|
+| scumble_macro | spice/macro.spice | VIN INN OUT HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK TEST_EN DONE PASS VDD VSS VDDD VSSD |
+| sequencer | build/flow/sequencer.cdl, written by the flow's OpenROAD (`write_cdl` with the kit's CDL) | above below clk done level pass ready test test_en window VDD VSS |
 | scumble | spice/scumble.spice | VIN INN OUT TEST LEVEL WINDOW ABOVE BELOW READY HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
 | scumble_core | spice/core.spice | INP INN OUT IB HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS |
 | scumble_input | spice/input_stage.spice | INP INN N1 N1D VBP VDD VSS |
@@ -50,27 +52,28 @@ is SystemVerilog under rtl/.
 | scumble_testpath | spice/testpath.spice | VIN INP INN OUT TEST LEVEL WINDOW ABOVE BELOW IB VDD VSS |
 | scumble_ladder | spice/ladder.spice | TEST T1 T2 T3 T4 T5 T6 VDD VSS |
 | scumble_comparator | spice/comparator.spice | INP INN OUTP EN IB VDD VSS |
-| scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS |
+| scumble_sequencer | spice/sequencer.spice, rtl/sequencer.sv | CLK TEST_EN READY ABOVE BELOW TEST LEVEL WINDOW DONE PASS VDD VSS (the RTL in d_cosim, for the benches of signoff/scumble.toml) |
 
 ## Pins
 
-The IP is scumble and the sequencer side by side; the hub wires the pins
-below. TEST, LEVEL, WINDOW, ABOVE, BELOW and READY join scumble to the
-sequencer and are not the hub's.
+The IP is the macro scumble_macro (spice/macro.spice): scumble and the
+sequencer's routed gates in one drawn cell. TEST, LEVEL, WINDOW, ABOVE, BELOW
+and READY join scumble to the sequencer inside it and are not the hub's.
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VIN | input, analog | 0.15 to 0.35 V | sensor input, passed to the amplifier's non-inverting input outside test |
-| INN | input, analog | 0.15 to 0.35 V | inverting input, tied to OUT as a follower |
-| OUT | output, analog | 0.15 to 0.35 V | amplifier output, 10 to 30 pF with HEAVY low, 30 to 100 pF with HEAVY high |
-| HEAVY | input, static | VDD or VSS | low for the normal mode, high for the heavy-load mode; held by a register |
-| TRIM0 to TRIM3 | input, static | VDD or VSS | offset trim magnitude, TRIM0 the least significant bit; held by a register |
-| TRIM4 | input, static | VDD or VSS | offset trim sign, high for a negative code; 00000 leaves the amplifier untrimmed |
-| TEST_EN | input, digital | VDD or VSS | self-test enable; low clears the sequencer at once |
-| CLK | input, digital | VDD or VSS | 32.768 kHz tester clock, needed only in the self-test |
-| DONE | output, digital | VDD or VSS | high when the self-test has finished, held until TEST_EN falls |
-| PASS | output, digital | VDD or VSS | self-test result, valid while DONE is high |
-| VDD, VSS | supply | 0.85 to 1.0 V | one supply for the amplifier, the bias, the test path and the sequencer |
+| Pin | Side | Direction | Level | Function |
+|---|---|---|---|---|
+| VIN | left | input, analog | 0.15 to 0.35 V | sensor input, passed to the amplifier's non-inverting input outside test |
+| INN | left | input, analog | 0.15 to 0.35 V | inverting input, tied to OUT as a follower |
+| OUT | left | output, analog | 0.15 to 0.35 V | amplifier output, 10 to 30 pF with HEAVY low, 30 to 100 pF with HEAVY high |
+| HEAVY | right | input, static | VDD or VSS | low for the normal mode, high for the heavy-load mode; held by a register |
+| TRIM0 to TRIM3 | right | input, static | VDD or VSS | offset trim magnitude, TRIM0 the least significant bit; held by a register |
+| TRIM4 | right | input, static | VDD or VSS | offset trim sign, high for a negative code; 00000 leaves the amplifier untrimmed |
+| CLK | right | input, digital | VDDD or VSSD | 32.768 kHz clock, needed only in the self-test; may run in use (section Integration) |
+| TEST_EN | right | input, digital | VDDD or VSSD | self-test enable; low clears the sequencer at once |
+| DONE | right | output, digital | VDDD or VSSD | high when the self-test has finished, held until TEST_EN falls |
+| PASS | right | output, digital | VDDD or VSSD | self-test result, valid while DONE is high |
+| VDD, VSS | bottom left | supply | 0.85 to 1.0 V | the amplifier, the bias and the test path |
+| VDDD, VSSD | right | supply | VDD and VSS | the sequencer alone; the hub joins them to VDD and VSS in its grid |
 
 Cm is 9.9 pF and Cp is 2.0 pF. They were chosen before the layout on a
 four-node model with the schematic's operating point and the pair's gm spread
@@ -191,7 +194,7 @@ its rule figures are in [Layout of the analog blocks](doc/layout.rst).
 |---|---|---|---|---|---|---|---|
 | scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
 | scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
-| scumble_testpath | testpath | 86.0 um x 37.7 um | 3,245 um2 | no violation | 143 devices and 12 ports match | 400 fF | [testpath.png](doc/testpath.png) |
+| scumble_testpath | testpath | 86.0 um x 40.7 um | 3,503 um2 | no violation | 143 devices and 12 ports match | 461 fF | [testpath.png](doc/testpath.png) |
 
 ## Set-up
 
