@@ -41,6 +41,8 @@ cw_pass pass 0 5f
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 220u
+* the simulator's own time for the run record
+rusage time
 let edges = vector(3)
 let edges[0] = 20u
 let edges[1] = 120u

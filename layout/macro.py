@@ -18,7 +18,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # floorplan, in um
-LEFT = 16.0         # analog channel and supply straps left of the core
+LEFT = 16.6         # analog channel and supply straps left of the core
 GAP = 12.0          # channel between the core and the sequencer
 UNDER = 5.0         # control lines under the sequencer
 ABOVE = 6.3         # channel between the core and the top row
@@ -28,8 +28,8 @@ PITCH = 0.6
 STRAP = 4.0         # supply straps on TopMetal2
 STRAP_GAP = 2.5     # TM2.b is 2.0
 
-# the analog pins' verticals in the left channel, right to left from the core
-LEFT_TRACKS = ["INP", "INN", "OUT", "IBCORE"]
+# verticals in the left channel, right to left from the core
+LEFT_TRACKS = ["INP", "INN", "OUT", "IBCORE", "HEAVY"]
 # verticals between the test path and the bias
 MIDDLE_TRACKS = ["IBTEST", "IBCORE", "READY", "TEST", "LEVEL", "BELOW", "WINDOW", "ABOVE"]
 # the sequencer's inner nets, and the core's control lines to the far side, in the channel beside the core
@@ -38,8 +38,10 @@ SIDE_CONTROL = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "HEAVY"]
 # each test path port's way out: the amplifier's nets left, the sequencer's right
 TESTPATH_EXITS = {"VIN": "left", "OUT": "left", "INP": "left", "INN": "left", "TEST": "right", "LEVEL": "right",
                   "WINDOW": "right", "ABOVE": "right", "BELOW": "right", "IB": "right"}
+# HEAVY leaves to the left and goes round above the core, because the way right runs under the bottom
+# plate of Cp, which is n1
 CORE_EXITS = {"INP": "left", "INN": "left", "OUT": "left", "IB": "left", "VDD": "left", "VSS": "left",
-              "HEAVY": "right", "TRIM0": "right", "TRIM1": "right", "TRIM2": "right", "TRIM3": "right",
+              "HEAVY": "left", "TRIM0": "right", "TRIM1": "right", "TRIM2": "right", "TRIM3": "right",
               "TRIM4": "right"}
 # the macro's nets of the blocks' ports
 CORE_NETS = {"IB": "IBCORE"}
@@ -155,7 +157,7 @@ def draw():
     left_x = {net: LEFT - 1.8 - PITCH * k for k, net in enumerate(LEFT_TRACKS)}
     middle_x = {net: path_right + 0.8 + PITCH * k for k, net in enumerate(MIDDLE_TRACKS)}
     side_x = {net: core_right + 0.8 + PITCH * k for k, net in enumerate(SIDE_CONTROL + SIDE_DIGITAL)}
-    above_y = {net: max(ch, UNDER + sh) + 0.6 + PITCH * k for k, net in enumerate(["IBCORE"] + SIDE_DIGITAL)}
+    above_y = {net: max(ch, UNDER + sh) + 0.6 + PITCH * k for k, net in enumerate(["IBCORE", "HEAVY"] + SIDE_DIGITAL)}
     under_y = {net: 0.6 + PITCH * k for k, net in enumerate(SIDE_CONTROL)}
     vdd_x, vss_x = 0.5 + STRAP / 2, 0.5 + STRAP + STRAP_GAP + STRAP / 2
     assert vss_x + STRAP / 2 + 0.5 < min(left_x.values()) - 0.5, "the supply straps leave room for the verticals"
@@ -171,11 +173,17 @@ def draw():
             end = side_x[name]
         d.hline("Metal4", x, end, y)
         ends[name] = (end, y)
-    for name in ("INP", "INN", "OUT", "IBCORE"):
+    for name in ("INP", "INN", "OUT", "IBCORE", "HEAVY"):
         x, y = ends[name]
         if name in ("INN", "OUT"):
             x = left_x[name]
         d.stack(x, y, "Metal4", "Metal5")
+    # HEAVY up the left channel and right above the core to its vertical beside the core
+    x, y = ends["HEAVY"]
+    d.vline("Metal5", x, y, above_y["HEAVY"])
+    d.stack(x, above_y["HEAVY"], "Metal4", "Metal5")
+    d.hline("Metal4", x, side_x["HEAVY"], above_y["HEAVY"])
+    ends["HEAVY"] = (side_x["HEAVY"], above_y["HEAVY"])
     for name in SIDE_CONTROL:
         x, y = ends[name]
         d.stack(x, y, "Metal4", "Metal5")

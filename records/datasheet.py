@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from records.runs import (RecordError, Simulation, command_figures, figures, rst_table, run_all, sampled,
-                          spec_rows)
+from records.runs import (RecordError, Simulation, analysis_seconds, command_figures, figures, rst_table, run_all,
+                          sampled, spec_rows)
 
 CONFIG = "signoff/scumble.toml"
 RUN = Path("build/signoff/scumble")
@@ -34,10 +34,14 @@ EXTRACTED = "extracted core, bias and test path"
 
 # the drawn blocks: configuration, cell, drawing
 DRAWN = [("core", "scumble_core", "core.png"), ("bias", "scumble_bias", "bias.png"),
-         ("testpath", "scumble_testpath", "testpath.png")]
+         ("testpath", "scumble_testpath", "testpath.png"), ("macro", "scumble_macro", "macro.png")]
 SIGNOFF = Path("build/signoff")
 
+MACRO_RUN = Path("build/signoff/macro")
+MACRO_COMMAND = "signoff run signoff/macro.toml"
+
 RECORDS = [
+    ("doc/selftest_gates.rst", "make selftest-gates", "the self-test with the sequencer's routed gates as transistors"),
     ("doc/model.rst", "make model", "the model's sensor record, noise fit and offset at each corner"),
     ("doc/crossings.rst", "make crossings", "the shortest benches at the crossings of supply, temperature and process, in both modes"),
     ("doc/mismatch.rst", "make mc", "offset, stability in both modes, idle power and trip points over mismatch samples"),
@@ -334,6 +338,63 @@ def full_scale_power(values):
     return " and ".join(f"{value:.2f} uW ({where})" for where, value in found)
 
 
+def macro_rows(run=MACRO_RUN):
+    """The macro's follower at each corner: 1% settling, OUT's clock disturbance and its return, the run's time."""
+    rows = []
+    for corner in CORNERS:
+        folder = run / "spec/follower_macro" / corner
+        printed = figures(folder)
+        missing = [n for n in ("settle_us", "clock_disturbance_uv", "clock_recovery_ns") if n not in printed]
+        if missing:
+            raise RecordError(f"{folder} prints no {', '.join(missing)}")
+        rows.append([CORNER_TEXT[corner], f"{printed['settle_us']:.1f}", f"{printed['clock_disturbance_uv']:+.0f}",
+                     f"{printed['clock_recovery_ns']:.1f}", f"{analysis_seconds(folder):.0f}"])
+    return rows
+
+
+def integration(run=MACRO_RUN):
+    """The integration section, from the macro's last signoff run."""
+    try:
+        size = command_figures(run / "spec/macro_size/tt")
+        width, height = size["width_um"], size["height_um"]
+    except KeyError as error:
+        raise RecordError(f"the macro_size bench printed no {error.args[0]}") from error
+    rows = macro_rows(run)
+    worst_uv = max((float(row[2]) for row in rows), key=abs)
+    worst_ns = max(float(row[3]) for row in rows)
+    text = ["Integration", "-----------", "",
+            f"The hub places one cell, scumble_macro, of {width:.1f} um x {height:.1f} um "
+            f"({width * height:,.0f} um2). The amplifier's pins VIN, INN and OUT lie on its left edge, beside the "
+            "core, and every digital pin on the right edge, on the sequencer's side. make layout writes its GDS "
+            "(build/layout/scumble_macro.gds) and Magic writes its abstract (build/layout/scumble_macro.lef, "
+            "``lef write -hide``), whose 17 PINs are the subcircuit's ports, with their direction and use. The "
+            "rest of the cell is obstruction, on every layer up to TopMetal2.", "",
+            "VDD and VSS are 4 um TopMetal2 straps at the bottom left and feed the amplifier, the bias and the "
+            "test path. VDDD and VSSD are the sequencer's own TopMetal2 ring at the right edge. The hub joins "
+            "VDDD to VDD and VSSD to VSS in its grid, outside the macro, so that the logic's switching current "
+            "does not flow in the amplifier's rails. The sequencer lies on a substrate region of its own "
+            "(DigiBnd), so VSSD and VSS are two nets in the layout as well.", "",
+            f"The follower_macro bench runs the extracted macro with the sequencer's gates as transistors at each "
+            "corner's supply, CLK at 32.768 kHz and TEST_EN low, as in use when the hub's always-on clock reaches "
+            "the pin. Both supply pairs are fed from one node behind 5 Ohm in each rail and 20 pF of the hub's "
+            "decoupling, which stands for the hub's grid. It steps the follower from 0.2 to 0.35 V and back at "
+            "20 pF (row follower_macro, at most 100 us) and prints OUT's largest departure at a clock edge in the "
+            "settled half of each hold and the time that OUT then takes back into 30 uV, the 0.02% band of the "
+            "step. The run time is ngspice's own analysis time of that corner's run, on one thread. Each line is "
+            f"one run of ``{MACRO_COMMAND}`` (verdict {verdict(run)}).", ""]
+    text += rst_table(["Corner", "1% settling (us)", "Clock disturbance (uV)", "Back within 30 uV (ns)",
+                       "Run time (s)"], rows)
+    text += [f"CLK may run in use. Each of its edges moves OUT by at most {abs(worst_uv):.0f} uV, and OUT is back "
+             f"within 30 uV after {worst_ns:.1f} ns at most, so a converter whose sample ends 10 ns or more "
+             "after a CLK edge does not see it. A converter that cannot keep clear of the edges should have CLK "
+             "held still outside the self-test. The disturbance is printed and not judged, and it stands for "
+             "this grid alone: C-only extraction gives the macro's rails no resistance and its substrate no "
+             "coupling.", "",
+             "The self-test with the sequencer's routed gates as transistors is the record of "
+             "``make selftest-gates`` in doc/selftest_gates.rst.", ""]
+    return text
+
+
 def main():
     import matplotlib
     matplotlib.use("Agg")
@@ -471,6 +532,7 @@ def main():
     text += rst_table(["Cell", "Area (um2)", "DRC", "LVS", "Wiring (fF)", "Run"], drawn_rows())
     for _, cell, png in DRAWN:
         text += [f".. image:: {png}", ""]
+    text += integration()
     tail = Path("records/datasheet_tail.rst").read_text().rstrip().splitlines()
     text += tail + ["", "Records", "-------", ""]
     text += rst_table(["Record", "Made by", "Content"],

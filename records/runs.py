@@ -97,6 +97,21 @@ def figures(folder):
     return found
 
 
+ANALYSIS_TIME = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})\s*$", re.M)
+
+
+def analysis_seconds(folder):
+    """ngspice's total analysis time of a run, from its run.log (the deck's rusage time)."""
+    path = Path(folder) / "run.log"
+    try:
+        found = {float(value) for value in ANALYSIS_TIME.findall(path.read_text(errors="replace"))}
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if len(found) != 1:
+        raise RecordError(f"{path} gives {len(found)} analysis times where one was expected")
+    return found.pop()
+
+
 def command_figures(folder):
     """Figures that a command bench printed as 'name = number' in its command.log."""
     path = Path(folder) / "command.log"

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from records import coverage, crossings, mismatch, selftest_ramp
-from records.runs import (RecordError, Simulation, applies, complaints, every_corner, figures, seed, spec_rows, summary,
+from records.runs import (RecordError, Simulation, analysis_seconds, applies, complaints, every_corner, figures, seed, spec_rows, summary,
                           worst)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,23 @@ def rows_config(tmp_path):
 
 
 # figures of a run
+
+def test_analysis_seconds_of_ngspice_log(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 2863\nTotal analysis time (seconds) = 148.25\n"
+                                      "Total analysis time (seconds) = 148.25\nsettle_us = 10.6\n")
+    assert analysis_seconds(tmp_path) == 148.25
+
+
+def test_analysis_seconds_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(RecordError, match="cannot read"):
+        analysis_seconds(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(RecordError, match="0 analysis times"):
+        analysis_seconds(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.5\n")
+    with pytest.raises(RecordError, match="2 analysis times"):
+        analysis_seconds(tmp_path)
+
 
 def test_figures_of_ngspice_log(tmp_path):
     assert figures(run_folder(tmp_path / "run")) == {"vos_mv": pytest.approx(-0.5104677704)}
