@@ -519,3 +519,71 @@ signoff/scumble.toml`` on the three drawn blocks.
        kit buffers from the kit's drawing.
      - signoff/bias.toml and signoff/testpath.toml; fault
        ladder_taps_swapped (LVS); every row of signoff/scumble.toml
+
+Review of the third version's plan
+----------------------------------
+
+The plan of the macro, scumble_macro, was reviewed by reading before it was
+built, against the specification, the plan, the earlier findings and the
+project as it stood. Findings 34 and 35 concern the symbol and the
+behavioural models of the macro, which are not built yet. Figures are from
+``signoff run signoff/macro.toml`` on the drawn macro, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The routed sequencer's GDS exists only in the flow bench's run
+       folder, which every run empties, and benches share no results, so
+       the macro's layout would find no sequencer in CI.
+     - serious
+     - ``make layout`` first makes build/flow/sequencer.cdl, which runs the
+       flow into build/flow and then OpenROAD's ``write_cdl``; the macro's
+       script reads 6_final.gds from there, and its configuration the gate
+       netlist. The flow bench still runs its own copy for its rows.
+     - the macro's DRC and LVS in ``make check`` on a clean clone (1723
+       devices and 17 ports match, no DRC violation)
+   * - 33
+     - ``lef write -hide`` would write no PIN, because the project labels
+       on text purpose and the kit's Magic rules take only pin-purpose
+       labels as ports.
+     - serious
+     - The macro's 17 pins are a metal shape, the same shape on pin purpose
+       and a label on pin purpose at the macro's edge; layout/lef.tcl sets
+       each port's direction and use before ``lef write -hide``.
+     - signoff's LEF check (17 pins, no metal outside a PIN or OBS);
+       tests/test_layout_macro.py, which requires the LEF's PIN names to be
+       exactly the subcircuit's ports
+   * - 36
+     - With C-only extraction the macro's rails have no resistance and its
+       substrate no coupling, so the sequencer's supply current in the
+       core's rails cannot be seen and the row passes wherever the supplies
+       are joined.
+     - moderate
+     - The sequencer has its own pins VDDD and VSSD on its own substrate
+       region (DigiBnd). The follower_macro bench feeds both pairs from one
+       node behind 5 Ohm in each rail with 20 pF of the hub's decoupling,
+       and prints OUT's largest move at a clock edge in the settled half of
+       each hold and the time back into 30 uV: +227, +149 and +347 uV, back
+       in 1.3, 1.8 and 1.1 ns at tt, slow and fast. The datasheet says that
+       CLK may run in use.
+     - follower_macro bench's printed clock_disturbance_uv and
+       clock_recovery_ns
+   * - 37
+     - The logic is about 1,450 transistors (121 cells, 30 flip-flops), so
+       the macro's runs and CI grow by more than the plan allowed.
+     - note
+     - The first run of the macro, with ngspice's default sparse solver,
+       had not finished the follower at any corner after 20 minutes. With
+       KLU the follower took 122, 160 and 123 s of ngspice's analysis time
+       at tt, slow and fast, and the whole ``signoff run
+       signoff/macro.toml`` 181 s (Design failures). The clean-clone CI
+       time is in the README's Sign-off section.
+     - the macro's run times; the CI wall time

@@ -347,3 +347,16 @@ A LEF with no pin directions
    script set the ports' class and use before it had one, which Magic
    took without a message. The script now selects the top cell first and
    fails if a port has no direction in its table.
+
+The macro's follower ran for more than 20 minutes at every corner
+   The first ``signoff run signoff/macro.toml`` simulated the extracted
+   macro, about 20,000 netlist lines with the sequencer's 1,450 transistors
+   and their wiring capacitances, with ngspice's default sparse solver. The
+   220 us of the follower_macro bench had not finished at any of the three
+   corners after 20 minutes, when the run was stopped; the same bench had
+   taken 2 to 5 minutes on the macro's schematic. With ngspice's KLU solver
+   (option klu in the macro's configuration, at the same reltol and gear
+   integration) the same run took 131 s at tt, and in the next ``signoff run
+   signoff/macro.toml`` 148 s at tt, 196 s at slow and 147 s at fast, with
+   the settling within 0.1 us of the schematic's. The gates stay
+   transistors and the clock runs at 32.768 kHz.

@@ -96,8 +96,8 @@ selftest-gates``.
    * - NUM_CORES
      - 2
 
-``make flow`` (build/flow) and ``signoff sim signoff/scumble.toml flow --corner
-tt`` (build/signoff/scumble.sim.flow) printed the same figures:
+With the pin sides of flow/pins.tcl, ``make flow`` (build/flow) and the flow
+bench of ``signoff run signoff/scumble.toml`` printed the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -114,19 +114,17 @@ tt`` (build/signoff/scumble.sim.flow) printed the same figures:
      - 0
      - at most 0
    * - Worst setup slack
-     - 6102.9863 ns
-     - 6103.2969 ns
-     - 6102.9863 ns
+     - 6102.9521 ns
+     - 6103.2842 ns
+     - 6102.9521 ns
      - at least 0 ns
    * - Worst hold slack
-     - 0.2637 ns
-     - 0.1114 ns
-     - 0.1114 ns
+     - 0.2680 ns
+     - 0.1131 ns
+     - 0.1131 ns
      - at least 0 ns
 
-The worst setup slack is that of the bound on ready into the reset
-synchroniser; the worst clocked path (done to its output) has 24413.19 ns at
-slow. The worst hold slack is between the two stages of the above
-synchroniser. The routed design holds 22 flip-flops, 5 clock buffers and 13
-buffers of timing repair among 96 cells besides fill, 1814 um2 in all. Each
-run took 1 min 55 s to 2 min 3 s of wall time.
+The routed design holds 121 cells besides fill: 30 flip-flops, 9 clock
+buffers and 2 clock inverters, 18 buffers of timing repair, 5 inverters and
+57 other gates, 2,368 um2 in all (the flow's 6_report.log). The run of
+``make flow`` timed here took 56 s of wall time.

@@ -367,8 +367,9 @@ def integration(run=MACRO_RUN):
             f"({width * height:,.0f} um2). The amplifier's pins VIN, INN and OUT lie on its left edge, beside the "
             "core, and every digital pin on the right edge, on the sequencer's side. make layout writes its GDS "
             "(build/layout/scumble_macro.gds) and Magic writes its abstract (build/layout/scumble_macro.lef, "
-            "``lef write -hide``), whose 17 PINs are the subcircuit's ports, with their direction and use. The "
-            "rest of the cell is obstruction, on every layer up to TopMetal2.", "",
+            "``lef write -hide``), whose 17 PINs are the subcircuit's ports, with their direction and use, and "
+            "whose obstructions cover the rest of its metal from GatPoly to TopMetal2. Each pin's shape is a "
+            "short stub at the edge; the supply pins are the ends of their straps.", "",
             "VDD and VSS are 4 um TopMetal2 straps at the bottom left and feed the amplifier, the bias and the "
             "test path. VDDD and VSSD are the sequencer's own TopMetal2 ring at the right edge. The hub joins "
             "VDDD to VDD and VSSD to VSS in its grid, outside the macro, so that the logic's switching current "

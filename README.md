@@ -116,7 +116,7 @@ own.
 | Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | extracted blocks | 155.2 nV/rtHz, 155.1 nV/rtHz | 167.5 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | extracted blocks | 10.6 us | 17.6 us (slow) | at most 100 us |
 | Follower 0.1% and 0.02% settling about OUT's rest | 20 pF | extracted blocks | 19.6 us, 30.8 us | 31.3 us, 45.7 us (slow) | printed only |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | extracted blocks | 0.001 mV, 0.002 mV | 0.026 mV (fast, 0.2 V) | printed only |
+| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | extracted blocks | 0.001 mV, 0.002 mV | 0.027 mV (fast, 0.2 V) | printed only |
 | Settled to the input after the supply ramp | 1 us, 1 ms ramp | extracted blocks | 10.9 us, 0 us | 10.9 us (tt, 1 us) | at most 200 us |
 | Self-test PASS | whole circuit with the sequencer | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
@@ -129,7 +129,7 @@ own.
 | Sequencer reset test, unknown outputs | three clears | RTL | 0 | | at most 0 |
 | Sequencer routed, router violations | kit's OpenROAD flow | routed sequencer | 0 | | at most 0 |
 | Sequencer worst setup slack | slow and fast Liberty, 5% derate | routed sequencer | | 6103 ns | at least 0 ns |
-| Sequencer worst hold slack | slow and fast Liberty, 5% derate | routed sequencer | | 0.112 ns | at least 0 ns |
+| Sequencer worst hold slack | slow and fast Liberty, 5% derate | routed sequencer | | 0.113 ns | at least 0 ns |
 
 | Heavy-mode figure (own rows) | Conditions | Netlist | Typical | Worst corner | Limit |
 |---|---|---|---|---|---|
@@ -186,7 +186,8 @@ table of every loopgain run in both modes.
 
 Each analog block is drawn by a short gdstk script under layout/ and signed
 off alone by `signoff run signoff/NAME.toml`, each of which ended with
-SIGNOFF PASS. The sizes are the bounding boxes; DRC is the kit's deck without
+SIGNOFF PASS. The macro places them with the sequencer's routed gates
+(section Integration). The sizes are the bounding boxes; DRC is the kit's deck without
 its density and antenna rules. The placement of each block, its matching and
 its rule figures are in [Layout of the analog blocks](doc/layout.rst).
 
@@ -195,6 +196,59 @@ its rule figures are in [Layout of the analog blocks](doc/layout.rst).
 | scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
 | scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
 | scumble_testpath | testpath | 86.0 um x 40.7 um | 3,503 um2 | no violation | 143 devices and 12 ports match | 461 fF | [testpath.png](doc/testpath.png) |
+| scumble_macro | macro | 365.4 um x 208.5 um | 76,199 um2 | no violation | 1723 devices and 17 ports match | 4,273 fF | [macro.png](doc/macro.png) |
+
+## Integration
+
+The hub places one cell, scumble_macro, of 365.4 um x 208.5 um (76,199 um2,
+at most 0.12 mm2; sides 1.75 to 1, at most 2 to 1). layout/macro.py places
+the core, the bias, the test path and the flow's routed sequencer
+(build/flow, made first by `make layout`), joins them with straps in
+channels between the blocks, and labels the 17 pins on the macro's edge on
+pin purpose. The amplifier's pins VIN, INN and OUT lie on the left edge
+beside the core; CLK, TEST_EN, DONE, PASS, HEAVY and TRIM0 to TRIM4 on the
+right edge, on the sequencer's side. Magic writes the abstract,
+build/layout/scumble_macro.lef (`lef write -hide`), with the 17 PINs, their
+direction and use, and the rest of the cell as obstruction; neither the GDS
+nor the LEF is committed.
+
+![scumble_macro](doc/macro.png)
+
+VDD and VSS are 4 um TopMetal2 straps that leave the macro at the bottom
+left and feed the amplifier, the bias and the test path. VDDD and VSSD are
+the sequencer's own TopMetal2 ring, brought out at the right edge. The hub
+joins VDDD to VDD and VSSD to VSS in its grid, outside the macro, so that
+the logic's switching current does not flow in the amplifier's rails. The
+sequencer lies on a substrate region of its own (the kit's DigiBnd layer),
+so VSSD and VSS are two nets in the layout too. No digital line crosses the
+plates of n1: HEAVY leaves the core to the left and goes round above it.
+
+`signoff run signoff/macro.toml` signs the macro off alone: DRC, LVS of the
+flattened layout against spice/macro.spice with every block's SPICE, the
+flow's gate netlist (build/flow/sequencer.cdl) and the kit's standard
+cells, C-only extraction, signoff's LEF check, the area and aspect rows and
+the row follower_macro. Its bench runs the extracted macro with the
+sequencer's 1,450 gate transistors at each corner's supply, CLK at
+32.768 kHz and TEST_EN low, as in use when the hub's always-on clock reaches
+the pin. Both supply pairs are fed from one node behind 5 Ohm in each rail
+with 20 pF of the hub's decoupling, which stands for the hub's grid. The
+run ended with SIGNOFF PASS in 181 s, and LVS caught the planted fault
+done_pass_swapped.
+
+| Corner | 1% settling, 20 pF (at most 100 us) | OUT's largest move at a CLK edge | Back within 30 uV | Run time (ngspice) |
+|---|---|---|---|---|
+| tt, 0.9 V, 27 C | 10.6 us | +227 uV | 1.3 ns | 122 s |
+| slow, 0.85 V, 0 C | 17.6 us | +149 uV | 1.8 ns | 160 s |
+| fast, 1.0 V, 70 C | 6.0 us | +347 uV | 1.1 ns | 123 s |
+
+CLK may run in use. Each edge moves OUT by at most 0.35 mV for about 2 ns,
+so a converter whose sample ends 10 ns or more after a CLK edge does not see
+it; one that cannot keep clear of the edges should have CLK held still
+outside the self-test. The disturbance is printed and not judged, and it
+holds for this model of the grid alone: C-only extraction gives the macro's
+rails no resistance and its substrate no coupling. The self-test on the
+routed gates as transistors is the record of `make selftest-gates`, in
+[Self-test on the routed gates](doc/selftest_gates.rst).
 
 ## Set-up
 
@@ -219,10 +273,11 @@ signoff/scumble.limits.toml.
 | make coverage | the openloop, follower and selftest benches at tt with Cm and Cp 1, 3, 10 and 30 times larger, each scale in a copy of the project under build/coverage, into doc/selftest_coverage.rst |
 | make logic | the sequencer's self-checking bench and reset test in Icarus, into build/logic/ |
 | make flow | the sequencer through the stock OpenROAD flow into build/flow/, timed at slow and fast (`python -m flow.bench`) |
-| make rules | LU.b and the wide-metal spacing rules measured on each drawn cell in build/layout/ by `python -m layout.rules` |
+| make rules | LU.b and the wide-metal spacing rules measured on the core, the bias and the test path in build/layout/ by `python -m layout.rules`; not run on the macro, whose own shapes are straps, vias and pins |
 | make test | pytest on the model, the gm/ID tables, the measurements, the layout scripts, the rule and size scripts, the logic benches' parser and the flow's report parsing |
-| make check | the venv, the gm/ID tables, the sequencer build, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (core.toml, bias.toml, testpath.toml and scumble.toml) |
-| make layout | draws the core, the bias and the test path into build/layout/ and doc/core.png, doc/bias.png and doc/testpath.png (layout/core.py, layout/bias.py, layout/testpath.py), then extracts each with `signoff extract` |
+| make check | the venv, the gm/ID tables, the sequencer build, the flow, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (bias.toml, core.toml, macro.toml, scumble.toml and testpath.toml) |
+| make layout | runs the flow into build/flow/ and writes the routed sequencer's gate netlist, build/flow/sequencer.cdl (OpenROAD's `write_cdl`); draws the core, the bias, the test path and the macro into build/layout/ and doc/core.png, doc/bias.png, doc/testpath.png and doc/macro.png (layout/core.py, layout/bias.py, layout/testpath.py, layout/macro.py); extracts each with `signoff extract`; then make lef |
+| make lef | the macro's LEF from its GDS by Magic, build/layout/scumble_macro.lef (layout/lef.tcl) |
 | make model | settling_model and noise at tt, slow and fast, 200 offset samples and 200 trim samples, then the model's sensor record with the raw and the trimmed offset, into doc/model.rst and doc/model.png (`python -m model.record`) |
 | make datasheet | doc/datasheet.rst and its plots from the last `signoff run signoff/scumble.toml` of make check and the records in doc/, with idle runs at slow and fast (`python -m records.datasheet`) |
 
@@ -237,7 +292,8 @@ The tools that the project needs are not installed by it:
 | KLayout's Python, named by PYTHON_EXE | the kit's PCells in make layout |
 | IHP SG13G2 under PDK_ROOT | models, standard-cell SPICE and Liberty, PCells |
 | OpenROAD-flow-scripts under FLOW_HOME, with its ihp-sg13g2 platform | make flow and the flow bench |
-| OpenROAD 26Q2, Yosys 0.69 with read_slang, KLayout 0.30 | the flow's tools |
+| OpenROAD 26Q2, Yosys 0.69 with read_slang, KLayout 0.30 | the flow's tools; OpenROAD's `write_cdl` writes the macro's gate netlist |
+| Magic 8.3 with the kit's magicrc | the macro's LEF (make lef) |
 
 ## Heavy-load mode
 
@@ -323,7 +379,9 @@ the settling to OUT's level at the end of the hold.
 the tt, slow and fast corners on the extracted netlists of the three analog
 blocks. `signoff run signoff/core.toml`, `signoff/bias.toml` and
 `signoff/testpath.toml` sign off each drawn block with the kit's DRC deck,
-LVS against its schematic, C-only extraction and its own rows. Only a last line of SIGNOFF PASS
+LVS against its schematic, C-only extraction and its own rows, and
+`signoff run signoff/macro.toml` the macro with its LEF (section
+Integration). Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which lists each row not yet met and each part of the
 specification not yet built, with its reason, and which CI prints. It is
@@ -345,6 +403,9 @@ most 2) to its DC gain. signoff/bias.toml judges IBCORE into a diode sized
 as the core's master, within the design range of 110 to 480 nA, and READY
 above 0.9 VDD, 100 us after a 1 us supply ramp. signoff/testpath.toml judges
 each comparator's trip point within 10 mV of its reference in both windows.
+signoff/macro.toml judges follower_macro (the follower's 1% settling at
+20 pF on the extracted macro with the clock running, at most 100 us at every
+corner), macro_area (at most 120,000 um2) and macro_aspect (at most 2).
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
 of the project, rebuilds and reruns the named check on, at every corner:
@@ -358,6 +419,7 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | pass_last_reading | scumble | PASS taken from the sequencer's last reading alone | logic_bench row |
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
 | ladder_taps_swapped | testpath | the ladder's taps T2 and T3 wired to each other's tracks in the layout, so the level select reads 24/90 of VDD and the upper window 20/90 | LVS |
+| done_pass_swapped | macro | the DONE and PASS pin labels exchanged at the macro's edge | LVS |
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty
@@ -393,7 +455,8 @@ was not applicable there; in the project's own tree it passed.
 - [Self-test coverage of a slow amplifier](doc/selftest_coverage.rst): the self-test of an amplifier made slow by larger Cm and Cp, generated by `make coverage`.
 - [Model record](doc/model.rst) and its [figure](doc/model.png): the model against the transistors, the noise fit, the offset and the sensor record, generated by `make model`.
 - [Datasheet](doc/datasheet.rst): the datasheet with its plots ([open loop](doc/datasheet_openloop.png), [follower](doc/datasheet_follower.png), [noise](doc/datasheet_noise.png), [offset](doc/datasheet_offset.png)), the model figure and the drawings, generated by `make datasheet`.
-- Drawings of the [core](doc/core.png), the [bias](doc/bias.png) and the [test path](doc/testpath.png): written by `make layout`.
+- Drawings of the [core](doc/core.png), the [bias](doc/bias.png), the [test path](doc/testpath.png) and the [macro](doc/macro.png): written by `make layout`.
+- [Self-test on the routed gates](doc/selftest_gates.rst): the self-test with the sequencer's routed gates as transistors, generated by `make selftest-gates`.
 - [gm/ID curves](doc/gmid.png): regenerated by `make doc/gmid.png`.
 
 The crossing, mismatch, slow-ramp and model records were last made before
