@@ -184,11 +184,63 @@ def drawn_report(folder, config, cell, lvs=True):
     (folder / config / "report.json").write_text(json.dumps(report))
 
 
+def macro_run(folder, printed, seconds="121.7"):
+    for corner in datasheet.CORNERS:
+        run = folder / "spec/follower_macro" / corner
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+        (run / "post.log").write_text(printed[corner])
+
+
+MACRO_PRINTED = {
+    "tt": "settle_us = 10.61\nclock_disturbance_uv = 227.2\nclock_recovery_ns = 1.32\n",
+    "slow": "settle_us = 17.62\nclock_disturbance_uv = -148.7\nclock_recovery_ns = 1.84\n",
+    "fast": "settle_us = 5.96\nclock_disturbance_uv = 346.8\nclock_recovery_ns = 1.11\n",
+}
+
+
+def test_macro_rows_read_each_corner(tmp_path):
+    macro_run(tmp_path, MACRO_PRINTED)
+    rows = datasheet.macro_rows(tmp_path)
+    assert [row[1:] for row in rows] == [["10.6", "+227", "1.3", "122"], ["17.6", "-149", "1.8", "122"],
+                                         ["6.0", "+347", "1.1", "122"]]
+
+
+def test_macro_rows_without_a_figure_or_a_time_fail(tmp_path):
+    printed = dict(MACRO_PRINTED, slow="settle_us = 17.62\nclock_disturbance_uv = -148.7\n")
+    macro_run(tmp_path / "a", printed)
+    with pytest.raises(RecordError, match="clock_recovery_ns"):
+        datasheet.macro_rows(tmp_path / "a")
+    macro_run(tmp_path / "b", MACRO_PRINTED, seconds="soon")
+    with pytest.raises(RecordError, match="analysis times"):
+        datasheet.macro_rows(tmp_path / "b")
+
+
+@pytest.mark.parametrize("slow_uv, expected", [(-148.7, "347 uV"), (-412.0, "412 uV")])
+def test_integration_names_the_worst_disturbance(tmp_path, slow_uv, expected):
+    printed = dict(MACRO_PRINTED, slow=f"settle_us = 17.62\nclock_disturbance_uv = {slow_uv}\nclock_recovery_ns = 1.84\n")
+    macro_run(tmp_path, printed)
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "PASS"}))
+    (tmp_path / "spec/macro_size/tt").mkdir(parents=True)
+    (tmp_path / "spec/macro_size/tt/command.log").write_text("width_um = 365.400\nheight_um = 208.535\n")
+    text = "\n".join(datasheet.integration(tmp_path))
+    assert "365.4 um x 208.5 um (76,199 um2)" in text
+    assert f"at most {expected}" in text and "after 1.8 ns at most" in text
+
+
+def test_integration_without_the_size_fails(tmp_path):
+    macro_run(tmp_path, MACRO_PRINTED)
+    (tmp_path / "spec/macro_size/tt").mkdir(parents=True)
+    (tmp_path / "spec/macro_size/tt/command.log").write_text("width_um = 365.400\n")
+    with pytest.raises(RecordError, match="height_um"):
+        datasheet.integration(tmp_path)
+
+
 def test_drawn_rows_read_each_block(tmp_path):
     for config, cell, _ in datasheet.DRAWN:
         drawn_report(tmp_path, config, cell)
     rows = datasheet.drawn_rows(tmp_path)
-    assert [row[0] for row in rows] == ["scumble_core", "scumble_bias", "scumble_testpath"]
+    assert [row[0] for row in rows] == ["scumble_core", "scumble_bias", "scumble_testpath", "scumble_macro"]
     assert rows[1][1:5] == ["1,234", "pass: no violation", "pass: 12 devices and 6 ports match", "57"]
     assert rows[2][5] == "``signoff run signoff/testpath.toml`` (PASS)"
 
