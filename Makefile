@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/layout/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest selftest-ramp coverage logic flow rules layout model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules layout model datasheet test check clean
 
 all: sim
 
@@ -66,6 +66,11 @@ $(SEQUENCER_CDL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc | $(PY)
 	$(MAKE) flow
 	CDL_ODB=build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb CDL_MASTERS=$(STDCELL_CDL) CDL_OUT=$@ \
 		openroad -no_init -no_splash -exit -threads 1 flow/write_cdl.tcl > build/flow/write_cdl.log 2>&1
+
+# the self-test with the sequencer's gates as transistors, at tt, slow and fast, into doc/selftest_gates.rst;
+# outside CI, three simulations at a time
+selftest-gates: $(PY) $(SEQUENCER_CDL)
+	$(PY) -m records.selftest_gates
 
 selftest-ramp: $(PY) $(GDS) build/rtl/sequencer.vvp
 	$(PY) -m records.selftest_ramp
