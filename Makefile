@@ -68,6 +68,11 @@ $(SEQUENCER_CDL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/pins.t
 	CDL_ODB=build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb CDL_MASTERS=$(STDCELL_CDL) CDL_OUT=$@ \
 		openroad -no_init -no_splash -exit -threads 1 flow/write_cdl.tcl > build/flow/write_cdl.log 2>&1
 
+# the self-test with the sequencer's gates as transistors, at tt, slow and fast, into doc/selftest_gates.rst;
+# outside CI, three simulations at a time
+selftest-gates: $(PY) $(SEQUENCER_CDL)
+	$(PY) -m records.selftest_gates
+
 selftest-ramp: $(PY) $(GDS) build/rtl/sequencer.vvp
 	$(PY) -m records.selftest_ramp
 
