@@ -48,6 +48,8 @@ save vdd clk test_en ready done pass xdut.test xdut.level xdut.window xdut.above
 option maxord=$&tran_max_order
 * DONE rises at cycle 35 after TEST_EN, near 1.08 ms
 tran 0.2u $&tran_stop 0 $&tran_max_step
+* the simulator's own time for the run record
+rusage time
 meas tran supply find v(vdd) at=$&supply_at
 wrdata selftest.txt v(vdd) v(clk) v(test_en) v(ready) v(done) v(pass)
 .endc

@@ -587,3 +587,21 @@ another run.
        signoff/macro.toml`` 181 s (Design failures). The clean-clone CI
        time is in the README's Sign-off section.
      - the macro's run times; the CI wall time
+   * - 38
+     - A trial run of the routed sequencer's gates alone in ngspice stopped
+       with "timestep too small" once the state machine ran at ss, 0.85 V
+       and 0 C, under every option set tried, so the self-test on
+       transistor-level gates might not run.
+     - serious
+     - The macro's first row is the follower with the clock running and
+       TEST_EN low. ``make selftest-gates`` records the self-test on the
+       macro's schematic, failures too: with the configuration's options
+       it stops at every corner, because the kit's PSP model returns NaN
+       once Newton's iterates run away in a switching gate. With 0.1 ns
+       edges on CLK and TEST_EN and backward Euler it passed at every
+       corner on the schematic with ngspice's sparse solver, and on the
+       extracted macro with KLU (``signoff sim signoff/macro.toml
+       selftest_macro --corner C --at edge=0.1n --at max_order=1``, 35
+       cycles at tt, slow and fast, near 25 minutes each), so the row
+       selftest_macro was added with those settings.
+     - row selftest_macro; the record of ``make selftest-gates``

@@ -360,3 +360,16 @@ The macro's follower ran for more than 20 minutes at every corner
    signoff/macro.toml`` 148 s at tt, 196 s at slow and 147 s at fast, with
    the settling within 0.1 us of the schematic's. The gates stay
    transistors and the clock runs at 32.768 kHz.
+
+The self-test on the routed gates stopped at every corner
+   The selftest_macro bench, the self-test on the macro with the
+   sequencer's gates as transistors, stopped with "timestep too small" at
+   every corner with the configuration's options: in the supply ramp at
+   slow, on a CLK edge near 71 us at tt and fast. In a switching gate
+   Newton's iterates ran away until the kit's PSP model returned NaN, and
+   no shorter step recovered. Eight attempts at slow, one setting each,
+   are listed in the Self-test on the routed gates record; 0.1 ns edges on
+   CLK and TEST_EN together with backward Euler ran, and neither alone did.
+   With those settings the extracted macro passes at every corner with
+   KLU, and the row selftest_macro uses them. With KLU the schematic still
+   stops at tt, at 440 us, where the sparse solver had run to the end.

@@ -352,6 +352,21 @@ def macro_rows(run=MACRO_RUN):
     return rows
 
 
+def selftest_rows(run=MACRO_RUN):
+    """The row selftest_macro at each corner: DONE and PASS cycles and the run's time."""
+    rows = []
+    for corner in CORNERS:
+        folders = sorted((run / "spec/selftest_macro").glob(f"{corner}_*"))
+        if len(folders) != 1:
+            raise RecordError(f"{run}/spec/selftest_macro holds {len(folders)} runs at {corner} where one was expected")
+        printed = figures(folders[0])
+        if "pass_cycles" not in printed or "done_cycles" not in printed:
+            raise RecordError(f"{folders[0]} prints no DONE and PASS cycles")
+        rows.append([CORNER_TEXT[corner], f"{printed['done_cycles']:.0f}", f"{printed['pass_cycles']:.0f}",
+                     f"{analysis_seconds(folders[0]):.0f}"])
+    return rows
+
+
 def integration(run=MACRO_RUN):
     """The integration section, from the macro's last signoff run."""
     try:
@@ -391,8 +406,14 @@ def integration(run=MACRO_RUN):
              "held still outside the self-test. The disturbance is printed and not judged, and it stands for "
              "this grid alone: C-only extraction gives the macro's rails no resistance and its substrate no "
              "coupling.", "",
-             "The self-test with the sequencer's routed gates as transistors is the record of "
-             "``make selftest-gates`` in doc/selftest_gates.rst.", ""]
+             "The row selftest_macro runs the self-test on the same extracted macro with the sequencer's gates as "
+             "transistors at each corner: TEST_EN rises 20 us after a 1 us supply ramp and PASS must rise within "
+             "64 clock cycles. With the configuration's options alone ngspice stops in the switching of the "
+             "gates; the bench runs with 0.1 ns edges on CLK and TEST_EN and with backward Euler at the same "
+             "tolerances. ``make selftest-gates`` records the self-test on the macro's schematic with both sets "
+             f"of settings, failures too, in doc/selftest_gates.rst. Each line is one run of ``{MACRO_COMMAND}``.",
+             ""]
+    text += rst_table(["Corner", "DONE (cycles)", "PASS (cycles)", "Run time (s)"], selftest_rows(run))
     return text
 
 

@@ -192,6 +192,29 @@ def macro_run(folder, printed, seconds="121.7"):
         (run / "post.log").write_text(printed[corner])
 
 
+def selftest_run(folder, pass_cycles=(35, 35, 35)):
+    for corner, cycles in zip(datasheet.CORNERS, pass_cycles):
+        run = folder / "spec/selftest_macro" / f"{corner}_edge_0.1n_max_order_1.0"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("Total analysis time (seconds) = 1480.2\n")
+        (run / "post.log").write_text(f"done_cycles = 35\npass_cycles = {cycles}\n")
+
+
+def test_selftest_rows_read_each_corner(tmp_path):
+    selftest_run(tmp_path, (35, 36, 37))
+    assert [row[1:] for row in datasheet.selftest_rows(tmp_path)] == [["35", "35", "1480"], ["35", "36", "1480"],
+                                                                       ["35", "37", "1480"]]
+
+
+def test_selftest_rows_without_a_corner_or_a_pass_fail(tmp_path):
+    with pytest.raises(RecordError, match="0 runs at tt"):
+        datasheet.selftest_rows(tmp_path)
+    selftest_run(tmp_path)
+    (tmp_path / "spec/selftest_macro/slow_edge_0.1n_max_order_1.0/post.log").write_text("done_cycles = 35\n")
+    with pytest.raises(RecordError, match="DONE and PASS"):
+        datasheet.selftest_rows(tmp_path)
+
+
 MACRO_PRINTED = {
     "tt": "settle_us = 10.61\nclock_disturbance_uv = 227.2\nclock_recovery_ns = 1.32\n",
     "slow": "settle_us = 17.62\nclock_disturbance_uv = -148.7\nclock_recovery_ns = 1.84\n",
@@ -220,6 +243,7 @@ def test_macro_rows_without_a_figure_or_a_time_fail(tmp_path):
 def test_integration_names_the_worst_disturbance(tmp_path, slow_uv, expected):
     printed = dict(MACRO_PRINTED, slow=f"settle_us = 17.62\nclock_disturbance_uv = {slow_uv}\nclock_recovery_ns = 1.84\n")
     macro_run(tmp_path, printed)
+    selftest_run(tmp_path)
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "PASS"}))
     (tmp_path / "spec/macro_size/tt").mkdir(parents=True)
     (tmp_path / "spec/macro_size/tt/command.log").write_text("width_um = 365.400\nheight_um = 208.535\n")

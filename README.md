@@ -227,13 +227,14 @@ plates of n1: HEAVY leaves the core to the left and goes round above it.
 flattened layout against spice/macro.spice with every block's SPICE, the
 flow's gate netlist (build/flow/sequencer.cdl) and the kit's standard
 cells, C-only extraction, signoff's LEF check, the area and aspect rows and
-the row follower_macro. Its bench runs the extracted macro with the
-sequencer's 1,450 gate transistors at each corner's supply, CLK at
-32.768 kHz and TEST_EN low, as in use when the hub's always-on clock reaches
-the pin. Both supply pairs are fed from one node behind 5 Ohm in each rail
-with 20 pF of the hub's decoupling, which stands for the hub's grid. The
-run ended with SIGNOFF PASS in 181 s, and LVS caught the planted fault
-done_pass_swapped.
+the rows follower_macro and selftest_macro. The follower's bench runs the
+extracted macro with the sequencer's 1,450 gate transistors at each
+corner's supply, CLK at 32.768 kHz and TEST_EN low, as in use when the
+hub's always-on clock reaches the pin. Both supply pairs are fed from one
+node behind 5 Ohm in each rail with 20 pF of the hub's decoupling, which
+stands for the hub's grid. The figures below are from the macro's run
+before the row selftest_macro was written, which ended with SIGNOFF PASS in
+181 s; LVS caught the planted fault done_pass_swapped.
 
 | Corner | 1% settling, 20 pF (at most 100 us) | OUT's largest move at a CLK edge | Back within 30 uV | Run time (ngspice) |
 |---|---|---|---|---|
@@ -246,9 +247,23 @@ so a converter whose sample ends 10 ns or more after a CLK edge does not see
 it; one that cannot keep clear of the edges should have CLK held still
 outside the self-test. The disturbance is printed and not judged, and it
 holds for this model of the grid alone: C-only extraction gives the macro's
-rails no resistance and its substrate no coupling. The self-test on the
-routed gates as transistors is the record of `make selftest-gates`, in
-[Self-test on the routed gates](doc/selftest_gates.rst).
+rails no resistance and its substrate no coupling. 
+The row selftest_macro runs the self-test on the same extracted macro with
+the sequencer's gates as transistors: TEST_EN rises 20 us after a 1 us
+supply ramp, and PASS must rise within 64 clock cycles at every corner. With
+the configuration's options alone ngspice stops with "timestep too small"
+when the gates switch, at every corner (the kit's PSP model returns NaN
+once Newton's iterates run away, and no retry recovers). The row's bench
+therefore runs with 0.1 ns edges on CLK and TEST_EN and backward Euler, at
+the configuration's tolerances. `signoff sim signoff/macro.toml
+selftest_macro --corner C --at edge=0.1n --at max_order=1` gave DONE and
+PASS 35 cycles after TEST_EN at tt, slow and fast, in 1,525, 1,512 and
+1,511 s of wall time with the three corners side by side. `make
+selftest-gates` records the self-test on the macro's schematic with both
+sets of settings, failures too, in
+[Self-test on the routed gates](doc/selftest_gates.rst): with KLU the
+schematic passes at slow and fast with the second settings and stops at
+440 us at tt.
 
 ## Set-up
 
@@ -269,6 +284,7 @@ signoff/scumble.limits.toml.
 | make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin, gain margin and ringing at 30 pF and, with HEAVY high, at 100 pF (vcm 0.15 V and 0.35 V), of the idle power in both modes and of the trip points of both comparators in both windows |
 | make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, in both modes, into doc/crossings.rst |
 | make selftest | the whole circuit with the sequencer through d_cosim, in the three self-test cases of the rows selftest, selftest_enable_at_start and selftest_feedback_switch |
+| make selftest-gates | the self-test on the macro with the sequencer's routed gates as transistors, at tt, slow and fast, with the configuration's options and with 0.1 ns tester edges and backward Euler, into doc/selftest_gates.rst |
 | make selftest-ramp | the self-test on a 10 ms supply ramp with TEST_EN high from time zero, at tt and slow, into doc/selftest_ramp.rst |
 | make coverage | the openloop, follower and selftest benches at tt with Cm and Cp 1, 3, 10 and 30 times larger, each scale in a copy of the project under build/coverage, into doc/selftest_coverage.rst |
 | make logic | the sequencer's self-checking bench and reset test in Icarus, into build/logic/ |
@@ -405,7 +421,9 @@ above 0.9 VDD, 100 us after a 1 us supply ramp. signoff/testpath.toml judges
 each comparator's trip point within 10 mV of its reference in both windows.
 signoff/macro.toml judges follower_macro (the follower's 1% settling at
 20 pF on the extracted macro with the clock running, at most 100 us at every
-corner), macro_area (at most 120,000 um2) and macro_aspect (at most 2).
+corner), selftest_macro (PASS within 64 cycles on the extracted macro with
+the sequencer's gates as transistors), macro_area (at most 120,000 um2) and
+macro_aspect (at most 2).
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
 of the project, rebuilds and reruns the named check on, at every corner:
