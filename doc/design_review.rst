@@ -584,8 +584,10 @@ another run.
        had not finished the follower at any corner after 20 minutes. With
        KLU the follower took 122, 160 and 123 s of ngspice's analysis time
        at tt, slow and fast, and the whole ``signoff run
-       signoff/macro.toml`` 181 s (Design failures). The clean-clone CI
-       time is in the README's Sign-off section.
+       signoff/macro.toml`` 181 s (Design failures). With the row
+       selftest_macro, whose three corners took near 26.5 minutes each,
+       the clean-clone ``.ci/run`` took 3120 s, against 1515 s before the
+       macro (README, section Sign-off; Design failures).
      - the macro's run times; the CI wall time
    * - 38
      - A trial run of the routed sequencer's gates alone in ngspice stopped

@@ -373,3 +373,16 @@ The self-test on the routed gates stopped at every corner
    With those settings the extracted macro passes at every corner with
    KLU, and the row selftest_macro uses them. With KLU the schematic still
    stops at tt, at 440 us, where the sparse solver had run to the end.
+
+CI past 30 minutes
+   With the macro's configuration, the clean-clone ``.ci/run`` took 3120 s,
+   against 1515 s before. The macro's rows took 1604 s of it: the three
+   corners of selftest_macro run side by side, each the 1.2 ms of the
+   self-test on the extracted macro with the sequencer's 1,450 gate
+   transistors, 1,585 to 1,592 s of ngspice's time. KLU is already in use
+   (the follower took more than 20 minutes at each corner without it), and
+   the self-test's length is set by its 35 cycles of the 32.768 kHz clock,
+   which the row keeps, with the gates as transistors. What was not tried:
+   the self-test bench's first 20 us before TEST_EN and its 0.12 ms after
+   DONE could be cut, near a tenth of the run. The run stays well inside
+   CI's limit, and every configuration ended with SIGNOFF PASS.

@@ -283,3 +283,75 @@ is SIGNOFF PASS, with the planted fault ladder_taps_swapped caught by LVS.
      - 0.46 and 0.44 mV at tt, 0.26 and 0.24 mV at slow, 1.03 and 1.01 mV at fast
    * - ``make rules``
      - LU.b 4.90 um at worst (at most 20 um); Metal1 0.37 um beside a line wider than 0.3 um (at least 0.22 um); no Metal2 pair over a run above 1 um, no Metal3 line wider than 0.39 um
+
+Macro
+-----
+
+layout/macro.py places the three drawn blocks and the flow's routed
+sequencer (build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds) in one
+cell, scumble_macro, of 365.4 um x 208.5 um, and joins them with straps. It
+reads each block's port labels from its GDS, runs each port out to a channel
+beside the blocks and holds no router: every net has its own track, Metal4
+across and Metal5 up and down, with stacked vias where they meet. The blocks
+keep their own layers below: the core's Metal1 to TopMetal1, the bias's
+Metal1 and Metal2, the test path's Metal1 to Metal3, and the sequencer's
+Metal1 to TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Placement
+   * - core
+     - at the bottom left, with a 16.6 um channel on its left for the analog tracks and the supply straps
+   * - sequencer
+     - right of the core across a 12 um channel, 5 um above the bottom edge; its pins to the blocks on its left edge and the hub's on its right (flow/pins.tcl)
+   * - test path and bias
+     - side by side above the core and the channel over it, 7 um apart
+   * - core's ports
+     - their Metal4 tracks run out to the core's left edge (INP, INN, OUT, IB, VDD, VSS, HEAVY) or right edge (TRIM0 to TRIM4); HEAVY goes round above the core, because the way right runs under the Metal5 plate of Cp, which is n1
+   * - test path's ports
+     - Metal2 out of its left edge (VIN, INP, INN, OUT) and right edge (TEST, LEVEL, WINDOW, ABOVE, BELOW, IB)
+   * - bias's ports
+     - Metal2 out of its left edge into the channel between the test path and the bias
+   * - sequencer's inner nets
+     - along the channel above the core, down the channel beside it and into its Metal3 pins
+   * - HEAVY and TRIM0 to TRIM4
+     - down the channel beside the core and under the sequencer to the right edge
+   * - VDD and VSS
+     - 4 um TopMetal2 straps, VDD outside VSS so that they never cross, from the bottom left up the left channel and across the top to the bias's far end; stacked vias to the core's Metal4 supply tracks and to the Metal1 rails of the test path and the bias
+   * - VDDD and VSSD
+     - the sequencer's own TopMetal2 ring, brought out at the right edge
+   * - substrate
+     - the kit's digital boundary layer (DigiBnd, 16/0) over the sequencer, which Magic's rules take as a substrate region of its own, so that VSSD and VSS stay two nets
+   * - pins
+     - 17 shapes at the edge, each a metal shape, the same shape on pin purpose and its label on pin purpose, which Magic reads as ports; VIN on Metal2, INN and OUT on Metal4 at the left edge, the hub's digital pins on Metal3 and the control pins on Metal4 at the right edge, the supplies on TopMetal2
+
+layout/lef.tcl has Magic read the GDS, set each port's direction and use,
+and write the abstract with ``lef write -hide`` into
+build/layout/scumble_macro.lef. ``make rules`` is not run on the macro,
+whose own shapes are straps, vias and pins; each block's rule figures above
+stand for it.
+
+``signoff run signoff/macro.toml`` lists scumble_macro alone, which hides
+the blocks' own layouts, and judges it at the tt, slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 47 53
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - 1723 devices and 17 ports match
+   * - LEF
+     - 17 pins, no metal outside a PIN or an obstruction, 365.4 by 208.535 um
+   * - Size (macro_area, macro_aspect)
+     - 365.4 um x 208.5 um, 76,199 um2 (at most 120,000), sides 1.75 to 1 (at most 2)
+   * - Wiring capacitance, extracted
+     - 4,273 fF
+   * - Planted fault done_pass_swapped
+     - caught by LVS

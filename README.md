@@ -232,15 +232,17 @@ extracted macro with the sequencer's 1,450 gate transistors at each
 corner's supply, CLK at 32.768 kHz and TEST_EN low, as in use when the
 hub's always-on clock reaches the pin. Both supply pairs are fed from one
 node behind 5 Ohm in each rail with 20 pF of the hub's decoupling, which
-stands for the hub's grid. The figures below are from the macro's run
-before the row selftest_macro was written, which ended with SIGNOFF PASS in
-181 s; LVS caught the planted fault done_pass_swapped.
+stands for the hub's grid. The figures below are from `signoff run
+signoff/macro.toml` in the clean-clone CI run named in the Sign-off section,
+which ended with SIGNOFF PASS; LVS caught the planted fault
+done_pass_swapped. The run time is ngspice's own analysis time, on one
+thread, with the configuration's corners and rows side by side.
 
 | Corner | 1% settling, 20 pF (at most 100 us) | OUT's largest move at a CLK edge | Back within 30 uV | Run time (ngspice) |
 |---|---|---|---|---|
-| tt, 0.9 V, 27 C | 10.6 us | +227 uV | 1.3 ns | 122 s |
-| slow, 0.85 V, 0 C | 17.6 us | +149 uV | 1.8 ns | 160 s |
-| fast, 1.0 V, 70 C | 6.0 us | +347 uV | 1.1 ns | 123 s |
+| tt, 0.9 V, 27 C | 10.6 us | +227 uV | 1.3 ns | 141 s |
+| slow, 0.85 V, 0 C | 17.6 us | +149 uV | 1.8 ns | 190 s |
+| fast, 1.0 V, 70 C | 6.0 us | +347 uV | 1.1 ns | 136 s |
 
 CLK may run in use. Each edge moves OUT by at most 0.35 mV for about 2 ns,
 so a converter whose sample ends 10 ns or more after a CLK edge does not see
@@ -255,10 +257,9 @@ the configuration's options alone ngspice stops with "timestep too small"
 when the gates switch, at every corner (the kit's PSP model returns NaN
 once Newton's iterates run away, and no retry recovers). The row's bench
 therefore runs with 0.1 ns edges on CLK and TEST_EN and backward Euler, at
-the configuration's tolerances. `signoff sim signoff/macro.toml
-selftest_macro --corner C --at edge=0.1n --at max_order=1` gave DONE and
-PASS 35 cycles after TEST_EN at tt, slow and fast, in 1,525, 1,512 and
-1,511 s of wall time with the three corners side by side. `make
+the configuration's tolerances. In the same CI run DONE and PASS rose 35
+cycles after TEST_EN at tt, slow and fast, in 1,592, 1,590 and 1,585 s of
+ngspice's analysis time, and the row was met. `make
 selftest-gates` records the self-test on the macro's schematic with both
 sets of settings, failures too, in
 [Self-test on the routed gates](doc/selftest_gates.rst): with KLU the
@@ -441,15 +442,16 @@ of the project, rebuilds and reruns the named check on, at every corner:
 
 CI (`.ci/run`) installs the Debian packages it uses, checks that the tools
 above are present and calls `make check`. On a clean clone with an empty
-HOME, `.ci/run` took 1515 s of wall time on this machine (8 cores) and ended
+HOME, `.ci/run` took 3120 s of wall time on this machine (8 cores) and ended
 with SIGNOFF PASS for signoff/bias.toml, signoff/core.toml,
-signoff/scumble.toml and signoff/testpath.toml. In the scumble configuration
-the rows took 714 s and the five planted faults 587 s, against 280 s and
-634 s before the bias and the test path were extracted. Their extracted
-netlists hold 253 nets against the core's 50, most of them the ladder's
-units and the test path's tracks, so every bench solves about three times
-the nodes. signoff prints only the faults' total; trim_bits_swapped is the one
-fault that reruns the trim bench, which searches 30 samples at tt.
+signoff/macro.toml, signoff/scumble.toml and signoff/testpath.toml, with
+signoff/pending empty. The macro's rows took 1604 s, nearly all of it the
+three corners of selftest_macro side by side, each near 26.5 minutes of
+ngspice's time for the 1.2 ms of the self-test on 1,450 gate transistors;
+the scumble configuration's rows took 758 s and its five planted faults
+497 s. Before the macro the same run took 1515 s (Design failures). signoff
+prints only the faults' total; trim_bits_swapped is the one fault that
+reruns the trim bench, which searches 30 samples at tt.
 In that clone no shared lock lay beside the project, so signoff's lock check
 was not applicable there; in the project's own tree it passed.
 
