@@ -4,13 +4,13 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/scumble.toml
 CORNER ?= tt
 SIM_BENCHES := openloop loopgain noise follower startup
-CELLS := scumble_core scumble_bias scumble_testpath scumble_macro
-GDS := $(CELLS:%=build/layout/%.gds)
+BLOCKS := scumble_core scumble_bias scumble_testpath
+NETLISTS := $(BLOCKS:%=build/extracted/%.spice)
 LEF := build/layout/scumble_macro.lef
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules layout lef model datasheet test check clean
+.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules blocks macro layout lef model datasheet test check check-macro check-rest clean
 
 all: sim
 
@@ -36,19 +36,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-sim: $(PY) $(GDS)
+# the three analog blocks alone; the flow and the macro stay with make layout
+sim: $(PY) $(NETLISTS)
 	for bench in $(SIM_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # records for doc/, outside CI; two simulations at a time
-mc: $(PY) $(GDS)
+mc: $(PY) $(NETLISTS)
 	$(PY) -m records.mismatch
 
-crossings: $(PY) $(GDS) build/rtl/sequencer.vvp
+crossings: $(PY) $(NETLISTS) build/rtl/sequencer.vvp
 	$(PY) -m records.crossings
 
-selftest: $(PY) $(GDS) build/rtl/sequencer.vvp
+selftest: $(PY) $(NETLISTS) build/rtl/sequencer.vvp
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # Icarus benches of the sequencer, behavioural test path
@@ -73,7 +74,7 @@ $(SEQUENCER_CDL): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/pins.t
 selftest-gates: $(PY) $(SEQUENCER_CDL)
 	$(PY) -m records.selftest_gates
 
-selftest-ramp: $(PY) $(GDS) build/rtl/sequencer.vvp
+selftest-ramp: $(PY) $(NETLISTS) build/rtl/sequencer.vvp
 	$(PY) -m records.selftest_ramp
 
 # each run in a copy under build/coverage with its own sequencer build
@@ -88,25 +89,33 @@ rules: $(PY)
 	$(PY) -m layout.rules build/layout/scumble_testpath.gds --cell scumble_testpath --metals Metal1,Metal2,Metal3
 
 # the model's sensor record at each corner, into doc/model.rst and doc/model.png
-model: $(PY) $(GDS)
+model: $(PY) $(NETLISTS)
 	$(PY) -m model.record
 
 # doc/datasheet.rst and its plots, from the last signoff run of scumble (make check) and the records in doc/
 datasheet: $(PY)
 	$(PY) -m records.datasheet
 
-# the kit's PCells are made by KLayout's Python, $PYTHON_EXE; the macro places the blocks and the flow's
-# routed sequencer
-layout: $(PY) $(SEQUENCER_CDL)
+# the kit's PCells are made by KLayout's Python, $PYTHON_EXE
+blocks: $(PY)
 	$(PY) -m layout.core
 	$(PY) -m layout.bias
 	$(PY) -m layout.testpath
-	$(PY) -m layout.macro
 	signoff extract signoff/core.toml scumble_core
 	signoff extract signoff/bias.toml scumble_bias
 	signoff extract signoff/testpath.toml scumble_testpath
+
+# one run of make blocks for the three
+$(NETLISTS) &:
+	$(MAKE) blocks
+
+# the macro places the blocks and the flow's routed sequencer
+macro: $(PY) $(SEQUENCER_CDL) $(NETLISTS)
+	$(PY) -m layout.macro
 	signoff extract signoff/macro.toml scumble_macro
 	$(MAKE) lef
+
+layout: blocks macro
 
 # the macro's abstract, written by Magic from its GDS
 lef:
@@ -116,18 +125,41 @@ lef:
 		../../layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
 	test -s $(LEF)
 
-$(GDS):
-	$(MAKE) layout
-
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-check: $(PY) gmid build/rtl/sequencer.vvp layout rules test
+# The configurations run side by side, each on its share of the cores (signoff takes every core
+# unless told): the macro on three, one for each corner of selftest_macro, from the moment its layout
+# is drawn, and the rest one after another on the other five behind the tests. Each run's output is
+# kept in build/check and printed whole, in order, once all have ended.
+MACRO_JOBS := 3
+REST_JOBS := 5
+REST_CONFIGS := bias core scumble testpath
+check: $(PY) layout
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
+	rm -rf build/check
+	mkdir -p build/check
+	@$(MAKE) -j 2 -k check-macro check-rest; echo $$? > build/check/make.status
+	@for config in $(sort macro $(REST_CONFIGS)); do \
+		echo "== signoff run signoff/$$config.toml"; cat build/check/$$config.log; \
+	done
+	@failed=""; for config in $(sort macro $(REST_CONFIGS)); do \
+		status=$$(cat build/check/$$config.status 2>/dev/null || echo none); \
+		echo "signoff/$$config.toml: exit $$status, $$(cat build/check/$$config.seconds 2>/dev/null || echo ?) s"; \
+		[ "$$status" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	[ "$$(cat build/check/make.status)" = 0 ] || failed="$$failed tests-or-builds"; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+check-macro:
+	@start=$$(date +%s); signoff run signoff/macro.toml -j $(MACRO_JOBS) > build/check/macro.log 2>&1; \
+	echo $$? > build/check/macro.status; echo $$(( $$(date +%s) - start )) > build/check/macro.seconds
+
+check-rest: gmid build/rtl/sequencer.vvp rules test
+	@for config in $(REST_CONFIGS); do \
+		start=$$(date +%s); signoff run signoff/$$config.toml -j $(REST_JOBS) > build/check/$$config.log 2>&1; \
+		echo $$? > build/check/$$config.status; echo $$(( $$(date +%s) - start )) > build/check/$$config.seconds; \
 	done
 
 clean:

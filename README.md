@@ -182,90 +182,6 @@ SIGNOFF PASS, and doc/datasheet.rst (`make datasheet`) is built from its
 tables, with every corner of the settling and trim figures and a stability
 table of every loopgain run in both modes.
 
-## Layout
-
-Each analog block is drawn by a short gdstk script under layout/ and signed
-off alone by `signoff run signoff/NAME.toml`, each of which ended with
-SIGNOFF PASS. The macro places them with the sequencer's routed gates
-(section Integration). The sizes are the bounding boxes; DRC is the kit's deck without
-its density and antenna rules. The placement of each block, its matching and
-its rule figures are in [Layout of the analog blocks](doc/layout.rst).
-
-| Cell | Configuration | Size | Area | DRC | LVS | Wiring | Drawing |
-|---|---|---|---|---|---|---|---|
-| scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
-| scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
-| scumble_testpath | testpath | 86.0 um x 40.7 um | 3,503 um2 | no violation | 143 devices and 12 ports match | 461 fF | [testpath.png](doc/testpath.png) |
-| scumble_macro | macro | 365.4 um x 208.5 um | 76,199 um2 | no violation | 1723 devices and 17 ports match | 4,273 fF | [macro.png](doc/macro.png) |
-
-## Integration
-
-The hub places one cell, scumble_macro, of 365.4 um x 208.5 um (76,199 um2,
-at most 0.12 mm2; sides 1.75 to 1, at most 2 to 1). layout/macro.py places
-the core, the bias, the test path and the flow's routed sequencer
-(build/flow, made first by `make layout`), joins them with straps in
-channels between the blocks, and labels the 17 pins on the macro's edge on
-pin purpose. The amplifier's pins VIN, INN and OUT lie on the left edge
-beside the core; CLK, TEST_EN, DONE, PASS, HEAVY and TRIM0 to TRIM4 on the
-right edge, on the sequencer's side. Magic writes the abstract,
-build/layout/scumble_macro.lef (`lef write -hide`), with the 17 PINs, their
-direction and use, and the rest of the cell as obstruction; neither the GDS
-nor the LEF is committed.
-
-![scumble_macro](doc/macro.png)
-
-VDD and VSS are 4 um TopMetal2 straps that leave the macro at the bottom
-left and feed the amplifier, the bias and the test path. VDDD and VSSD are
-the sequencer's own TopMetal2 ring, brought out at the right edge. The hub
-joins VDDD to VDD and VSSD to VSS in its grid, outside the macro, so that
-the logic's switching current does not flow in the amplifier's rails. The
-sequencer lies on a substrate region of its own (the kit's DigiBnd layer),
-so VSSD and VSS are two nets in the layout too. No digital line crosses the
-plates of n1: HEAVY leaves the core to the left and goes round above it.
-
-`signoff run signoff/macro.toml` signs the macro off alone: DRC, LVS of the
-flattened layout against spice/macro.spice with every block's SPICE, the
-flow's gate netlist (build/flow/sequencer.cdl) and the kit's standard
-cells, C-only extraction, signoff's LEF check, the area and aspect rows and
-the rows follower_macro and selftest_macro. The follower's bench runs the
-extracted macro with the sequencer's 1,450 gate transistors at each
-corner's supply, CLK at 32.768 kHz and TEST_EN low, as in use when the
-hub's always-on clock reaches the pin. Both supply pairs are fed from one
-node behind 5 Ohm in each rail with 20 pF of the hub's decoupling, which
-stands for the hub's grid. The figures below are from `signoff run
-signoff/macro.toml` in the clean-clone CI run named in the Sign-off section,
-which ended with SIGNOFF PASS; LVS caught the planted fault
-done_pass_swapped. The run time is ngspice's own analysis time, on one
-thread, with the configuration's corners and rows side by side.
-
-| Corner | 1% settling, 20 pF (at most 100 us) | OUT's largest move at a CLK edge | Back within 30 uV | Run time (ngspice) |
-|---|---|---|---|---|
-| tt, 0.9 V, 27 C | 10.6 us | +227 uV | 1.3 ns | 141 s |
-| slow, 0.85 V, 0 C | 17.6 us | +149 uV | 1.8 ns | 190 s |
-| fast, 1.0 V, 70 C | 6.0 us | +347 uV | 1.1 ns | 136 s |
-
-CLK may run in use. Each edge moves OUT by at most 0.35 mV for about 2 ns,
-so a converter whose sample ends 10 ns or more after a CLK edge does not see
-it; one that cannot keep clear of the edges should have CLK held still
-outside the self-test. The disturbance is printed and not judged, and it
-holds for this model of the grid alone: C-only extraction gives the macro's
-rails no resistance and its substrate no coupling. 
-The row selftest_macro runs the self-test on the same extracted macro with
-the sequencer's gates as transistors: TEST_EN rises 20 us after a 1 us
-supply ramp, and PASS must rise within 64 clock cycles at every corner. With
-the configuration's options alone ngspice stops with "timestep too small"
-when the gates switch, at every corner (the kit's PSP model returns NaN
-once Newton's iterates run away, and no retry recovers). The row's bench
-therefore runs with 0.1 ns edges on CLK and TEST_EN and backward Euler, at
-the configuration's tolerances. In the same CI run DONE and PASS rose 35
-cycles after TEST_EN at tt, slow and fast, in 1,592, 1,590 and 1,585 s of
-ngspice's analysis time, and the row was met. `make
-selftest-gates` records the self-test on the macro's schematic with both
-sets of settings, failures too, in
-[Self-test on the routed gates](doc/selftest_gates.rst): with KLU the
-schematic passes at slow and fast with the second settings and stops at
-440 us at tt.
-
 ## Set-up
 
 On a machine with the tools below, two commands do all set-up and run:
@@ -311,6 +227,30 @@ The tools that the project needs are not installed by it:
 | OpenROAD-flow-scripts under FLOW_HOME, with its ihp-sg13g2 platform | make flow and the flow bench |
 | OpenROAD 26Q2, Yosys 0.69 with read_slang, KLayout 0.30 | the flow's tools; OpenROAD's `write_cdl` writes the macro's gate netlist |
 | Magic 8.3 with the kit's magicrc | the macro's LEF (make lef) |
+
+## Layout
+
+Each analog block is drawn by a short gdstk script under layout/ and signed
+off alone by `signoff run signoff/NAME.toml`, each of which ended with
+SIGNOFF PASS. The macro places them with the sequencer's routed gates
+(section Integration). The sizes are the bounding boxes; DRC is the kit's deck without
+its density and antenna rules. The placement of each block, its matching and
+its rule figures are in [Layout of the analog blocks](doc/layout.rst).
+
+| Cell | Configuration | Size | Area | DRC | LVS | Wiring | Drawing |
+|---|---|---|---|---|---|---|---|
+| scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
+| scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
+| scumble_testpath | testpath | 86.0 um x 40.7 um | 3,503 um2 | no violation | 143 devices and 12 ports match | 461 fF | [testpath.png](doc/testpath.png) |
+| scumble_macro | macro | 365.4 um x 208.5 um | 76,199 um2 | no violation | 1723 devices and 17 ports match | 4,273 fF | [macro.png](doc/macro.png) |
+
+## Integration
+
+The hub places one cell, scumble_macro, whose pins, supplies, abstract,
+sign-off and run times are in [Integration](doc/integration.rst). The
+amplifier's pins lie on the left edge, the digital and static pins on the
+right, and VDD and VSS leave at the bottom left; VDDD and VSSD feed the
+sequencer alone. CLK may run in use.
 
 ## Heavy-load mode
 
