@@ -155,6 +155,7 @@ own.
 | Offset with the code held | 70 C, HEAVY high, each of 30 samples | extracted blocks | 0.446 mV (worst sample) | | at most 0.5 mV |
 | Span, offset moved by the full-scale code, smaller sign | codes +15 and -15 | extracted blocks | 3.56 mV | 3.06 mV (slow) | at least 3 mV |
 | Step, offset moved by code +1 | trim_range bench | extracted blocks | 0.239 mV | 0.206 to 0.307 mV (slow, fast) | printed only |
+| Least step between neighbouring codes, -15 to +15 | trim_step bench, HEAVY low | extracted blocks | 0.237 mV | 0.203 mV (slow) | at least 0.001 mV |
 | Input noise at 1 kHz with the full-scale code | codes +15 and -15, both vcm | extracted blocks | 156.1 nV/rtHz | 168.9 nV/rtHz (slow, +15, 0.35 V) | at most 300 nV/rtHz |
 | Power with the full-scale code | codes +15 and -15 | extracted blocks | 6.40 uW, 6.39 uW | | at most 8 uW |
 | Current into the HEAVY pin, held high | code 0 | extracted blocks | 0.11 nA | 1.30 nA (fast) | printed only |
@@ -364,7 +365,10 @@ VIN of the follower at 0.25 V, at 27 C with HEAVY low, compares it with the
 next larger magnitude and keeps the smaller error, and then holds the code at
 0 and 70 C and with HEAVY high at 27 and 70 C. The trim_range bench prints the
 step, the span of each sign, the HEAVY pin's current and the offset shift
-between the modes. The datasheet gives the tester's procedure.
+between the modes. The trim_step bench takes an operating point of the same
+follower at each code from -15 to +15 and prints the least step between
+neighbouring codes (step_min_mv) and the lower code of that pair
+(step_min_code); it prints no step when READY is low at any code. The datasheet gives the tester's procedure.
 
 ## Follower figures
 
@@ -413,7 +417,7 @@ heavy mode's rows (phase_margin_heavy, gain_margin_heavy, ringing_heavy,
 ugb_heavy, follower_heavy, power_heavy, heavy_change and
 model_agreement_heavy), and the trim's rows (offset_trimmed,
 offset_trimmed_cold, offset_trimmed_hot, offset_trimmed_heavy,
-offset_trimmed_heavy_hot, trim_span, noise_trim_full and power_trim_full),
+offset_trimmed_heavy_hot, trim_span, trim_step, noise_trim_full and power_trim_full),
 whose limits are in the results tables above.
 signoff/core.toml adds the core's area (at most 30,000 um2) and aspect (at
 most 2) to its DC gain. signoff/bias.toml judges IBCORE into a diode sized
@@ -434,7 +438,7 @@ of the project, rebuilds and reruns the named check on, at every corner:
 | mirror_half | scumble | half of the n1-side mirror left out of the schematic and the layout; the amplifier settles about 24 mV low | offset_worst row |
 | miller_half_open | scumble | one of the two squares of Cm with both plates on n1; Cm halves, which moves the model's UGB and phase margin, and the 10 mV step rings 15.2% at fast with 30 pF | ringing row |
 | heavy_switch_inverted | scumble | the gate lines of the heavy Miller capacitor's switch and hold swapped, so the heavy mode keeps only the added Cph; the 10 mV step at 100 pF rings 47.5% at tt and 70.2% at fast | ringing_heavy row |
-| trim_bits_swapped | scumble | TRIM1 and TRIM2 exchanged on the core's instance, so the weights two and four reach the wrong sinks, the offset no longer moves in order of code and the search can stop on a code that leaves more than 0.2 mV | offset_trimmed row |
+| trim_bits_swapped | scumble | TRIM1 and TRIM2 exchanged on the core's instance, so the weights two and four reach the wrong sinks and the offset falls by three steps from code 3 to 4, a least step of -0.720 mV at tt | trim_step row |
 | pass_last_reading | scumble | PASS taken from the sequencer's last reading alone | logic_bench row |
 | pair_well_to_vdd | core | the input pair's n-well tied to VDD in the layout | LVS |
 | ladder_taps_swapped | testpath | the ladder's taps T2 and T3 wired to each other's tracks in the layout, so the level select reads 24/90 of VDD and the upper window 20/90 | LVS |
@@ -450,8 +454,9 @@ three corners of selftest_macro side by side, each near 26.5 minutes of
 ngspice's time for the 1.2 ms of the self-test on 1,450 gate transistors;
 the scumble configuration's rows took 758 s and its five planted faults
 497 s. Before the macro the same run took 1515 s (Design failures). signoff
-prints only the faults' total; trim_bits_swapped is the one fault that
-reruns the trim bench, which searches 30 samples at tt.
+prints only the faults' total; in that run trim_bits_swapped was the one
+fault that reran the trim bench, which searches 30 samples at tt. It now
+reruns the trim_step bench, 31 operating points a corner, 43 s at tt.
 In that clone no shared lock lay beside the project, so signoff's lock check
 was not applicable there; in the project's own tree it passed.
 
