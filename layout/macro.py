@@ -1,3 +1,4 @@
+import math
 import os
 
 import gdstk
@@ -13,7 +14,7 @@ PORTS = "VIN INN OUT HEAVY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK TEST_EN DONE PASS V
 # pin purpose, which the kit's Magic reads as a port and its LEF writer as a PIN
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2),
        "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
-LAYERS = dict(kit.LAYERS, DigiBnd=(16, 0))
+LAYERS = dict(kit.LAYERS, DigiBnd=(16, 0), prBoundary=(189, 4))
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
@@ -27,6 +28,13 @@ WIRE = 0.3
 PITCH = 0.6
 STRAP = 4.0         # supply straps on TopMetal2
 STRAP_GAP = 2.5     # TM2.b is 2.0
+RIGHT = 2.0         # right of the sequencer, for the hub pins' bridges
+# The hub's placement site and routing tracks (the platform's make_tracks.tcl, all from offset zero), which
+# the outline and each pin's centre keep to. The sequencer's own flow/make_tracks.tcl differs.
+SITE = (0.48, 3.78)
+TRACKS = {"Metal2": 0.42, "Metal3": 0.48, "Metal4": 0.42}
+STUB = 0.84         # shortest pin stub
+SUPPLIES = ("VDD", "VSS", "VDDD", "VSSD")
 
 # verticals in the left channel, right to left from the core
 LEFT_TRACKS = ["INP", "INN", "OUT", "IBCORE", "HEAVY"]
@@ -78,6 +86,35 @@ class Macro(kit.Drawing):
         grid = lambda v: round(v / kit.GRID) * kit.GRID
         self.top.add(gdstk.rectangle((grid(x0), grid(y0)), (grid(x1), grid(y1)), *PIN[layer]))
         self.top.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PIN[layer][0], texttype=PIN[layer][1]))
+
+    def stub(self, net, layer, side, right, y, bridge):
+        """A pin's stub on layer at the left edge or at right, centred on the layer's tracks, on the one nearest y,
+        with a via near its inner end to bridge, the metal next above or below; gives the via's place.
+
+        Magic's LEF writer gives a pin all the metal joined to it on its layer, so the net reaches the stub on
+        bridge alone."""
+        pitch = TRACKS[layer]
+        y = round(y / pitch) * pitch
+        if side == "left":
+            centre = math.ceil(STUB / 2 / pitch - 1e-9) * pitch
+            x0, x1 = 0.0, 2 * centre
+            xv = x1 - 0.2
+        else:
+            centre = math.floor((right - STUB / 2) / pitch + 1e-9) * pitch
+            x0, x1 = 2 * centre - right, right
+            xv = x0 + 0.2
+        self.pin(net, layer, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        cut = CUTS[min(METALS.index(layer), METALS.index(bridge))]
+        self.box(cut, xv, y, kit.VIA)
+        self.box(bridge, xv, y, pad(bridge, cut))
+        return xv, y
+
+    def edge_pin(self, net, layer, side, right, x, y, bridge):
+        """A pin's stub at the edge, joined on bridge from the net's own metal on layer, which ends at (x, y)."""
+        xv, yv = self.stub(net, layer, side, right, y, bridge)
+        self.stack(x, y, *sorted((layer, bridge), key=METALS.index))
+        self.vline(bridge, x, y, yv)
+        self.hline(bridge, x, xv, yv)
 
 
 def pad(metal, cut):
@@ -132,6 +169,7 @@ def draw():
     sx, sy, sw, sh = corner(sequencer)
     seq_at = (core_right + GAP - sx, UNDER - sy)
     seq_left, seq_right = core_right + GAP, core_right + GAP + sw
+    right = math.ceil((seq_right + RIGHT) / SITE[0] - 1e-9) * SITE[0]
     row = max(ch, UNDER + sh) + ABOVE
     tx, ty, tw, th = corner(testpath)
     path_at = (LEFT - tx, row - ty)
@@ -158,7 +196,8 @@ def draw():
     middle_x = {net: path_right + 0.8 + PITCH * k for k, net in enumerate(MIDDLE_TRACKS)}
     side_x = {net: core_right + 0.8 + PITCH * k for k, net in enumerate(SIDE_CONTROL + SIDE_DIGITAL)}
     above_y = {net: max(ch, UNDER + sh) + 0.6 + PITCH * k for k, net in enumerate(["IBCORE", "HEAVY"] + SIDE_DIGITAL)}
-    under_y = {net: 0.6 + PITCH * k for k, net in enumerate(SIDE_CONTROL)}
+    # two Metal4 tracks apart: 0.3 um stubs on neighbouring tracks would stand 0.12 um apart (M4.b is 0.21)
+    under_y = {net: TRACKS["Metal4"] * (1 + 2 * k) for k, net in enumerate(SIDE_CONTROL)}
     vdd_x, vss_x = 0.5 + STRAP / 2, 0.5 + STRAP + STRAP_GAP + STRAP / 2
     assert vss_x + STRAP / 2 + 0.5 < min(left_x.values()) - 0.5, "the supply straps leave room for the verticals"
 
@@ -168,16 +207,13 @@ def draw():
         name = CORE_NETS.get(net, net)
         x, y = core_ports[name]
         if side == "left":
-            end = {"VDD": vdd_x, "VSS": vss_x, "INN": 0.0, "OUT": 0.0}.get(name, left_x.get(name))
+            end = {"VDD": vdd_x, "VSS": vss_x}.get(name, left_x.get(name))
         else:
             end = side_x[name]
         d.hline("Metal4", x, end, y)
         ends[name] = (end, y)
     for name in ("INP", "INN", "OUT", "IBCORE", "HEAVY"):
-        x, y = ends[name]
-        if name in ("INN", "OUT"):
-            x = left_x[name]
-        d.stack(x, y, "Metal4", "Metal5")
+        d.stack(*ends[name], "Metal4", "Metal5")
     # HEAVY up the left channel and right above the core to its vertical beside the core
     x, y = ends["HEAVY"]
     d.vline("Metal5", x, y, above_y["HEAVY"])
@@ -188,24 +224,24 @@ def draw():
         x, y = ends[name]
         d.stack(x, y, "Metal4", "Metal5")
         d.vline("Metal5", x, y, under_y[name])
-        d.stack(x, under_y[name], "Metal4", "Metal5")
-        d.hline("Metal4", x, seq_right, under_y[name])
-        d.pin(name, "Metal4", seq_right - 1.0, under_y[name] - WIRE / 2, seq_right, under_y[name] + WIRE / 2)
+        d.stack(x, under_y[name], "Metal3", "Metal5")
+        xv, yv = d.stub(name, "Metal4", "right", right, under_y[name], "Metal3")
+        d.hline("Metal3", x, xv, yv)
     for name in ("INN", "OUT"):
-        x, y = ends[name]
-        d.pin(name, "Metal4", 0.0, y - WIRE / 2, 1.0, y + WIRE / 2)
+        d.edge_pin(name, "Metal4", "left", right, *ends[name], "Metal3")
 
     # test path: each port's Metal2 track out from the block's edge to its channel
     path_ends = {}
     for port, side in TESTPATH_EXITS.items():
         net = TESTPATH_NETS.get(port, port)
         x, y = path_ports[port][0] + path_at[0], path_ports[port][1] + path_at[1]
-        end = 0.0 if net == "VIN" else (left_x if side == "left" else middle_x)[net]
+        # VIN up to Metal3 2 um in from the edge, for its pin's bridge
+        end = 2.0 if net == "VIN" else (left_x if side == "left" else middle_x)[net]
         d.hline("Metal2", x, end, y)
         if net != "VIN":
             d.stack(end, y, "Metal2", "Metal5")
         path_ends[net] = (end, y)
-    d.pin("VIN", "Metal2", 0.0, path_ends["VIN"][1] - WIRE / 2, 1.0, path_ends["VIN"][1] + WIRE / 2)
+    d.edge_pin("VIN", "Metal2", "left", right, *path_ends["VIN"], "Metal3")
     for net in ("INP", "INN", "OUT"):
         x, y = path_ends[net]
         d.vline("Metal5", x, ends[net][1], y)
@@ -241,10 +277,11 @@ def draw():
         d.hline("Metal4", x, seq_left - 0.8, yp)
         d.stack(seq_left - 0.8, yp, "Metal3", "Metal4")
         d.hline("Metal3", seq_left - 0.8, xp, yp, width=0.2)
-    # the hub's nets on the sequencer's own pins at the far edge
+    # the hub's nets from the sequencer's own pins out to the far edge
     for net in ("CLK", "TEST_EN", "DONE", "PASS"):
         xp, yp = seq_ports[net]
-        d.pin(net, "Metal3", seq_right - 0.36, yp - 0.1, seq_right, yp + 0.1)
+        d.hline("Metal3", xp, seq_right + 0.4, yp, width=0.2)
+        d.edge_pin(net, "Metal3", "right", right, seq_right + 0.4, yp, "Metal4")
 
     # supplies
     top = row + max(th, bh) + 1.0
@@ -278,9 +315,102 @@ def draw():
     for net, name in (("VDDD", "VDD"), ("VSSD", "VSS")):
         (x0, y0), (x1, y1) = ring(sequencer, name)
         y0, y1 = y0 + seq_at[1], y1 + seq_at[1]
-        d.rect("TopMetal2", x1 + seq_at[0] - 1.0, y0, seq_right, y1)
-        d.pin(net, "TopMetal2", seq_right - 1.0, y0, seq_right, y1)
+        d.rect("TopMetal2", x1 + seq_at[0] - 1.0, y0, right, y1)
+        d.pin(net, "TopMetal2", right - 1.0, y0, right, y1)
+
+    # the outline on the site, which Magic's lef write takes as SIZE, with the origin at the bottom left
+    top_edge = math.ceil((vdd_top + STRAP / 2) / SITE[1] - 1e-9) * SITE[1]
+    (x0, y0), (x1, y1) = d.top.bounding_box()
+    assert min(x0, y0) > -1e-6 and x1 < right + 1e-6 and y1 < top_edge + 1e-6, "the drawing within its outline"
+    d.rect("prBoundary", 0.0, 0.0, right, top_edge)
     return d, [core, bias, testpath, sequencer]
+
+
+def read_lef(text):
+    """The one MACRO of a LEF as {"origin": (x, y), "size": (w, h), "pins": {name: [(layer, (x0, y0, x1, y1))]}},
+    in the LEF's own um; the ORIGIN is 0 0 where none is given, as in LEF. Raises ValueError on what it cannot
+    read: no SIZE, a RECT before any LAYER or not of four numbers, a POLYGON, a PIN without a shape or an END."""
+    macros, origin, size, pins = [], (0.0, 0.0), None, {}
+    pin, layer, obs = None, None, False
+
+    def numbers(words, count, n, line):
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            values = []
+        if len(values) != count:
+            raise ValueError(f"line {n}: unreadable {line.strip()!r}")
+        return values
+
+    for n, line in enumerate(text.splitlines(), start=1):
+        words = line.replace(";", " ; ").split()
+        if not words:
+            continue
+        key, rest = words[0], [w for w in words[1:] if w != ";"]
+        if key == "MACRO":
+            macros.append(rest[0] if rest else "")
+        elif key == "ORIGIN" and pin is None:
+            origin = tuple(numbers(rest, 2, n, line))
+        elif key == "SIZE" and pin is None:
+            if len(rest) != 3 or rest[1] != "BY":
+                raise ValueError(f"line {n}: unreadable {line.strip()!r}")
+            size = tuple(numbers(rest[::2], 2, n, line))
+        elif key == "PIN":
+            if pin is not None:
+                raise ValueError(f"line {n}: PIN {pin} has no END")
+            if len(rest) != 1:
+                raise ValueError(f"line {n}: unreadable {line.strip()!r}")
+            pin, layer = rest[0], None
+            pins[pin] = []
+        elif key == "OBS":
+            obs = True
+        elif key == "LAYER" and pin is not None:
+            layer = rest[0] if rest else None
+        elif key == "RECT" and pin is not None:
+            if layer is None:
+                raise ValueError(f"line {n}: PIN {pin} has a RECT before any LAYER")
+            x0, y0, x1, y1 = numbers(rest, 4, n, line)
+            pins[pin].append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+        elif key == "POLYGON" and pin is not None:
+            raise ValueError(f"line {n}: PIN {pin} has a POLYGON, which is not read")
+        elif key == "END" and pin is not None and rest == [pin]:
+            if not pins[pin]:
+                raise ValueError(f"line {n}: PIN {pin} has no shape")
+            pin = None
+        elif key == "END" and obs and not rest:
+            obs = False
+    if pin is not None:
+        raise ValueError(f"PIN {pin} has no END")
+    if len(macros) != 1:
+        raise ValueError(f"{len(macros)} MACROs, where one is read")
+    if size is None:
+        raise ValueError(f"MACRO {macros[0]} has no SIZE")
+    return {"origin": origin, "size": size, "pins": pins}
+
+
+def on_grid(value, pitch):
+    """Whether value in um is a whole multiple of pitch, in half nm, since a centre may fall on one."""
+    return round(value * 2000) % round(pitch * 2000) == 0
+
+
+def off_track(lef, tracks=TRACKS, supplies=SUPPLIES):
+    """The shapes of the pins other than the supplies whose centre, placed (the LEF's place plus its ORIGIN), is
+    off its layer's tracks in x or in y, as [(pin, layer, x, y)]; a pin on a layer without tracks is off."""
+    ox, oy = lef["origin"]
+    off = []
+    for name, shapes in lef["pins"].items():
+        if name in supplies:
+            continue
+        for layer, (x0, y0, x1, y1) in shapes:
+            x, y = (x0 + x1) / 2 + ox, (y0 + y1) / 2 + oy
+            if layer not in tracks or not (on_grid(x, tracks[layer]) and on_grid(y, tracks[layer])):
+                off.append((name, layer, round(x, 4), round(y, 4)))
+    return off
+
+
+def off_site(lef, site=SITE):
+    """The SIZE's sides that are no whole multiple of the site's, as [(side, value)]."""
+    return [(side, v) for side, v, s in zip(("width", "height"), lef["size"], site) if not on_grid(v, s)]
 
 
 def write(d, blocks):
