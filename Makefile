@@ -129,10 +129,11 @@ test: $(PY)
 	$(PY) -m pytest -q tests
 
 # The configurations run side by side, each on its share of the cores (signoff takes every core
-# unless told): the macro on three, one for each corner of selftest_macro, from the moment its layout
-# is drawn, and the rest one after another on the other five behind the tests. Each run's output is
-# kept in build/check and printed whole, in order, once all have ended.
-MACRO_JOBS := 3
+# unless told). The macro starts as soon as it is drawn, on four: one for each corner of
+# selftest_macro, its longest runs, and one for the follower's corners in turn. The rest run one
+# after another on five behind the tests, so nine runs share the eight cores while the follower
+# runs. Each run's output is kept in build/check and printed whole, in order, once all have ended.
+MACRO_JOBS := 4
 REST_JOBS := 5
 REST_CONFIGS := bias core scumble testpath
 check: $(PY) layout

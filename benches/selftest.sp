@@ -11,8 +11,17 @@ scumble self-test with the sequencer
 .param feedback_tied={external_feedback}
 * ngspice's default maximum step, set apart for runs that need less
 .param max_step=0.2u
-.csparam tran_stop={max(1.2m, ramp + 0.2m)}
-.csparam supply_at={max(1.2m, ramp + 0.2m) - 0.1m}
+.param clock_delay=10u
+* first clock edge after TEST_EN, the first one counted
+.param first_edge={clock_delay + max(0, floor((enable_delay - clock_delay)/period) + 1)*period}
+* DONE and PASS rise on the 35th clock edge after TEST_EN. The run ends 5 us after that
+* edge, before the clock falls again; a self-test that runs longer ends without DONE.
+.param cycles=35
+.param tail=5u
+* a slow ramp runs 0.2 ms at the full supply
+.param run_end={max(first_edge + (cycles - 1)*period + tail, ramp + 0.2m)}
+.csparam tran_stop={run_end}
+.csparam supply_at={run_end - tail/2}
 .csparam tran_max_step={max_step}
 
 * supply, 1 Ohm of source and bond wire
@@ -26,7 +35,7 @@ rheavy heavy_level heavy 1k
 
 * tester clock and test enable, 1 kOhm sources with 10 ns edges
 * an enable_delay inside the ramp makes TEST_EN follow the supply, so 0 holds it high from time zero
-vclock clock_source 0 pulse(0 {vdd} 10u 10n 10n {period/2-10n} {period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 10n 10n {period/2-10n} {period})
 rclock clock_source clk 1k
 vtest_en test_en_source 0 pwl(0 0 {enable_delay} 0 {max(enable_delay + 10n, ramp)} {vdd})
 rtest_en test_en_source test_en 1k
@@ -56,7 +65,6 @@ cw_ready ready 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk test_en ready done pass test level window above below
-* DONE rises at cycle 35 after TEST_EN, near 1.08 ms
 tran 0.2u $&tran_stop 0 $&tran_max_step
 meas tran supply find v(vdd) at=$&supply_at
 let half = supply/2

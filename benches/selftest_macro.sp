@@ -9,10 +9,25 @@ scumble self-test on the macro, the sequencer as the flow's gates
 .param edge=10n
 .param max_step=0.2u
 .param max_order=2
-.csparam tran_stop={max(1.2m, ramp + 0.2m)}
-.csparam supply_at={max(1.2m, ramp + 0.2m) - 0.1m}
+* ngspice's trtol is 7. With 20 the steps through each switching gate grow faster, and the
+* row ran in two thirds of the time with the same cycles at tt, slow and fast.
+.param trtol=20
+* The clock runs from 10 us and TEST_EN rises at 20 us. With the clock started 10 us after
+* TEST_EN instead, ngspice stopped at its 9th edge at tt and slow, and DONE stayed low at fast.
+.param clock_delay=10u
+* first clock edge after TEST_EN, the first one counted
+.param first_edge={clock_delay + max(0, floor((enable_delay - clock_delay)/period) + 1)*period}
+* DONE and PASS rise on the 35th clock edge after TEST_EN. The run ends 5 us after that
+* edge, before the clock falls again; a self-test that runs longer ends without DONE.
+.param cycles=35
+.param tail=5u
+* a slow ramp runs 0.2 ms at the full supply
+.param run_end={max(first_edge + (cycles - 1)*period + tail, ramp + 0.2m)}
+.csparam tran_stop={run_end}
+.csparam supply_at={run_end - tail/2}
 .csparam tran_max_step={max_step}
 .csparam tran_max_order={max_order}
+.csparam tran_trtol={trtol}
 
 * supply, 1 Ohm of source and bond wire, digital rails joined to the analog ones
 * ramp=0 holds the supply at vdd from time zero, so the operating point starts the flops
@@ -27,7 +42,7 @@ rheavy heavy_level heavy 1k
 .include benches/trim_code.inc
 
 * tester clock and test enable, 1 kOhm sources
-vclock clock_source 0 pulse(0 {vdd} 10u {edge} {edge} {period/2-edge} {period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period})
 rclock clock_source clk 1k
 vtest_en test_en_source 0 pwl(0 0 {enable_delay} 0 {max(enable_delay + edge, ramp)} {vdd})
 rtest_en test_en_source test_en 1k
@@ -45,8 +60,7 @@ eready ready 0 xdut.ready 0 1
 set wr_singlescale
 set wr_vecnames
 save vdd clk test_en ready done pass xdut.test xdut.level xdut.window xdut.above xdut.below
-option maxord=$&tran_max_order
-* DONE rises at cycle 35 after TEST_EN, near 1.08 ms
+option maxord=$&tran_max_order trtol=$&tran_trtol
 tran 0.2u $&tran_stop 0 $&tran_max_step
 * the simulator's own time for the run record
 rusage time

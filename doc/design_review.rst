@@ -431,7 +431,8 @@ names another run.
        Over 30 samples the worst trimmed offset at 27 C is 0.114 mV
        (``signoff run signoff/scumble.toml``).
      - offset_trimmed row; tests/test_trim.py, the heavy and light
-       eight-unit cells; fault trim_bits_swapped
+       eight-unit cells; the trim_step row, whose fault trim_bits_swapped
+       breaks the order of the codes that the search relies on
    * - 21
      - Offset binary makes 00000, the register's reset value, a full
        negative trim near -3.2 mV, which breaks the follower and start-up
@@ -607,3 +608,104 @@ another run.
        cycles at tt, slow and fast, near 25 minutes each), so the row
        selftest_macro was added with those settings.
      - row selftest_macro; the record of ``make selftest-gates``
+
+Review of the drawn IP and its macro
+------------------------------------
+
+The IP was reviewed on main once the trim, the drawn bias and test path and
+the macro had landed, from its netlists, drawings, LEF, records and the log
+of a clean-clone CI run. Findings 41 and 43 concern the records made before
+the bias and the test path were drawn and the trim's temperature slope,
+which are not mended yet. Figures are from ``signoff run
+signoff/macro.toml`` and the clean-clone ``.ci/run`` named in the README's
+Sign-off section, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The clean-clone ``.ci/run`` took 3120 s against the specification's
+       aim of 30 minutes. The three corners of selftest_macro took near
+       26.5 minutes each side by side on three of the eight cores, and the
+       other configurations ran one after another.
+     - moderate
+     - ``make check`` runs the macro's configuration on four cores from the
+       moment the macro is drawn, beside the tests and the other four
+       configurations on five, with the self-test's corners first. The
+       self-test benches end 5 us after the 35th clock edge. Ringing is one
+       row a load, so that the two compensation faults rerun 6 loopgain runs
+       each and not 12; trim_bits_swapped reruns the 31 operating points of
+       trim_step and not the trim search. CI_RESULT
+     - the CI wall time that ``.ci/run`` prints, and each configuration's
+       time that ``make check`` prints
+   * - 40
+     - The README had grown to 484 lines with the integration section, and
+       its set-up started at line 269; finding 31's record still gave 348
+       lines and line 160.
+     - note
+     - The set-up follows the results, at line 185. The integration
+       section is Integration, with a summary of a few lines in the README.
+       Finding 31's record gives the README's lines now.
+     - reading the README
+   * - 42
+     - Every pin of the macro's LEF but the supplies lay off the routing
+       tracks of its layer, and the macro's size off the 0.48 by 3.78 um
+       site; OpenROAD's detailed router warned that no track passes through
+       the centres of CLK, TEST_EN, DONE and PASS.
+     - moderate
+     - Every pin but the supplies is a stub centred in x and y on its
+       layer's tracks (Metal2 and Metal4 0.42 um, Metal3 0.48 um, from the
+       origin), joined to its net on the next metal, because Magic's LEF
+       writer gives a pin all the metal joined to it on its layer. HEAVY
+       and TRIM0 to TRIM4 run under the sequencer on Metal3 and rise to
+       Metal4 stubs two tracks apart. A prBoundary outline of 765 sites by
+       56 rows sets the LEF's SIZE, 367.2 by 211.68 um, with ORIGIN 0 0.
+     - tests/test_layout_macro.py, which reads the LEF and checks each pin's
+       placed centre against its layer's pitch and the SIZE against the
+       site; signoff's DRC, LVS and LEF checks of the macro
+   * - 44
+     - The row selftest_macro converges only with 0.1 ns edges on CLK and
+       TEST_EN and backward Euler, and a change elsewhere in the macro can
+       stop it for a reason that is not the circuit's.
+     - note
+     - SELFTEST_RESULT
+     - row selftest_macro; Design failures
+
+Review of the plan for the grid, the trim's temperature slope and the views
+---------------------------------------------------------------------------
+
+The plan of the next work was reviewed by reading, against the
+specification, the plan, the earlier findings, the kit notes and a built
+copy of the project. Findings 45 to 47 and 49 concern the trim's
+temperature slope and the integrator's views, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - A monotonic-step row of the trim taken from trim_range as it stood,
+       one reset and transient a code, would recompute a 6 s operating
+       point each time, near 190 s a corner, and its fault would rerun it
+       at three corners on one core, longer than the trim search that it
+       replaces.
+     - moderate
+     - The row trim_step takes the offset of the follower at 0.25 V from
+       one operating point a code from -15 to +15, with the trim bench's
+       settings (``option noopiter gminsteps=0``), and prints the least of
+       the 30 steps, none where READY is low at any code. ``signoff sim``
+       gave 0.237, 0.203 and 0.307 mV at tt, slow and fast in 43, 31 and
+       39 s, and -0.720 mV at tt with the fault trim_bits_swapped.
+     - row trim_step and its fault trim_bits_swapped; the faults' time in
+       the CI log

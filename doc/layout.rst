@@ -289,10 +289,14 @@ Macro
 
 layout/macro.py places the three drawn blocks and the flow's routed
 sequencer (build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds) in one
-cell, scumble_macro, of 365.4 um x 208.5 um, and joins them with straps. It
+cell, scumble_macro, of 367.2 um x 211.7 um, and joins them with straps. It
 reads each block's port labels from its GDS, runs each port out to a channel
-beside the blocks and holds no router: every net has its own track, Metal4
-across and Metal5 up and down, with stacked vias where they meet. The blocks
+beside the blocks and holds no router: every net has its own track, mostly
+Metal4 across and Metal5 up and down, with stacked vias where they meet;
+HEAVY and TRIM0 to TRIM4 run under the sequencer on Metal3. The sequencer's
+own routing grid (flow/make_tracks.tcl, 0.48 um across and 0.42 um up every
+layer) is not the platform's, so its pins to the hub are bridged out to the
+platform's tracks at the macro's edge. The blocks
 keep their own layers below: the core's Metal1 to TopMetal1, the bias's
 Metal1 and Metal2, the test path's Metal1 to Metal3, and the sequencer's
 Metal1 to TopMetal2.
@@ -318,7 +322,7 @@ Metal1 to TopMetal2.
    * - sequencer's inner nets
      - along the channel above the core, down the channel beside it and into its Metal3 pins
    * - HEAVY and TRIM0 to TRIM4
-     - down the channel beside the core and under the sequencer to the right edge
+     - down the channel beside the core and under the sequencer on Metal3, two Metal4 tracks (0.84 um) apart, to their pins at the right edge
    * - VDD and VSS
      - 4 um TopMetal2 straps, VDD outside VSS so that they never cross, from the bottom left up the left channel and across the top to the bias's far end; stacked vias to the core's Metal4 supply tracks and to the Metal1 rails of the test path and the bias
    * - VDDD and VSSD
@@ -327,6 +331,10 @@ Metal1 to TopMetal2.
      - the kit's digital boundary layer (DigiBnd, 16/0) over the sequencer, which Magic's rules take as a substrate region of its own, so that VSSD and VSS stay two nets
    * - pins
      - 17 shapes at the edge, each a metal shape, the same shape on pin purpose and its label on pin purpose, which Magic reads as ports; VIN on Metal2, INN and OUT on Metal4 at the left edge, the hub's digital pins on Metal3 and the control pins on Metal4 at the right edge, the supplies on TopMetal2
+   * - pins on the hub's tracks
+     - every pin but the supplies is a stub 0.84 to 1.08 um long, centred in x and y on the routing tracks of its layer in the platform's make_tracks.tcl (Metal2 and Metal4 0.42 um, Metal3 0.48 um, from zero), and joined to its net through a via to the next metal: Magic's LEF writer gives a pin all the metal joined to it on its own layer, so a net that reached its pin on the same layer would move the pin's centre off the track
+   * - outline
+     - a prBoundary rectangle (189/4) from the origin, 765 sites of 0.48 um by 56 rows of 3.78 um, which Magic takes as the LEF's SIZE, with ORIGIN 0 0; the script stops if a shape lies outside it
 
 layout/lef.tcl has Magic read the GDS, set each port's direction and use,
 and write the abstract with ``lef write -hide`` into
@@ -348,10 +356,12 @@ the blocks' own layouts, and judges it at the tt, slow and fast corners.
    * - LVS
      - 1723 devices and 17 ports match
    * - LEF
-     - 17 pins, no metal outside a PIN or an obstruction, 365.4 by 208.535 um
+     - 17 pins, no metal outside a PIN or an obstruction, 367.2 by 211.68 um, ORIGIN 0 0
    * - Size (macro_area, macro_aspect)
-     - 365.4 um x 208.5 um, 76,199 um2 (at most 120,000), sides 1.75 to 1 (at most 2)
+     - 367.2 um x 211.7 um, 77,729 um2 (at most 120,000), sides 1.73 to 1 (at most 2)
    * - Wiring capacitance, extracted
-     - 4,273 fF
+     - 4,212 fF
+   * - Pins on tracks, size on the site (tests/test_layout_macro.py)
+     - 13 pins on their tracks, SIZE a whole number of sites and rows
    * - Planted fault done_pass_swapped
      - caught by LVS

@@ -188,17 +188,19 @@ table of every loopgain run in both modes.
 On a machine with the tools below, two commands do all set-up and run:
 
 ```
-make sim      # builds build/venv and runs the main benches at typical
+make sim      # builds build/venv and the three analog blocks, runs the main benches at typical
 make check    # builds everything, runs pytest and signoff on each configuration
 ```
 
-`make sim CORNER=slow` runs the same benches at another corner of
-signoff/scumble.limits.toml.
+`make sim` builds neither the sequencer's flow nor the macro, which its
+benches do not use. On a fresh clone with an empty HOME it took MAKE_SIM_TIME on
+this machine. `make sim CORNER=slow` runs the same benches at another corner
+of signoff/scumble.limits.toml.
 
 | Target | Does |
 |---|---|
 | make gmid | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos into build/gmid/ (gm/ID, current density, intrinsic gain, transit frequency, flicker noise at 1 kHz) at tt, slow and fast |
-| make sim | openloop, loopgain, noise, follower and startup at CORNER (default tt) |
+| make sim | the venv and make blocks, then openloop, loopgain, noise, follower and startup at CORNER (default tt) |
 | make mc | fixed-seed mismatch runs into doc/mismatch.rst: 200 samples of the offset bench, 30 each of the phase margin, gain margin and ringing at 30 pF and, with HEAVY high, at 100 pF (vcm 0.15 V and 0.35 V), of the idle power in both modes and of the trip points of both comparators in both windows |
 | make crossings | each block's shortest bench once at the crossings of supply, temperature and process that the locked corners leave out, in both modes, into doc/crossings.rst |
 | make selftest | the whole circuit with the sequencer through d_cosim, in the three self-test cases of the rows selftest, selftest_enable_at_start and selftest_feedback_switch |
@@ -209,8 +211,10 @@ signoff/scumble.limits.toml.
 | make flow | the sequencer through the stock OpenROAD flow into build/flow/, timed at slow and fast (`python -m flow.bench`) |
 | make rules | LU.b and the wide-metal spacing rules measured on the core, the bias and the test path in build/layout/ by `python -m layout.rules`; not run on the macro, whose own shapes are straps, vias and pins |
 | make test | pytest on the model, the gm/ID tables, the measurements, the layout scripts, the rule and size scripts, the logic benches' parser and the flow's report parsing |
-| make check | the venv, the gm/ID tables, the sequencer build, the flow, the layout and its rule script, and pytest, then prints signoff/pending and runs `signoff run` on each configuration in signoff/ (bias.toml, core.toml, macro.toml, scumble.toml and testpath.toml) |
-| make layout | runs the flow into build/flow/ and writes the routed sequencer's gate netlist, build/flow/sequencer.cdl (OpenROAD's `write_cdl`); draws the core, the bias, the test path and the macro into build/layout/ and doc/core.png, doc/bias.png, doc/testpath.png and doc/macro.png (layout/core.py, layout/bias.py, layout/testpath.py, layout/macro.py); extracts each with `signoff extract`; then make lef |
+| make check | the venv and make layout, then prints signoff/pending and runs `signoff run signoff/macro.toml` on four cores beside the gm/ID tables, the sequencer build, the rule script, pytest and `signoff run` on bias.toml, core.toml, scumble.toml and testpath.toml in turn on five; each configuration's output is kept in build/check and printed whole in order, with its exit status and time, once all have ended |
+| make blocks | draws the core, the bias and the test path into build/layout/ and doc/core.png, doc/bias.png and doc/testpath.png (layout/core.py, layout/bias.py, layout/testpath.py) and extracts each with `signoff extract` into build/extracted/ |
+| make macro | runs the flow into build/flow/ and writes the routed sequencer's gate netlist, build/flow/sequencer.cdl (OpenROAD's `write_cdl`); draws the macro into build/layout/ and doc/macro.png (layout/macro.py), extracts it and runs make lef |
+| make layout | make blocks and make macro |
 | make lef | the macro's LEF from its GDS by Magic, build/layout/scumble_macro.lef (layout/lef.tcl) |
 | make model | settling_model and noise at tt, slow and fast, 200 offset samples and 200 trim samples, then the model's sensor record with the raw and the trimmed offset, into doc/model.rst and doc/model.png (`python -m model.record`) |
 | make datasheet | doc/datasheet.rst and its plots from the last `signoff run signoff/scumble.toml` of make check and the records in doc/, with idle runs at slow and fast (`python -m records.datasheet`) |
@@ -243,7 +247,7 @@ its rule figures are in [Layout of the analog blocks](doc/layout.rst).
 | scumble_core | core | 195.5 um x 147.2 um | 28,778 um2 | no violation | 103 devices and 12 ports match | 1,324 fF | [core.png](doc/core.png) |
 | scumble_bias | bias | 202.0 um x 13.3 um | 2,680 um2 | no violation | 27 devices and 6 ports match | 219 fF | [bias.png](doc/bias.png) |
 | scumble_testpath | testpath | 86.0 um x 40.7 um | 3,503 um2 | no violation | 143 devices and 12 ports match | 461 fF | [testpath.png](doc/testpath.png) |
-| scumble_macro | macro | 365.4 um x 208.5 um | 76,199 um2 | no violation | 1723 devices and 17 ports match | 4,273 fF | [macro.png](doc/macro.png) |
+| scumble_macro | macro | 367.2 um x 211.7 um | 77,729 um2 | no violation | 1723 devices and 17 ports match | 4,212 fF | [macro.png](doc/macro.png) |
 
 ## Integration
 
