@@ -10,7 +10,7 @@ LEF := build/layout/scumble_macro.lef
 export PDK_ROOT ?= /opt/pdk
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules blocks macro layout lef model datasheet test check check-macro check-rest clean
+.PHONY: all venv gmid sim mc crossings selftest selftest-ramp selftest-gates coverage logic flow rules blocks macro layout lef model datasheet test check check-drawn check-scumble clean
 
 all: sim
 
@@ -128,24 +128,27 @@ lef:
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores (signoff takes every core
-# unless told). The macro starts as soon as it is drawn, on four: one for each corner of
-# selftest_macro, its longest runs, and one for the follower's corners in turn. The rest run one
-# after another on five behind the tests, so nine runs share the eight cores while the follower
-# runs. Each run's output is kept in build/check and printed whole, in order, once all have ended.
-MACRO_JOBS := 4
-REST_JOBS := 5
-REST_CONFIGS := bias core scumble testpath
+# The configurations run in two lanes side by side, each run on its share of the cores (signoff
+# takes every core unless told). The drawn cells' lane starts as soon as the macro is drawn, with the
+# macro on four cores: one for each corner of selftest_macro, its longest runs, and one for the
+# follower's corners in turn; the core, the bias and the test path follow. The scumble lane runs the
+# tests and then scumble on six. Each run's output is kept in build/check and printed whole, in
+# order, once all have ended.
+DRAWN_CONFIGS := macro bias core testpath
+DRAWN_JOBS := 4
+SCUMBLE_JOBS := 6
+# without this make's -j and -k, which would reach the flow's own make through MAKEFLAGS
+SIGNOFF_RUN := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
 check: $(PY) layout
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	rm -rf build/check
 	mkdir -p build/check
-	@$(MAKE) -j 2 -k check-macro check-rest; echo $$? > build/check/make.status
-	@for config in $(sort macro $(REST_CONFIGS)); do \
+	@$(MAKE) -j 2 -k check-drawn check-scumble; echo $$? > build/check/make.status
+	@for config in $(sort $(DRAWN_CONFIGS) scumble); do \
 		echo "== signoff run signoff/$$config.toml"; cat build/check/$$config.log; \
 	done
-	@failed=""; for config in $(sort macro $(REST_CONFIGS)); do \
+	@failed=""; for config in $(sort $(DRAWN_CONFIGS) scumble); do \
 		status=$$(cat build/check/$$config.status 2>/dev/null || echo none); \
 		echo "signoff/$$config.toml: exit $$status, $$(cat build/check/$$config.seconds 2>/dev/null || echo ?) s"; \
 		[ "$$status" = 0 ] || failed="$$failed $$config"; \
@@ -153,15 +156,15 @@ check: $(PY) layout
 	[ "$$(cat build/check/make.status)" = 0 ] || failed="$$failed tests-or-builds"; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-check-macro:
-	@start=$$(date +%s); signoff run signoff/macro.toml -j $(MACRO_JOBS) > build/check/macro.log 2>&1; \
-	echo $$? > build/check/macro.status; echo $$(( $$(date +%s) - start )) > build/check/macro.seconds
-
-check-rest: gmid build/rtl/sequencer.vvp rules test
-	@for config in $(REST_CONFIGS); do \
-		start=$$(date +%s); signoff run signoff/$$config.toml -j $(REST_JOBS) > build/check/$$config.log 2>&1; \
+check-drawn:
+	@for config in $(DRAWN_CONFIGS); do \
+		start=$$(date +%s); $(SIGNOFF_RUN) signoff/$$config.toml -j $(DRAWN_JOBS) > build/check/$$config.log 2>&1; \
 		echo $$? > build/check/$$config.status; echo $$(( $$(date +%s) - start )) > build/check/$$config.seconds; \
 	done
+
+check-scumble: gmid build/rtl/sequencer.vvp rules test
+	@start=$$(date +%s); $(SIGNOFF_RUN) signoff/scumble.toml -j $(SCUMBLE_JOBS) > build/check/scumble.log 2>&1; \
+	echo $$? > build/check/scumble.status; echo $$(( $$(date +%s) - start )) > build/check/scumble.seconds
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ scumble self-test with the sequencer
 .csparam tran_stop={run_end}
 .csparam supply_at={run_end - tail/2}
 .csparam tran_max_step={max_step}
+* ngspice's trtol is 7; 20 gave the same readings and cycles at tt, slow and fast in a tenth less time
+.param trtol=20
+.csparam tran_trtol={trtol}
 
 * supply, 1 Ohm of source and bond wire
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -65,6 +68,7 @@ cw_ready ready 0 5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk test_en ready done pass test level window above below
+option trtol=$&tran_trtol
 tran 0.2u $&tran_stop 0 $&tran_max_step
 meas tran supply find v(vdd) at=$&supply_at
 let half = supply/2

@@ -7,10 +7,12 @@ scumble self-test on the macro, the sequencer as the flow's gates
 * At slow ngspice stops on 10 ns edges with gear order 2, a NaN from PSP on a diverging
 * Newton step that no retry clears; edge=0.1n with max_order=1 (backward Euler) runs.
 .param edge=10n
-.param max_step=0.2u
+* With the pins on the routing grid and 0.2 us, ngspice stopped at slow at 778 us with trtol 20 and at
+* 443 us with 10; with 0.1 us and trtol 20 every corner ran.
+.param max_step=0.1u
 .param max_order=2
-* ngspice's trtol is 7. With 20 the steps through each switching gate grow faster, and the
-* row ran in two thirds of the time with the same cycles at tt, slow and fast.
+* ngspice's trtol is 7. With 20 the steps through each switching gate grow faster; before the
+* pins moved, with 0.2 us steps, the row ran in two thirds of the time with the same cycles.
 .param trtol=20
 * The clock runs from 10 us and TEST_EN rises at 20 us. With the clock started 10 us after
 * TEST_EN instead, ngspice stopped at its 9th edge at tt and slow, and DONE stayed low at fast.

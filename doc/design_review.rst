@@ -483,9 +483,12 @@ names another run.
      - note
      - The README opens with the IP, its block diagram and the results of
        both modes and the trim, followed by the set-up; the model, layout,
-       logic, flow, heavy-mode and variation sections are in doc/. It is
-       now 348 lines, with its results at line 65 and the set-up commands
-       at line 160.
+       logic, flow, heavy-mode and variation sections are in doc/. It was
+       then 348 lines, with its results at line 65 and the set-up commands
+       at line 160. The macro's integration section later moved the set-up
+       to line 269 (finding 40); with that section in Integration, the
+       README is README_LINES lines, with its results at line 88 and the
+       set-up at line 186.
      - reading the README
 
 Review of the drawn blocks

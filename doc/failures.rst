@@ -386,3 +386,22 @@ CI past 30 minutes
    the self-test bench's first 20 us before TEST_EN and its 0.12 ms after
    DONE could be cut, near a tenth of the run. The run stays well inside
    CI's limit, and every configuration ended with SIGNOFF PASS.
+
+The self-test on the routed gates stopped with the clock started after TEST_EN
+   To cut the self-test's idle head, the clock's first edge was moved from
+   10 us to 10 us after TEST_EN (30 us), on the macro before its pins were
+   moved to the routing grid. selftest_macro then stopped with "timestep
+   too small" at 274 us, the 9th edge, at tt and at slow, and at fast DONE
+   had not risen 5 us after the 35th edge, so the shortened record gave no
+   figure; that cause was not looked into. The clock still starts at 10 us
+   and TEST_EN rises at 20 us; the self-test benches end 5 us after the
+   35th clock edge after TEST_EN (1.083 ms) in place of 1.2 ms, which cut
+   the run at tt from 1,342 to 1,217 s of ngspice's time on that macro.
+
+The sequencer's flow stopped inside make check
+   With the configurations run side by side by a ``make -j 2 -k``, the
+   flow bench of signoff/scumble.toml failed: the stock flow's make took
+   the -j and -k of the calling make through MAKEFLAGS and stopped with no
+   rule to make its floorplan's SDC. The flow bench now starts the flow's
+   make without MAKEFLAGS, MFLAGS and MAKELEVEL, and ``make check`` starts
+   each signoff run without them.

@@ -19,10 +19,18 @@ give the row selftest, and each own row sets one of them.
      - 1 ties INN to OUT outside the IP, as the follower application does. 0 leaves INN open outside the IP, so OUT reaches INN through the test path's feedback switch alone (row selftest_feedback_switch).
    * - ramp
      - 1u
-     - Time of the supply ramp from zero. The transient runs to 1.2 ms, or to 0.2 ms past the ramp.
+     - Time of the supply ramp from zero. The transient runs to 5 us past the 35th clock edge after TEST_EN, on which DONE and PASS rise, or to 0.2 ms past the ramp, whichever is later.
    * - max_step
      - 0.2u
      - Maximum time step of the transient, which is ngspice's default for 1.2 ms.
+
+The clock's first rising edge is at 10 us, and with TEST_EN at 20 us the
+first edge counted is at 40.5 us. The run ends 5 us after the 35th, at
+1.083 ms: DONE and PASS rise on that edge, and a self-test that takes
+longer ends without DONE and gives no figure, although its row allows 64
+cycles. Starting the clock 10 us after TEST_EN instead would save 30 us
+more, but the self-test on the macro's gates then stopped (Design
+failures). The selftest_macro bench of signoff/macro.toml ends the same way.
 
 Its measurement prints the clock cycles from TEST_EN to DONE and to PASS,
 each counted to the rise that holds to the end of the record, and the supply

@@ -81,9 +81,12 @@ def run_flow(work):
         "make", "-f", str(Path(flow_home) / "Makefile"),
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "finish",
     ]
+    # A calling make's -j and -k reach the flow's make through MAKEFLAGS, and with them the flow
+    # stopped at its floorplan's SDC with no rule to make it.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(work / "flow.log", "w") as log:
         # from the work folder, so that nothing lands in FLOW_HOME
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlowError(f"the flow failed with exit code {result.returncode}, see {work / 'flow.log'}")
     results = work / "results" / DESIGN

@@ -349,20 +349,25 @@ LVS against its schematic, C-only extraction and its own rows, and
 Integration). Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending, which lists each row not yet met and each part of the
-specification not yet built, with its reason, and which CI prints. It is
-empty now: every row is met and every part of the specification is built.
+specification not yet built, with its reason, and which CI prints. Every
+row is met; the list holds the parts not yet built: the symbol, the
+Verilog-A model and the real-number model of the macro, the trim held over
+temperature and process in every sample, and the compensation of the margin
+step.
 
 The project's own rows in signoff/scumble.toml are offset_worst (every one of
 30 mismatch samples within 12 mV), pm_mismatch (every one of 10 mismatch
 samples at 30 pF and vcm 0.15 V at 60 degrees or more), the two self-test
 cases selftest_enable_at_start and selftest_feedback_switch (PASS within 64
-cycles at every corner), gain_margin and ringing in the normal mode, and the
-heavy mode's rows (phase_margin_heavy, gain_margin_heavy, ringing_heavy,
-ugb_heavy, follower_heavy, power_heavy, heavy_change and
+cycles at every corner), gain_margin, ringing (30 pF) and ringing_10p in
+the normal mode, and the heavy mode's rows (phase_margin_heavy,
+gain_margin_heavy, ringing_heavy (100 pF), ringing_heavy_30p, ugb_heavy, follower_heavy, power_heavy, heavy_change and
 model_agreement_heavy), and the trim's rows (offset_trimmed,
 offset_trimmed_cold, offset_trimmed_hot, offset_trimmed_heavy,
-offset_trimmed_heavy_hot, trim_span, trim_step, noise_trim_full and power_trim_full),
-whose limits are in the results tables above.
+offset_trimmed_heavy_hot, trim_span, trim_step, noise_trim_full and
+power_trim_full), whose limits are in the results tables above. Ringing is
+one row a load so that a planted fault reruns the load that it upsets
+alone.
 signoff/core.toml adds the core's area (at most 30,000 um2) and aspect (at
 most 2) to its DC gain. signoff/bias.toml judges IBCORE into a diode sized
 as the core's master, within the design range of 110 to 480 nA, and READY
