@@ -487,7 +487,7 @@ names another run.
        then 348 lines, with its results at line 65 and the set-up commands
        at line 160. The macro's integration section later moved the set-up
        to line 269 (finding 40); with that section in Integration, the
-       README is README_LINES lines, with its results at line 88 and the
+       README is 448 lines, with its results at line 88 and the
        set-up at line 186.
      - reading the README
 
@@ -644,7 +644,10 @@ Sign-off section, unless a row names another run.
        self-test benches end 5 us after the 35th clock edge. Ringing is one
        row a load, so that the two compensation faults rerun 6 loopgain runs
        each and not 12; trim_bits_swapped reruns the 31 operating points of
-       trim_step and not the trim search. CI_RESULT
+       trim_step and not the trim search. Three attempts are in Design
+       failures. The last, a clean-clone ``.ci/run`` at f9afb04 on an
+       otherwise idle machine, took 1566 s and ended with SIGNOFF PASS for
+       every configuration.
      - the CI wall time that ``.ci/run`` prints, and each configuration's
        time that ``make check`` prints
    * - 40
@@ -652,7 +655,7 @@ Sign-off section, unless a row names another run.
        its set-up started at line 269; finding 31's record still gave 348
        lines and line 160.
      - note
-     - The set-up follows the results, at line 185. The integration
+     - The set-up follows the results, at line 186. The integration
        section is Integration, with a summary of a few lines in the README.
        Finding 31's record gives the README's lines now.
      - reading the README
@@ -677,7 +680,12 @@ Sign-off section, unless a row names another run.
        TEST_EN and backward Euler, and a change elsewhere in the macro can
        stop it for a reason that is not the circuit's.
      - note
-     - SELFTEST_RESULT
+     - The pins' move stopped the row at slow at 778 us with the bench's
+       steps of at most 0.2 us. Of the settings tried at slow (Design
+       failures), trtol 20 with steps of at most 0.1 us ran at every corner
+       and is the bench's now; DONE and PASS rose at 35 cycles in 1,174 to
+       1,203 s of ngspice's time in the clean-clone CI run. The record of
+       ``make selftest-gates`` keeps both earlier sets of settings.
      - row selftest_macro; Design failures
 
 Review of the plan for the grid, the trim's temperature slope and the views

@@ -387,13 +387,40 @@ CI past 30 minutes
    DONE could be cut, near a tenth of the run. The run stays well inside
    CI's limit, and every configuration ended with SIGNOFF PASS.
 
+   Three attempts followed, each judged from the run times that signoff
+   printed for each check.
+
+   1. Estimate. A ``signoff run signoff/scumble.toml -j 3`` in the working
+      tree took 1,747 s for its rows, about 5,200 core-seconds (the three
+      self-test rows 1,743, the loopgain runs 1,323, the start-up runs
+      411, the trim search 462), and 743 s for its five faults, of which
+      miller_half_open and heavy_switch_inverted each reran 12 loopgain
+      runs on one core, near 520 to 540 s. With the macro's self-test
+      corners (near 1,590 s each) on three cores beside the rest on five,
+      the run would still have taken near 2,000 s. Ringing was split into
+      one row a load, trim_bits_swapped was aimed at the new row
+      trim_step, and the self-test benches were cut at their tail.
+   2. Clean-clone ``.ci/run`` at f9f88f3: the macro on four cores beside
+      bias, core, scumble and testpath in turn on five. It failed: the flow
+      bench stopped under the calling make's flags, and selftest_macro
+      stopped at slow after the pins moved (both above). Its lanes took
+      1,194 s for the macro and about 1,960 s for the rest (scumble 1,682
+      s: rows 1,361, faults 320), while a helper's ngspice run took one core
+      throughout and three more runs took three in its last seven minutes.
+   3. Clean-clone ``.ci/run`` at f9afb04: the drawn cells' lane (the macro,
+      then bias, core and testpath, on four cores) beside the scumble lane
+      (the tests, then scumble on six), on an otherwise idle machine. It
+      took 1566 s, and every configuration ended with SIGNOFF PASS
+      (README, section Sign-off).
+
 The self-test on the routed gates stopped with the clock started after TEST_EN
    To cut the self-test's idle head, the clock's first edge was moved from
    10 us to 10 us after TEST_EN (30 us), on the macro before its pins were
    moved to the routing grid. selftest_macro then stopped with "timestep
-   too small" at 274 us, the 9th edge, at tt and at slow, and at fast DONE
-   had not risen 5 us after the 35th edge, so the shortened record gave no
-   figure; that cause was not looked into. The clock still starts at 10 us
+   too small" at 274 us, the 9th edge, at tt and at slow. At fast ngspice
+   gave no error, but WINDOW rose at the 13th edge in place of the 11th, so
+   DONE was not in the shortened record: a bad step had changed the
+   sequencer's state without a word from the simulator. The clock still starts at 10 us
    and TEST_EN rises at 20 us; the self-test benches end 5 us after the
    35th clock edge after TEST_EN (1.083 ms) in place of 1.2 ms, which cut
    the run at tt from 1,342 to 1,217 s of ngspice's time on that macro.
@@ -405,3 +432,15 @@ The sequencer's flow stopped inside make check
    rule to make its floorplan's SDC. The flow bench now starts the flow's
    make without MAKEFLAGS, MFLAGS and MAKELEVEL, and ``make check`` starts
    each signoff run without them.
+
+The self-test on the routed gates stopped at slow after the pins moved
+   Moving the macro's pins onto the routing grid changed the extracted
+   macro, and selftest_macro, with trtol 20 and steps of at most 0.2 us,
+   stopped at slow with "timestep too small" at 778 us in the first
+   clean-clone run; tt and fast passed. Three settings were run at slow by
+   ``signoff sim signoff/macro.toml selftest_macro --corner slow --at
+   NAME=VALUE``: trtol 10 stopped at 443 us; trtol 7 (ngspice's own) ran in
+   1,414 s of ngspice's time; trtol 20 with steps of at most 0.1 us ran in
+   1,069 s, and then at tt and fast in 942 and 937 s, each with DONE and PASS
+   at 35 cycles. The bench now takes steps of at most 0.1 us with trtol 20.
+   The circuit and the row are unchanged.

@@ -127,3 +127,86 @@ corner's supply, CLK at 32.768 kHz and TEST_EN low, as in use when the
 hub's always-on clock reaches the pin. Both supply pairs are fed from one
 node behind 5 Ohm in each rail with 20 pF of the hub's decoupling, which
 stands for the hub's grid.
+
+The figures below are from ``signoff run signoff/macro.toml`` in the
+clean-clone CI run named in the README's Sign-off section, which ended with
+SIGNOFF PASS: DRC found no violation, LVS matched 1723 devices and 17
+ports, the wiring is 4,212 fF, signoff's LEF check passed with 17 pins and
+no uncovered metal, and LVS caught the planted fault done_pass_swapped. The
+run time is ngspice's own analysis time, on one thread, with the
+configuration's corners and rows side by side and scumble's configuration
+running beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 20 16 18
+
+   * - Corner
+     - 1% settling, 20 pF (at most 100 us)
+     - OUT's largest move at a CLK edge
+     - Back within 30 uV
+     - Run time (ngspice)
+   * - tt, 0.9 V, 27 C
+     - 10.6 us
+     - +226 uV
+     - 1.3 ns
+     - 152 s
+   * - slow, 0.85 V, 0 C
+     - 17.6 us
+     - +149 uV
+     - 1.7 ns
+     - 205 s
+   * - fast, 1.0 V, 70 C
+     - 6.0 us
+     - +347 uV
+     - 1.1 ns
+     - 163 s
+
+CLK may run in use. Each edge moves OUT by at most 0.35 mV for about 2 ns,
+so a converter whose sample ends 10 ns or more after a CLK edge does not see
+it; one that cannot keep clear of the edges should have CLK held still
+outside the self-test. The disturbance is printed and not judged, and it
+holds for this model of the grid alone: C-only extraction gives the macro's
+rails no resistance and its substrate no coupling.
+
+Self-test on the gates
+----------------------
+
+The row selftest_macro runs the self-test on the same extracted macro with
+the sequencer's gates as transistors: TEST_EN rises 20 us after a 1 us
+supply ramp, and PASS must rise within 64 clock cycles at every corner.
+With the configuration's options alone ngspice stops with "timestep too
+small" when the gates switch, at every corner (the kit's PSP model returns
+NaN once Newton's iterates run away, and no retry recovers). The row's
+bench therefore runs with 0.1 ns edges on CLK and TEST_EN and backward
+Euler at the configuration's tolerances, with ngspice's trtol at 20 and
+steps of at most 0.1 us, and ends 5 us after the 35th clock edge after
+TEST_EN. The last two settings follow the pins' move to the routing grid,
+after which the run stopped at slow with 0.2 us steps (Design failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - DONE (cycles)
+     - PASS (cycles)
+     - Run time (ngspice)
+   * - tt, 0.9 V, 27 C
+     - 35
+     - 35
+     - 1,203 s
+   * - slow, 0.85 V, 0 C
+     - 35
+     - 35
+     - 1,201 s
+   * - fast, 1.0 V, 70 C
+     - 35
+     - 35
+     - 1,174 s
+
+``make selftest-gates`` records the self-test on the macro's schematic with
+the configuration's options and with the row's settings, failures too, in
+Self-test on the routed gates. That record was made before the pins moved,
+with trtol 7, steps of at most 0.2 us and a 1.2 ms run, and was not made
+again.

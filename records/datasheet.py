@@ -410,7 +410,7 @@ def integration(run=MACRO_RUN):
              "transistors at each corner: TEST_EN rises 20 us after a 1 us supply ramp and PASS must rise within "
              "64 clock cycles. With the configuration's options alone ngspice stops in the switching of the "
              "gates; the bench runs with 0.1 ns edges on CLK and TEST_EN and with backward Euler at the same "
-             "tolerances, with ngspice's trtol at 20, and ends 5 us after the 35th clock edge. ``make selftest-gates`` records the self-test on the macro's schematic with both sets "
+             "tolerances, with ngspice's trtol at 20 and steps of at most 0.1 us, and ends 5 us after the 35th clock edge. ``make selftest-gates`` records the self-test on the macro's schematic with both sets "
              f"of settings, failures too, in doc/selftest_gates.rst. Each line is one run of ``{MACRO_COMMAND}``.",
              ""]
     text += rst_table(["Corner", "DONE (cycles)", "PASS (cycles)", "Run time (s)"], selftest_rows(run))
