@@ -137,8 +137,9 @@ test: $(PY)
 DRAWN_CONFIGS := macro bias core testpath
 DRAWN_JOBS := 4
 SCUMBLE_JOBS := 6
-# without this make's -j and -k, which would reach the flow's own make through MAKEFLAGS
-SIGNOFF_RUN := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
+# one configuration's signoff run into build/check: its output, exit status and seconds
+run_config = start=$$(date +%s); signoff run signoff/$(1).toml -j $(2) > build/check/$(1).log 2>&1; \
+	echo $$? > build/check/$(1).status; echo $$(( $$(date +%s) - start )) > build/check/$(1).seconds
 check: $(PY) layout
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
@@ -157,14 +158,10 @@ check: $(PY) layout
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 check-drawn:
-	@for config in $(DRAWN_CONFIGS); do \
-		start=$$(date +%s); $(SIGNOFF_RUN) signoff/$$config.toml -j $(DRAWN_JOBS) > build/check/$$config.log 2>&1; \
-		echo $$? > build/check/$$config.status; echo $$(( $$(date +%s) - start )) > build/check/$$config.seconds; \
-	done
+	@for config in $(DRAWN_CONFIGS); do $(call run_config,$$config,$(DRAWN_JOBS)); done
 
 check-scumble: gmid build/rtl/sequencer.vvp rules test
-	@start=$$(date +%s); $(SIGNOFF_RUN) signoff/scumble.toml -j $(SCUMBLE_JOBS) > build/check/scumble.log 2>&1; \
-	echo $$? > build/check/scumble.status; echo $$(( $$(date +%s) - start )) > build/check/scumble.seconds
+	@$(call run_config,scumble,$(SCUMBLE_JOBS))
 
 clean:
 	rm -rf build

@@ -430,8 +430,8 @@ The sequencer's flow stopped inside make check
    flow bench of signoff/scumble.toml failed: the stock flow's make took
    the -j and -k of the calling make through MAKEFLAGS and stopped with no
    rule to make its floorplan's SDC. The flow bench now starts the flow's
-   make without MAKEFLAGS, MFLAGS and MAKELEVEL, and ``make check`` starts
-   each signoff run without them.
+   make without MAKEFLAGS, MFLAGS and MAKELEVEL; it is the project's one
+   caller of make below ``make check``.
 
 The self-test on the routed gates stopped at slow after the pins moved
    Moving the macro's pins onto the routing grid changed the extracted
