@@ -487,8 +487,8 @@ names another run.
        then 348 lines, with its results at line 65 and the set-up commands
        at line 160. The macro's integration section later moved the set-up
        to line 269 (finding 40); with that section in Integration, the
-       README is 448 lines, with its results at line 88 and the
-       set-up at line 186.
+       README is 455 lines, with its results at line 95 and the
+       set-up at line 193.
      - reading the README
 
 Review of the drawn blocks
@@ -655,7 +655,7 @@ Sign-off section, unless a row names another run.
        its set-up started at line 269; finding 31's record still gave 348
        lines and line 160.
      - note
-     - The set-up follows the results, at line 186. The integration
+     - The set-up follows the results, at line 193. The integration
        section is Integration, with a summary of a few lines in the README.
        Finding 31's record gives the README's lines now.
      - reading the README
@@ -687,6 +687,13 @@ Sign-off section, unless a row names another run.
        1,203 s of ngspice's time in the clean-clone CI run. The record of
        ``make selftest-gates`` keeps both earlier sets of settings.
      - row selftest_macro; Design failures
+   * - 50
+     - No document gave VIN's source resistance or input leakage, which
+       through 100 kOhm fails the follower at fast.
+     - moderate
+     - Operating conditions: at most 10 kOhm, as benched; pin tables name
+       the off level switch's leakage.
+     - reading the documents
 
 Review of the plan for the grid, the trim's temperature slope and the views
 ---------------------------------------------------------------------------

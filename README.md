@@ -75,6 +75,13 @@ and READY join scumble to the sequencer inside it and are not the hub's.
 | VDD, VSS | bottom left | supply | 0.85 to 1.0 V | the amplifier, the bias and the test path |
 | VDDD, VSSD | right | supply | VDD and VSS | the sequencer alone; the hub joins them to VDD and VSS in its grid |
 
+Outside the self-test VIN draws the leakage of the test path's off level
+switch, largest at ff and 70 C; through the sensor's resistance it offsets OUT
+and lowers the PSRR, and with 100 kOhm the follower fails its 1% settling to
+the sensor's level at fast. The sensor's source resistance may be at most
+10 kOhm, through which every bench drives VIN but the noise bench, which uses
+1 kOhm.
+
 Cm is 9.9 pF and Cp is 2.0 pF. They were chosen before the layout on a
 four-node model with the schematic's operating point and the pair's gm spread
 over the corners as the transistors give it (0.66 to 1.66 of typical). One of
@@ -116,12 +123,12 @@ own.
 | Input noise at 1 kHz, extracted core | vcm 0.15 V, 0.35 V | extracted blocks | 155.2 nV/rtHz, 155.1 nV/rtHz | 167.5 nV/rtHz (slow, 0.35 V) | at most 300 nV/rtHz |
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 20 pF | extracted blocks | 10.6 us | 17.6 us (slow) | at most 100 us |
 | Follower 0.1% and 0.02% settling about OUT's rest | 20 pF | extracted blocks | 19.6 us, 30.8 us | 31.3 us, 45.7 us (slow) | printed only |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V | extracted blocks | 0.001 mV, 0.002 mV | 0.027 mV (fast, 0.2 V) | printed only |
+| Follower error, OUT minus the VIN pin, settled | 0.35 V and 0.2 V | extracted blocks | 0.001 mV, 0.002 mV | 0.027 mV (fast, 0.2 V) | printed only |
 | Settled to the input after the supply ramp | 1 us, 1 ms ramp | extracted blocks | 10.9 us, 0 us | 10.9 us (tt, 1 us) | at most 200 us |
 | Self-test PASS | whole circuit with the sequencer | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, TEST_EN high from time zero (own row) | 1 us supply ramp | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
 | Self-test PASS, INN open outside the IP (own row) | OUT to INN through the feedback switch alone | extracted blocks | 35 cycles | 35 cycles | at most 64 cycles |
-| PSRR at DC | | extracted blocks | 98.9 dB | 81.6 dB (fast) | at least 50 dB (stretch) |
+| PSRR at DC | VIN from 10 kOhm | extracted blocks | 98.9 dB | 81.6 dB (fast) | at least 50 dB (stretch) |
 | Follower 1% settling at slow | 20 pF | extracted blocks | | 17.6 us | at most 30 us (stretch) |
 | Phase margin over 10 mismatch samples (own row) | 30 pF, vcm 0.15 V | extracted blocks | 93.9 deg or more | | at least 60 deg |
 | Model against transistors, follower 1% settling | settling_model bench, 20 pF | model and extracted blocks | 1.64% | 2.34% (fast) | at most 15% |
@@ -140,7 +147,7 @@ own.
 | Unity-gain bandwidth | 100 pF, both vcm | extracted blocks | 72.6 kHz, 69.0 kHz | 37.3 kHz (slow, 0.35 V) | at least 30 kHz |
 | Follower 1% settling to the input, 0.2 to 0.35 V and back | 100 pF | extracted blocks | 29.9 us | 49.2 us (slow) | at most 100 us |
 | Follower 0.1% and 0.02% settling about OUT's rest | 100 pF | extracted blocks | 46.1 us, 57.5 us | 73.6 us, 87.2 us (slow) | printed only |
-| Follower error, OUT minus VIN, settled | 0.35 V and 0.2 V, 100 pF | extracted blocks | -0.009 mV, -0.008 mV | -0.065 mV (fast, 0.35 V) | printed only |
+| Follower error, OUT minus the VIN pin, settled | 0.35 V and 0.2 V, 100 pF | extracted blocks | -0.009 mV, -0.008 mV | -0.065 mV (fast, 0.35 V) | printed only |
 | Power, test path off | | extracted blocks | 6.48 uW | | at most 8 uW |
 | OUT back within 1.5 mV after HEAVY rises and after it falls | 0.35 V held, 20 pF | extracted blocks | 3.67 us | 3.75 us (fast) | at most 100 us |
 | Largest excursion of OUT after a change of HEAVY | 0.35 V held, 20 pF | extracted blocks | -1.85 mV | -2.89 mV (fast) | printed only |
@@ -320,15 +327,15 @@ neighbouring codes (step_min_mv) and the lower code of that pair
 
 ## Follower figures
 
-The follower bench steps VIN from 0.2 to 0.35 V at 20 us and back at 120 us,
-and `python -m measure follower` prints the figures below for each run. Every
-hold is 100 us, and a level or rest is OUT's mean over the last 5 us of its
-hold. The 0.1% and 0.02% figures are printed only; no row judges them.
+The follower bench steps a source from 0.2 to 0.35 V at 20 us and back at
+120 us, through 10 kOhm into the VIN pin, and `python -m measure follower`
+prints the figures below for each run. Every hold is 100 us, and a level or
+rest is OUT's mean over the last 5 us of its hold. The 0.1% and 0.02% figures are printed only; no row judges them.
 
 | Figure | Edge | Band | About |
 |---|---|---|---|
 | settle_rise_us, settle_fall_us, settle_us | rise, fall, worse | 1% of VIN's step | VIN's level |
-| error_high_mv, error_low_mv | 0.35 V hold, 0.2 V hold | | OUT's rest minus VIN |
+| error_high_mv, error_low_mv | 0.35 V hold, 0.2 V hold | | OUT's rest minus the VIN pin |
 | settle_01_rise_us, settle_01_fall_us, settle_01_us | rise, fall, worse | 0.1% of OUT's step | OUT's rest |
 | settle_002_rise_us, settle_002_fall_us, settle_002_us | rise, fall, worse | 0.02% of OUT's step | OUT's rest |
 
