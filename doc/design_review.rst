@@ -487,7 +487,7 @@ names another run.
        then 348 lines, with its results at line 65 and the set-up commands
        at line 160. The macro's integration section later moved the set-up
        to line 269 (finding 40); with that section in Integration, the
-       README is 455 lines, with its results at line 95 and the
+       README is 456 lines, with its results at line 95 and the
        set-up at line 193.
      - reading the README
 

@@ -79,8 +79,8 @@ Outside the self-test VIN draws the leakage of the test path's off level
 switch, largest at ff and 70 C; through the sensor's resistance it offsets OUT
 and lowers the PSRR, and with 100 kOhm the follower fails its 1% settling to
 the sensor's level at fast. The sensor's source resistance may be at most
-10 kOhm, through which every bench drives VIN but the noise bench, which uses
-1 kOhm.
+10 kOhm, through which every bench of scumble and the macro drives VIN but the
+noise bench, which uses 1 kOhm.
 
 Cm is 9.9 pF and Cp is 2.0 pF. They were chosen before the layout on a
 four-node model with the schematic's operating point and the pair's gm spread
@@ -330,7 +330,8 @@ neighbouring codes (step_min_mv) and the lower code of that pair
 The follower bench steps a source from 0.2 to 0.35 V at 20 us and back at
 120 us, through 10 kOhm into the VIN pin, and `python -m measure follower`
 prints the figures below for each run. Every hold is 100 us, and a level or
-rest is OUT's mean over the last 5 us of its hold. The 0.1% and 0.02% figures are printed only; no row judges them.
+rest is OUT's mean over the last 5 us of its hold. The 0.1% and 0.02%
+figures are printed only; no row judges them.
 
 | Figure | Edge | Band | About |
 |---|---|---|---|
